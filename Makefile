@@ -1,0 +1,53 @@
+PDK := ihp-sg13g2
+export PDK
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+LEAVES := lna_stage ptat_bias bias_mirror
+NETLISTS := $(LEAVES:%=build/cells/%.spice)
+PYTHON ?= .venv/bin/python
+
+.PHONY: all netlist params setup sim check test clean
+
+all: netlist params
+
+# leaf netlists from the xschem sources
+# xschem comments out its top cell's .subckt and .ends lines, so they are restored here.
+netlist: $(NETLISTS)
+
+build/cells/%.spice: cells/%.sch Makefile
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $*.raw.spice $< >$(@D)/$*.xschem.log 2>&1
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice >$@
+	rm -f $(@D)/$*.raw.spice
+	grep -q '^\.subckt $* ' $@
+	! grep -n 'IS MISSING' $@
+
+clean:
+	rm -rf build
+
+# project venv, outside HOME
+.venv/.done: pyproject.toml
+	python3.11 -m venv .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+setup: .venv/.done
+
+params: spice/amrova_params.sp
+
+spice/amrova_params.sp: design/amrova.toml scripts/gen_params.py
+	python3 scripts/gen_params.py design/amrova.toml $@
+
+test: setup all
+	.venv/bin/python -m pytest -q tests
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# what CI runs: tests, then every configuration whole; the pending list is printed first
+check: test
+	@echo "pending (signoff/pending):"; cat signoff/pending
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# the typical benches and the results table
+sim: setup all
+	signoff run signoff/amrova.toml --only spec -v 2>&1 | tee build/sim.log

@@ -1,0 +1,76 @@
+"""Post step of a bench run: its figures as `name = value` lines on stdout, diagnostics on stderr."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from amrova import names
+from amrova.errors import MeasureError
+from amrova.noise import nf_db
+from amrova.p1db import ip1db_dbm, sweep_points
+from amrova.sp import sp_figures
+from amrova.spread import spread_figures
+from amrova.tran import tran_figures
+
+
+def _sp(folder):
+    return sp_figures(folder / names.SP_WIDE_RAW, folder / names.SP_BAND_RAW)
+
+
+def _noise(folder):
+    return {"nf_db": nf_db(folder / names.NOISE_RAW)}
+
+
+def _tran(folder):
+    return tran_figures(folder / names.TRAN_RAW)
+
+
+def _p1db(folder):
+    points = sweep_points(folder)
+    for pin, gain in sorted(points):
+        print(f"p1db sweep: pin {pin:.3f} dBm, gain {gain:.4f} dB", file=sys.stderr)
+    return {"ip1db_dbm": ip1db_dbm(points)}
+
+
+def _spread(folder):
+    figures, rows = spread_figures(folder)
+    for t, s21, vbe in rows:
+        print(f"spread: {t} C, S21 {s21:.4f} dB, Vbe(Q1) {vbe:.5f} V", file=sys.stderr)
+    return figures
+
+
+BENCHES = {"sp": _sp, "noise": _noise, "tran": _tran, "p1db": _p1db, "spread": _spread}
+
+
+def figures(bench, folder):
+    if bench not in BENCHES:
+        raise MeasureError(f"unknown bench {bench!r} (known: {', '.join(BENCHES)})")
+    out = BENCHES[bench](Path(folder))
+    for name, value in out.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is {value}")
+    return out
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) not in (1, 2):
+        print("usage: python3 -m amrova.post BENCH [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("amrova.post: no folder given and SIGNOFF_DIR not set", file=sys.stderr)
+        return 2
+    try:
+        out = figures(argv[0], folder)
+    except MeasureError as exc:
+        print(f"amrova.post {argv[0]}: {exc}", file=sys.stderr)
+        return 1
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, without
+simulation. A second round of cases came from a later reading of the plan. The table keeps
+each fault that held, with the fix that the design carries and the test or run that covers
+it. Where a covering row is not met yet, the pending list says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - R1
+     - A collector load of about 150 ohm gives 16 dB and a Q2 swing that takes Vce2 to 1.62 V
+       at ff_cold with -20 dBm; a coil-loss load makes S21 follow TopMetal2's 3800 ppm/K.
+     - serious
+     - R_L, about 40 ohm of rppd, from vl to c2 in parallel with the 50 ohm port sets
+       Rc near 23 ohm. Lc only resonates c2.
+     - rows vce_max (every corner) and s21_spread
+   * - R2
+     - With the PTAT cell dead, Q1's base has no DC path and Q1 conducts by open-base
+       avalanche at 2.5 to 2.75 V, so a start-up check passes with the bias dead.
+     - serious
+     - A bleed resistor at the helper emitter holds Q1's base to gnd in every state. The
+       start-up floor is 2 mA.
+     - rows startup and startup_mismatch; a recorded run with the start-up branch removed
+       (see the design notes)
+   * - R3
+     - A bypass MIM on the helper emitter puts a pole near 48 MHz inside the helper loop,
+       leaving under 15 deg of phase margin.
+     - serious
+     - The choke is split, R1, C_F to gnd, R2 to b1, so C_F is outside the loop; the loop is
+       compensated at the helper base.
+     - row helper_loop_pm (every corner)
+   * - R4
+     - A planted fault that moves the delta-Vbe resistor latches the cell high, so a
+       minimum-current check still passes.
+     - serious
+     - The start-up fault is the start-up branch's output left unconnected.
+     - the faults check (not built yet; listed as pending)
+   * - R5
+     - Q1's base current through the rhigh choke drops 15 to 54 mV that Qref does not see, so
+       Q1 runs between 2.6 and 11.2 mA over corners.
+     - serious
+     - An rhigh of M x R_choke of the same width sits in Qref's base, beside the choke.
+     - rows s21 and nf (every corner); ic1_ma printed by the tran bench
+   * - R6
+     - With Lb near 2 nH, an Le of 0.32 nH gives Re(Zin) near 245 ohm; the consistent Le is
+       tens of picohenries, comparable to the wiring.
+     - serious
+     - Le_target comes from the resonance equation, and the generator of the parameter file
+       fails when L_wire exceeds half of Le_target or the coil falls below the model's range.
+     - row s11 (every corner); tests of the generator on a bar of known inductance and on
+       both guards
+   * - R7
+     - The PTAT drop across R_D is largest when hot, so at ss_hot Vce1 falls to 0.55 V.
+     - serious
+     - Drop of 0.30, 0.38 and 0.50 V at -40, 27 and 125 C with Vce2 near 1.05 V.
+     - rows s21 and nf at ss_hot
+   * - R8
+     - At ss_hot F-1 grows about 1.8 times, so a 2.5 dB typical target misses 4 dB.
+     - minor
+     - Typical target 2.2 dB; Q1 built as four Nx=5 instances for rb + re.
+     - rows nf and nf_stretch
+   * - R9
+     - The listed currents summed to 6.7 mA, not the stated total.
+     - minor
+     - Power budget restated, 7.5 mA and 18.8 mW.
+     - row power
+   * - R10
+     - Input P1dB is set by the input's current gain, near -25 dBm.
+     - minor
+     - Target restated; the stretch row stays printed.
+     - row ip1db_stretch
+   * - R11
+     - A temperature change inside one run that did not take would read 0 dB spread.
+     - minor
+     - The spread bench writes Q1's Vbe at each temperature and its post step fails unless
+       the three differ.
+     - test of the spread extractor on equal Vbe
+   * - R12
+     - The HBT current limit was mis-cited.
+     - minor
+     - The model card's range, Ic below 3 mA x Nx per device, is used.
+     - ic1_ma at ff_hot
+   * - R13
+     - Thirty-five 1 ms start-up runs dominate CI's time.
+     - minor
+     - The start-up deck sets its largest step from the ramp time.
+     - CI's duration, recorded in the README
+   * - R14
+     - Each npn13G2 instance has its own 10 % area sigma, so Q1 of two instances against
+       Qref of one gives a 12 % current sigma.
+     - serious
+     - Q1 four Nx=5 instances, Qref four Nx=1 (M = 5), and several instances on each side
+       of the delta-Vbe pair.
+     - rows s21_mismatch, s11_mismatch, nf_mismatch, startup_mismatch
+   * - G1
+     - The ground return from the Le coil to the gnd pin was lumped in series with e1. The
+       coil sits against the core's gnd, so the collector current that R_L takes returns
+       through C_D to the core's gnd and never flows in that return: with 20 pH of return
+       the real Le is about 18 % below the simulated one.
+     - serious
+     - The return is its own inductance between the local ground of core and coils and
+       the gnd pin, and only the strap is in series with e1. The generator counts the return
+       at its share of the emitter current when it sizes the coil.
+     - row s11 (every corner); test of the generator's sum

@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+"""Writes the coil and emitter-inductance parameter file from design/amrova.toml."""
+
+import argparse
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+MU0 = 4e-7 * math.pi
+EPS0 = 8.854e-12
+
+# TopMetal2 coil stack
+EPS_OX = 4.1
+T_OX_UM = 9.5
+T_UNDERPASS_UM = 2.8
+G_SUB_S_PER_UM2 = 1.0e-7
+SMALLEST_COIL_PH = 20.0
+TC_TOPMETAL2 = 3.8e-3
+
+
+class BudgetError(Exception):
+    pass
+
+
+def bar_inductance(length_um, width_um, thickness_um):
+    """Partial self-inductance of a flat rectangular bar, in henries."""
+    l = length_um * 1e-6
+    wt = (width_um + thickness_um) * 1e-6
+    return MU0 * l / (2 * math.pi) * (math.log(2 * l / wt) + 0.5 + 0.2235 * wt / l)
+
+
+def wheeler_inductance(turns, d_out_um, d_in_um):
+    """Modified Wheeler formula for a square spiral, in henries."""
+    d_avg = (d_out_um + d_in_um) / 2 * 1e-6
+    fill = (d_out_um - d_in_um) / (d_out_um + d_in_um)
+    return 2.34 * MU0 * turns**2 * d_avg / (1 + 2.75 * fill)
+
+
+def spiral_geometry(l_henry, turns, width_um, space_um):
+    """Inner and outer size of a square spiral of the given inductance, by bisection on the inner size."""
+    ring = 2 * turns * width_um + 2 * (turns - 1) * space_um
+    low, high = 0.0, 2000.0
+    if wheeler_inductance(turns, ring + high, high) < l_henry:
+        raise BudgetError(f"no square spiral of {turns} turns reaches {l_henry * 1e9:.3f} nH")
+    if wheeler_inductance(turns, ring + low, low) > l_henry:
+        raise BudgetError(f"{l_henry * 1e12:.1f} pH is below a {turns}-turn spiral of this width")
+    for _ in range(200):
+        middle = (low + high) / 2
+        if wheeler_inductance(turns, ring + middle, middle) > l_henry:
+            high = middle
+        else:
+            low = middle
+    d_in = (low + high) / 2
+    return d_in, d_in + ring
+
+
+def coil_quality(f_hz, l, rs, cs, cox, rsub):
+    """Q = -Im(Y11)/Re(Y11) of the lumped coil with its far end grounded."""
+    w = 2 * math.pi * f_hz
+    y = 1 / complex(rs, w * l) + complex(0, w * cs) + 1 / complex(rsub, -1 / (w * cox))
+    return -y.imag / y.real
+
+
+def coil_values(l_henry, turns, width_um, space_um, f_hz, q_target):
+    """Lumped model of one coil: parasitics from its geometry, rs solved for the Q target at 27 C."""
+    d_in, d_out = spiral_geometry(l_henry, turns, width_um, space_um)
+    length_um = 4 * turns * (d_out + d_in) / 2
+    area_um2 = length_um * width_um
+    cox = EPS0 * EPS_OX * area_um2 * 1e-12 / (T_OX_UM * 1e-6) / 2
+    cs = EPS0 * EPS_OX * turns * (width_um * 1e-6) ** 2 / (T_UNDERPASS_UM * 1e-6)
+    rsub = 2 / (G_SUB_S_PER_UM2 * area_um2)
+    if coil_quality(f_hz, l_henry, 1e-9, cs, cox, rsub) <= q_target:
+        raise BudgetError(f"the parasitics of a {l_henry * 1e9:.3f} nH coil alone hold Q below {q_target}")
+    low, high = 1e-9, 2 * math.pi * f_hz * l_henry
+    for _ in range(200):
+        middle = (low + high) / 2
+        if coil_quality(f_hz, l_henry, middle, cs, cox, rsub) > q_target:
+            low = middle
+        else:
+            high = middle
+    return {"l": l_henry, "rs": (low + high) / 2, "cs": cs, "cox": cox, "rsub": rsub, "d_out_um": d_out, "d_in_um": d_in}
+
+
+def le_target(match, lb_henry):
+    """Le from Re(Zin) = gm Le / C_be + w Le / Q + R(Lb) + rb + re = R_target at resonance.
+
+    With Lb + Le resonating C_be alone, gm / C_be is the gm w^2 (Lb + Le) of the usual form.
+    """
+    w = 2 * math.pi * match["f0_ghz"] * 1e9
+    q = match["q_coil"]
+    rest = match["r_target_ohm"] - w * lb_henry / q - match["rb_re_ohm"]
+    if rest <= 0:
+        raise BudgetError("the losses of Lb and Q1 alone exceed the input's target resistance")
+    return rest / (match["gm_s"] / (match["cbe_pF"] * 1e-12) + w / q)
+
+
+def budget(design):
+    match = design["match"]
+    f_hz = match["f0_ghz"] * 1e9
+    q = match["q_coil"]
+    coils = design["coil"]
+    lb = coils["lb"]["l_nh"] * 1e-9
+    target = le_target(match, lb)
+    strap = bar_inductance(design["strap"]["length_um"], design["strap"]["width_um"], design["strap"]["thickness_um"])
+    ground = bar_inductance(design["return"]["length_um"], design["return"]["width_um"], design["return"]["thickness_um"])
+    wire = strap + ground
+    if wire > target / 2:
+        raise BudgetError(f"L_wire {wire * 1e12:.1f} pH exceeds half of Le_target {target * 1e12:.1f} pH")
+    coil = target - strap - match["return_share"] * ground
+    if coil * 1e12 < SMALLEST_COIL_PH:
+        raise BudgetError(f"L_coil {coil * 1e12:.1f} pH is below the smallest coil the lumped model covers ({SMALLEST_COIL_PH} pH)")
+    values = {"le_target": target, "l_strap": strap, "l_return": ground, "l_wire": wire, "l_coil": coil}
+    for name, entry in coils.items():
+        l = coil if name == "le" else entry["l_nh"] * 1e-9
+        values[name] = coil_values(l, entry["turns"], entry["width_um"], entry["space_um"], f_hz, q)
+    return values
+
+
+def parameter_text(values, source):
+    lines = [f"* generated by scripts/gen_params.py from {source}; edit that file, not this one",
+             f".param le_target={values['le_target']:.6e} l_strap={values['l_strap']:.6e} "
+             f"l_return={values['l_return']:.6e} l_wire={values['l_wire']:.6e} l_coil={values['l_coil']:.6e}"]
+    for name in ("lb", "lc", "le"):
+        coil = values[name]
+        lines.append(f"* {name}: square spiral {coil['d_out_um']:.1f} um outside, {coil['d_in_um']:.1f} um inside")
+        lines.append(" ".join([f".param {name}_l={coil['l']:.6e}", f"{name}_rs={coil['rs']:.6e}", f"{name}_cs={coil['cs']:.6e}",
+                               f"{name}_cox={coil['cox']:.6e}", f"{name}_rsub={coil['rsub']:.6e}"]))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("design", type=Path)
+    parser.add_argument("output", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        values = budget(tomllib.loads(args.design.read_text()))
+    except BudgetError as error:
+        print(f"gen_params: {error}", file=sys.stderr)
+        return 1
+    args.output.write_text(parameter_text(values, args.design.as_posix()))
+    for key in ("le_target", "l_strap", "l_return", "l_coil"):
+        print(f"{key} = {values[key] * 1e12:.2f} pH", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
