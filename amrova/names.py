@@ -21,7 +21,8 @@ V_OUT = "v(vout)"
 V_SUPPLY = "v(vcc)"
 I_SUPPLY = "i(vcc)"
 IC1 = "i(ic1)"
-VCE = ("vce_q1", "vce_q2")
+# the x1 side and the helper collector diode are diode-connected, so Vce = Vbe there
+VCE = ("vce_q1", "vce_q2", "vce_xn", "vce_qref", "vce_helper")
 TRAN_PERIODS = 20
 # supply power with no signal: the tone starts at 1 ns
 TRAN_QUIET_WINDOW_S = (0.2e-9, 0.95e-9)

@@ -10,14 +10,16 @@ Rsrc rfin 0 50
 Xdut rfin rfout vcc 0 amrova
 Rload rfout 0 50
 
-* the largest step follows the ramp, so the 1 ms ramp stays short to simulate
-.tran {tramp/400} {tramp+tsettle} 0 {tramp/400}
+* the largest step follows the ramp up to 50 ns: the cell's snap-on near 2 V stops
+* ngspice with 'timestep too small' when it is entered from a longer step
+.param tmax={min(tramp/400, 50n)}
+.tran {tmax} {tramp+tsettle} 0 {tmax}
 
 .control
 run
-let tend = time[length(time) - 1]
-meas tran ic_amp find i(l.xdut.lstrap) at=$&tend
-let ic_ma = ic_amp*1000
-print ic_ma
+let last = length(time) - 1
+let ic_ma = i(l.xdut.lstrap)[last]*1000
+let vce1_v = v(xdut.xcore.xstage.c1)[last] - v(xdut.e1)[last]
+print ic_ma vce1_v
 .endc
 .end

@@ -16,10 +16,15 @@ Rload vout 0 50 noisy=0
 .control
 save v(vin) v(vout) v(vcc) vcc#branch l.xdut.lstrap#branch
 + v(xdut.e1) v(xdut.xcore.xstage.c1) v(xdut.c2)
++ v(xdut.xcore.xbias.cb) v(xdut.xcore.xbias.eb) v(xdut.xcore.xmirror.qc)
++ v(xdut.xcore.xmirror.hc) v(xdut.xcore.xmirror.he)
 tran 0.5p 8n 0 2p
 let ic1 = l.xdut.lstrap#branch
 let vce_q1 = v(xdut.xcore.xstage.c1) - v(xdut.e1)
 let vce_q2 = v(xdut.c2) - v(xdut.xcore.xstage.c1)
-write tran.raw v(vin) v(vout) v(vcc) i(vcc) ic1 vce_q1 vce_q2
+let vce_xn = v(xdut.xcore.xbias.cb) - v(xdut.xcore.xbias.eb)
+let vce_qref = v(xdut.xcore.xmirror.qc)
+let vce_helper = v(xdut.xcore.xmirror.hc) - v(xdut.xcore.xmirror.he)
+write tran.raw v(vin) v(vout) v(vcc) i(vcc) ic1 vce_q1 vce_q2 vce_xn vce_qref vce_helper
 .endc
 .end

@@ -170,3 +170,15 @@ value=5f
 }
 C {lab_pin.sym} 300 220 0 0 {name=l45 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 300 280 0 0 {name=l46 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rhigh.sym} 1200 400 0 0 {name=RBC
+w=0.5e-6
+l=36.8e-6
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1200 370 0 0 {name=l47 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 1200 430 0 0 {name=l48 sig_type=std_logic lab=gnd}
+T {r_bc: 100 kohm bleed, c1 cannot float up to vcas in the dead state} 1140 470 0 0 0.2 0.2 {}
