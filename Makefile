@@ -48,6 +48,9 @@ check: test
 	@echo "pending (signoff/pending):"; cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+BENCHES := tran sp noise spread p1db startup loop
+
 # the typical benches and the results table
 sim: setup all
-	signoff run signoff/amrova.toml --only spec -v 2>&1 | tee build/sim.log
+	@for bench in $(BENCHES); do signoff sim signoff/amrova.toml $$bench --corner tt --samples 0 || exit 1; done
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/amrova.sim.$$bench/spec/table.md; done

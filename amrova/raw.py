@@ -54,9 +54,12 @@ def _aliases(name: str) -> list[str]:
     out.append(m.group(1) if m else f"v({n})")
     m = re.fullmatch(r"i\((.+)\)", n)
     if m:
-        out.append(f"{m.group(1)}#branch")
+        out += [f"{m.group(1)}#branch", m.group(1)]
     elif n.endswith("#branch"):
         out.append(f"i({n[:-7]})")
+    else:
+        # ngspice writes a let vector made from a current as i(name)
+        out.append(f"i({n})")
     return out
 
 

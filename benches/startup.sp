@@ -10,9 +10,9 @@ Rsrc rfin 0 50
 Xdut rfin rfout vcc 0 amrova
 Rload rfout 0 50
 
-* the largest step follows the ramp up to 50 ns: the cell's snap-on near 2 V stops
+* the largest step follows the ramp up to 20 ns: the cell's snap-on near 2 V stops
 * ngspice with 'timestep too small' when it is entered from a longer step
-.param tmax={min(tramp/400, 50n)}
+.param tmax={min(tramp/400, 20n)}
 .tran {tmax} {tramp+tsettle} 0 {tmax}
 
 .control

@@ -17,6 +17,10 @@ tran 1p 4n 0 1p
 let ic1 = i(vmeas) + v(vout) * 0.1
 let vce_q1 = v(vout) + 1
 let vce_q2 = v(q2) + 0.005
-write tran.raw v(vin) v(vout) i(vcc) v(vcc) ic1 vce_q1 vce_q2
+* bias devices sit below the tone's peak
+let vce_xn = v(q2) - 0.1
+let vce_qref = v(q2) - 0.2
+let vce_helper = v(q2) - 0.3
+write tran.raw v(vin) v(vout) i(vcc) v(vcc) ic1 vce_q1 vce_q2 vce_xn vce_qref vce_helper
 .endc
 .end

@@ -26,3 +26,35 @@ Cin in series and Q1's re. The generator now uses Re(Zin) = gm Le / C_be + losse
 The machine's environment sets PDK to another kit, which overrode the Makefile's default.
 xschem then wrote 'IS MISSING' for every kit device and make still succeeded. The Makefile
 now fixes PDK to ihp-sg13g2 and fails on any 'IS MISSING' line.
+
+## Dead bias state left Vce1 above 1.6 V
+
+With the start-up injector removed, Q1 carried under 1 uA, but Vce1 sat at 2.0 to 2.35 V.
+With no PTAT current, vcas rose to vl = vcc and Q2 followed it as an emitter follower,
+charging Q1's collector. Two changes fix it. An NMOS (MNK) gated by the start-up detector
+node pulls vcas to gnd while the cell is dead and is off once the detector is released.
+A 100 kohm rhigh (RBC) from Q1's collector to gnd discharges that node, which otherwise
+holds its charge once Q2 is cut off.
+
+Recorded run, with the start-up branch's output left unconnected in a copy (the patch of
+the start-up fault) and the startup bench at 2.75 V: ff_cold gives Q1 -1e-8 mA and
+Vce1 0.54 V on both ramps; ff_hot gives Q1 3.9e-5 mA (10 ns ramp) and 7.4e-4 mA (1 ms ramp)
+with Vce1 1.35 V. Q1 stays below 0.1 mA and Vce1 below 1.6 V, so the dead state cannot pass
+the start-up row by avalanche.
+
+## The 1 ms ramp stopped ngspice at the cell's snap-on
+
+At ss_hot the PTAT cell sits in a partly-on state until the supply reaches about 2.02 V
+and then snaps to its operating point. With the largest step at tramp/400 (2.5 us),
+ngspice stopped there with 'timestep too small' whatever the integration method, and one
+tt mismatch sample failed the same way near 1.96 V. A copy with every HBT's self-heating
+off ran through and started at 6.9 mA, which points at the stiff thermal nodes. The
+startup deck now caps its largest step at 20 ns; every corner and all 30 samples start on
+both ramps. A 1 ms run takes about 25 s.
+
+## Choke noise over its budget
+
+A choke of three rhigh units (about 6.4 kohm) cost about 0.25 dB of NF by hand estimate,
+against a 0.1 dB budget. The choke is now seven units, R1 one unit before C_F and R2 six
+after it, and Qref's base string is 35 units of the same size. NF at tt fell from 1.58 to
+1.47 dB (sp and noise benches at tt, schematic).
