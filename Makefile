@@ -3,7 +3,7 @@ export PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := lna_stage ptat_bias bias_mirror
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
-PYTHON ?= .venv/bin/python
+PYTHON_BASE ?= python3.11
 
 .PHONY: all netlist params setup sim check test clean
 
@@ -26,7 +26,7 @@ clean:
 
 # project venv, outside HOME
 .venv/.done: pyproject.toml
-	python3.11 -m venv .venv
+	$(PYTHON_BASE) -m venv .venv
 	.venv/bin/pip install --quiet --upgrade pip
 	.venv/bin/pip install --quiet -e '.[test]'
 	touch $@
