@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+ROOT = Path(__file__).resolve().parents[1]
+
 # bench-only breaks: (subckt, instance, pin index, the node that drives it)
 BREAKS = {"helper": ("bias_mirror", "xqh", 2, "iref"), "ptat": ("ptat_bias", "xmpa", 2, "pg")}
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
@@ -53,21 +55,22 @@ vdd vcc 0 dc {os.environ['SIGNOFF_VDD']}
 xb iref vcas vl vcc 0 {ptat}
 xm iref b1 vcc 0 {mirror}
 xs rfin lb1 b1 e1 c2 vl rfout vcas vcc 0 lna_stage
-* source, load and coils of the bench
+* source, load, coils and emitter strap as in the IP
+.include {ROOT / 'spice' / 'coil.sp'}
+.include {ROOT / 'spice' / 'amrova_params.sp'}
 rsrc rfin 0 50
 rload rfout 0 50
-lb lb1 nb 1.5n
-rlb nb b1 5
-le e1 0 50p
-lc c2 vl 1n
-rlc c2 vl 400
+xlb lb1 b1 0 coil l={{lb_l}} rs={{lb_rs}} cs={{lb_cs}} cox={{lb_cox}} rsub={{lb_rsub}}
+xlc vl c2 0 coil l={{lc_l}} rs={{lc_rs}} cs={{lc_cs}} cox={{lc_cox}} rsub={{lc_rsub}}
+lstrap e1 e1c {{l_strap}}
+xle e1c 0 0 coil l={{le_l}} rs={{le_rs}} cs={{le_cs}} cox={{le_cox}} rsub={{le_rsub}}
 * probe: {driver} drives, ly is the input that it drove
 vi {driver} ly dc 0 ac 1
 ii 0 {driver} dc 0 ac 0
 .control
 set num_threads=1
 op
-let ie = le#branch
+let ie = lstrap#branch
 echo "q1_ma $&ie"
 ac dec 40 1 100g
 let v1 = v({driver})

@@ -29,7 +29,7 @@ it. Where a covering row is not met yet, the pending list says so.
      - A bleed resistor at the helper emitter holds Q1's base to gnd in every state. The
        start-up floor is 2 mA.
      - rows startup and startup_mismatch; a recorded run with the start-up branch removed
-       (see the design notes)
+       (design notes, section "Dead bias state left Vce1 above 1.6 V")
    * - R3
      - A bypass MIM on the helper emitter puts a pole near 48 MHz inside the helper loop,
        leaving under 15 deg of phase margin.

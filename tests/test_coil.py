@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from amrova.raw import read_raw
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
@@ -12,15 +14,6 @@ CASES = ROOT / "tests" / "cases"
 def parameters():
     text = (ROOT / "spice" / "amrova_params.sp").read_text()
     return {key: float(value) for key, value in re.findall(r"(\w+)=([-+0-9.eE]+)", text)}
-
-
-def read_ascii_y11(path):
-    text = path.read_text()
-    points = int(re.search(r"No\. Points:\s*(\d+)", text)[1])
-    body = text.split("Values:", 1)[1].split()
-    numbers = [complex(*map(float, word.split(","))) for word in body if "," in word]
-    assert len(numbers) == 2 * points
-    return np.array(numbers[0::2]).real, np.array(numbers[1::2])
 
 
 def coil_quality(tmp_path, name, celsius):
@@ -33,7 +26,8 @@ def coil_quality(tmp_path, name, celsius):
     (tmp_path / "coil.sp").write_text(deck)
     run = subprocess.run(["ngspice", "-b", "coil.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
-    frequency, y11 = read_ascii_y11(tmp_path / "coil_y11.raw")
+    raw = read_raw(tmp_path / "coil_y11.raw")
+    frequency, y11 = raw.real("frequency"), raw.vector("y11")
     y = np.interp(5.9e9, frequency, y11.real) + 1j * np.interp(5.9e9, frequency, y11.imag)
     return -y.imag / y.real, values
 

@@ -69,6 +69,7 @@ mismatch rows use 30 fixed-seed samples at tt.
 | S21, 30 mismatch samples | >= 12 dB | | 16.57 dB |
 | S11, 30 mismatch samples | <= -8 dB | | -20.1 dB |
 | NF, 30 mismatch samples | <= 4.0 dB | | 1.49 dB |
+| Q1 current after both ramps, 30 mismatch samples | >= 2 mA | | 5.39 mA |
 | Stretch: NF at tt | <= 3.0 dB | 1.47 dB | |
 | Stretch: input P1dB at tt | >= -20 dBm | -11.8 dBm | |
 | Model against transistors, S21 | <= 0.5 dB | not built | |
@@ -91,3 +92,5 @@ make check   # what CI runs: build, pytest, then signoff run on every configurat
 xschem, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is
 on the pending list. CI is `.ci/run`, which calls `make check` and passes with an empty HOME.
+A whole CI run took 312 s on 8 cores (pytest, then `signoff run` with its start-up fault),
+measured on a clean clone of this tree.
