@@ -42,7 +42,7 @@ def ptat_bias():
         mos("MPN", "pmos", "nd", "pg", "vcc", "vcc", "10u", "2u", 1, "feeds the sink diode"),
         mos("MND", "nmos", "nd", "nd", "gnd", "gnd", "10u", "2u", 2, "sink diode"),
         mos("MNC", "nmos", "vcas", "nd", "gnd", "gnd", "40u", "2u", 8, "vcas sink, about 60 uA PTAT"),
-        res("RC", "rppd", "vl", "vcas", "1u", "10.5u", "2.8 kohm: vcas 0.17 V under vl at 27 C"),
+        res("RC", "rppd", "vl", "vcas", "1u", "10.5u", "2.8 kohm: vcas 0.20 V under vl at 27 C"),
         mos("MNS", "nmos", "st", "nd", "gnd", "gnd", "5u", "2u", 1, "holds start-up off when running"),
         mos("MPS", "pmos", "st", "gnd", "vcc", "vcc", "0.3u", "20u", 1, "weak pull-up, about 1 uA"),
         mos("MNI", "nmos", "pg", "st", "gnd", "gnd", "0.5u", "4u", 1, "start-up injector"),

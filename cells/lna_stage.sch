@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ports} -440 -660 0 0 0.3 0.3 {}
-T {q1: four nx=5 in parallel, rb + re ~ 7 ohm for noise, four draws for mismatch} -40 80 0 0 0.2 0.2 {}
+T {q1: four nx=5 in parallel, rb + re ~ 5 ohm at bias for noise, four draws for mismatch} -40 80 0 0 0.2 0.2 {}
 T {q2: cascode, two nx=5, about 3 mA each} -40 -130 0 0 0.2 0.2 {}
 T {cin: 3.75 pF dc block, -7 ohm at 5.9 GHz} 560 60 0 0 0.2 0.2 {}
 T {cbe: 0.14 pF on c_pi, trades lb loss against gain} 560 90 0 0 0.2 0.2 {}

@@ -158,7 +158,7 @@ T {vcas sink, about 60 uA PTAT} 840 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1200 780 0 0 {name=RC w=1u l=10.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 750 0 0 {name=l105 sig_type=std_logic lab=vl}
 C {lab_pin.sym} 1200 810 0 0 {name=l106 sig_type=std_logic lab=vcas}
-T {2.8 kohm: vcas 0.17 V under vl at 27 C} 1140 840 0 0 0.15 0.15 {}
+T {2.8 kohm: vcas 0.20 V under vl at 27 C} 1140 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 780 0 0 {name=MNS l=2u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 750 0 0 {name=l107 sig_type=std_logic lab=st}
 C {lab_pin.sym} 1480 780 0 1 {name=l108 sig_type=std_logic lab=nd}

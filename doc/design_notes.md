@@ -56,5 +56,6 @@ both ramps. A 1 ms run takes about 25 s.
 
 A choke of three rhigh units (about 6.4 kohm) cost about 0.25 dB of NF by hand estimate,
 against a 0.1 dB budget. The choke is now seven units, R1 one unit before C_F and R2 six
-after it, and Qref's base string is 35 units of the same size. NF at tt fell from 1.58 to
-1.47 dB (sp and noise benches at tt, schematic).
+after it, and Qref's base string is 35 units of the same size. With this change and the
+dead-state clamp made together, NF at tt fell from 1.58 to 1.47 dB (noise bench at tt,
+schematic).
