@@ -11,7 +11,12 @@ all: netlist params
 
 # leaf netlists from the xschem sources
 # xschem comments out its top cell's .subckt and .ends lines, so they are restored here.
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/cells/lna_core.spice
+
+# the drawn core's schematic: the three leaves under lna_core, without the estimated wire
+# loads, which the extraction replaces
+build/cells/lna_core.spice: spice/lna_core.sp $(NETLISTS)
+	cat $^ | grep -v '^Cwire_' >$@
 
 build/cells/%.spice: cells/%.sch Makefile
 	@mkdir -p $(@D) $(HOME)/.xschem
