@@ -75,6 +75,13 @@ def copy_run(src, dst):
     return dst
 
 
+def damage(path, how):
+    if how == "missing":
+        path.unlink()
+    else:
+        truncate(path)
+
+
 @pytest.fixture(scope="module", params=["fwd", "rev"])
 def sp_run(request, tmp_path_factory):
     return request.param, run_case(f"pad_sp_{request.param}.cir", tmp_path_factory.mktemp("sp"))
@@ -147,10 +154,7 @@ def test_sp_post(sp_run):
 @pytest.mark.parametrize("how", ["missing", "truncated"])
 def test_sp_fails_on_bad_file(sp_run, tmp_path, damaged, how):
     folder = copy_run(sp_run[1], tmp_path)
-    if how == "missing":
-        (folder / damaged).unlink()
-    else:
-        truncate(folder / damaged)
+    damage(folder / damaged, how)
     with pytest.raises(MeasureError):
         sp_figures(folder / names.SP_WIDE_RAW, folder / names.SP_BAND_RAW)
     r = post("sp", folder)
@@ -184,10 +188,7 @@ def test_nf_orders_differ(noise_run):
 @pytest.mark.parametrize("how", ["missing", "truncated"])
 def test_noise_fails_on_bad_file(noise_run, tmp_path, how):
     folder = copy_run(noise_run[1], tmp_path)
-    if how == "missing":
-        (folder / names.NOISE_RAW).unlink()
-    else:
-        truncate(folder / names.NOISE_RAW)
+    damage(folder / names.NOISE_RAW, how)
     with pytest.raises(MeasureError):
         nf_db(folder / names.NOISE_RAW)
     assert post("noise", folder).returncode != 0
@@ -229,10 +230,7 @@ def test_tran_parts(tran_run):
 @pytest.mark.parametrize("how", ["missing", "truncated"])
 def test_tran_fails_on_bad_file(tran_run, tmp_path, how):
     folder = copy_run(tran_run[1], tmp_path)
-    if how == "missing":
-        (folder / names.TRAN_RAW).unlink()
-    else:
-        truncate(folder / names.TRAN_RAW)
+    damage(folder / names.TRAN_RAW, how)
     with pytest.raises(MeasureError):
         tran_figures(folder / names.TRAN_RAW)
     assert post("tran", folder).returncode != 0
