@@ -5,7 +5,7 @@ LEAVES := lna_stage ptat_bias bias_mirror
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 PYTHON_BASE ?= python3.11
 
-.PHONY: all netlist params setup sim check test clean
+.PHONY: all netlist params setup sim check test clean kit-rules
 
 all: netlist params
 
@@ -38,10 +38,23 @@ clean:
 
 setup: .venv/.done
 
+# the drawn core; while empty, the generator keeps the planned strap bar of design/amrova.toml.
+# Set to build/layout/lna_core.gds once the layout target builds it: the strap is then measured
+# from its shapes and kit-rules builds it first.
+LAYOUT :=
+STRAP := $(if $(LAYOUT),build/layout/strap.toml)
+
 params: spice/amrova_params.sp
 
-spice/amrova_params.sp: design/amrova.toml scripts/gen_params.py
-	python3 scripts/gen_params.py design/amrova.toml $@
+spice/amrova_params.sp: design/amrova.toml scripts/gen_params.py $(STRAP)
+	python3 scripts/gen_params.py design/amrova.toml $@ $(if $(STRAP),--strap $(STRAP))
+
+build/layout/strap.toml: $(LAYOUT) scripts/strap_inductance.py scripts/gen_params.py design/amrova.toml .venv/.done
+	.venv/bin/python scripts/strap_inductance.py $< $@
+
+# the project's own LU.b and wide-metal spacing measurement; fails on a missing GDS
+kit-rules: .venv/.done $(LAYOUT)
+	.venv/bin/python scripts/kit_rules.py build/layout/lna_core.gds
 
 test: setup all
 	.venv/bin/python -m pytest -q tests

@@ -49,7 +49,7 @@ def test_le_target_meets_the_resonance_equation():
 def test_budget_adds_up():
     values = gen_params.budget(design())
     assert values["l_wire"] == pytest.approx(values["l_strap"] + values["l_return"])
-    assert values["l_coil"] + values["l_strap"] + design()["match"]["return_share"] * values["l_return"] == pytest.approx(values["le_target"])
+    assert values["l_coil"] + values["l_strap"] + values["return_share"] * values["l_return"] == pytest.approx(values["le_target"])
     assert values["l_wire"] <= values["le_target"] / 2
 
 
@@ -67,11 +67,65 @@ def test_guard_fails_on_a_coil_too_small():
         gen_params.budget(values)
 
 
-def test_generator_output_is_committed(tmp_path):
+def test_load_resistance_of_the_rppd_load():
+    # 260 ohm/sq x 2.8 / 10 plus two ends of 35 ohm um / 10 um
+    assert gen_params.load_resistance(design()["load"]) == pytest.approx(79.8, abs=0.01)
+
+
+def test_return_share_is_the_port_side_of_the_split():
+    # 120 ohm beside 600 ohm is 100 ohm against 50 ohm: two thirds leave through the port
+    assert gen_params.return_share(120.0, 600.0, 50.0) == pytest.approx(2 / 3, rel=1e-9)
+    assert gen_params.return_share(600.0, 120.0, 50.0) == pytest.approx(2 / 3, rel=1e-9)
+    assert gen_params.return_share(30.0, 1e12, 50.0) == pytest.approx(0.375, rel=1e-9)
+
+
+def test_return_share_of_the_design():
+    values = gen_params.budget(design())
+    # Lc of 3 nH at Q = 10 is about 1.1 kohm in parallel at 5.9 GHz
+    assert values["r_lc"] == pytest.approx(1175.0, rel=0.01)
+    assert values["return_share"] == pytest.approx(0.599, abs=0.003)
+
+
+def test_measured_strap_replaces_the_planned_bar():
+    planned = gen_params.budget(design())
+    measured = gen_params.budget(design(), {"bar": [{"length_um": 25.0, "width_um": 10.0, "thickness_um": 3.0},
+                                                    {"length_um": 40.0, "width_um": 10.0, "thickness_um": 3.0}]})
+    assert measured["l_strap"] == pytest.approx(28.93e-12, rel=2e-3)
+    assert measured["l_return"] == planned["l_return"]
+    assert measured["l_coil"] == pytest.approx(planned["l_coil"] - (28.93e-12 - 26.85e-12), rel=2e-3)
+
+
+def test_long_measured_strap_fails():
+    with pytest.raises(gen_params.BudgetError, match="exceeds half"):
+        gen_params.budget(design(), {"bar": [{"length_um": 150.0, "width_um": 20.0, "thickness_um": 3.0}]})
+
+
+@pytest.mark.parametrize("table", [{}, {"bar": []}, {"bar": [{"length_um": 60.0, "width_um": 20.0}]},
+                                   {"bar": [{"length_um": -60.0, "width_um": 20.0, "thickness_um": 3.0}]}])
+def test_garbled_strap_table_fails(table):
+    with pytest.raises(gen_params.BudgetError):
+        gen_params.budget(design(), table)
+
+
+def test_header_names_the_strap_source(tmp_path):
     output = tmp_path / "params.sp"
     assert gen_params.main([str(ROOT / "design" / "amrova.toml"), str(output)]) == 0
+    assert "* strap: the planned bar of" in output.read_text()
+    table = tmp_path / "strap.toml"
+    table.write_text("[[bar]]\nlength_um = 60.0\nwidth_um = 20.0\nthickness_um = 3.0\n")
+    assert gen_params.main([str(ROOT / "design" / "amrova.toml"), str(output), "--strap", str(table)]) == 0
+    assert "* strap: measured from the drawn core" in output.read_text()
+    assert gen_params.main([str(ROOT / "design" / "amrova.toml"), str(output), "--strap", str(tmp_path / "absent.toml")]) == 1
+
+
+def test_generator_output_is_committed(tmp_path):
     committed = (ROOT / "spice" / "amrova_params.sp").read_text()
-    assert output.read_text().splitlines()[1:] == committed.splitlines()[1:]
+    arguments = [str(ROOT / "design" / "amrova.toml"), str(tmp_path / "params.sp")]
+    source = committed.splitlines()[1]
+    if "measured from the drawn core" in source:
+        arguments += ["--strap", str(ROOT / source.split("core, ")[1].split(";")[0])]
+    assert gen_params.main(arguments) == 0
+    assert (tmp_path / "params.sp").read_text().splitlines()[2:] == committed.splitlines()[2:]
 
 
 @pytest.mark.parametrize("name", ["lb", "lc", "le"])

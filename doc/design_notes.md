@@ -59,3 +59,39 @@ against a 0.1 dB budget. The choke is now seven units, R1 one unit before C_F an
 after it, and Qref's base string is 35 units of the same size. With this change and the
 dead-state clamp made together, NF at tt fell from 1.58 to 1.47 dB (noise bench at tt,
 schematic).
+
+## Return share taken from the old 40 ohm load
+
+The Le budget counted the ground return at a share of 0.44, which is R_L / (R_L + 50 ohm)
+for the first 40 ohm load. After R_L was raised to about 80 ohm, the share was not updated,
+so the coil was sized about 2 pH too large. The generator now computes the share from the
+design inputs. R_L is 79.8 ohm (rppd at 260 ohm/sq, w 10 um, l 2.8 um, plus the kit model's
+two end resistances of 3.5 ohm), the Lc coil's parallel resistance at 5.9 GHz is 1174.7 ohm,
+and the 50 ohm port takes a share of 0.599. Le_target stays 102.11 pH (strap 26.85 pH and
+return 12.56 pH, both planned bars), and the Le coil falls from 69.73 to 67.73 pH. Run:
+`make params` (generator only, no simulation).
+
+## LU.b measured at the nearest point of an N+ area
+
+The kit deck's LU.b flags an N+ area only when no part of it lies within 20 um of a tie, so
+an area whose near end passes and whose far end is 21 um away is clean there. The
+specification asks that every part lie within 20 um. scripts/kit_rules.py therefore takes
+the farthest point of each area, by bisection on the radius at which the ties grown by a
+disk cover the whole area. In the kit's npn13G2 cell the collector stripe is 1.80 um from
+the cell's own p+ ring at its near edge and 2.10 um at its far edge, and the script reports
+2.10 um. Run: tests/test_kit_rules.py on the kit's cell.
+
+On a small layout holding an N+ area from 1 to 21 um beside a tie, a Metal1 neighbour at
+0.21 um over 1.1 um of a 0.4 um line, and a TopMetal2 neighbour at 4.9 um over 51 um of a
+5.5 um line (with cases just short of each width and run), the kit deck (tables metal1,
+topmetal2 and latchup, one thread) flags M1.e and TM2.bR once each and passes the N+ area.
+The script flags the same two pairs and LU.b at 21.0 um. Run: the kit's run_drc.py and
+scripts/kit_rules.py by hand on that layout, not committed.
+
+## LU.b run time on many N+ areas
+
+The first version of the LU.b measurement bisected each N+ area on its own. A layout of
+40 npn13G2 cells and 200 small N+ areas took 80 s. The bisection now runs once on all N+
+areas together, and the N+ areas beyond 20 um are counted from one pass at the limit, so
+the same layout takes about 7 s. Run: a hand-made layout in KLayout's Python module, not
+committed.
