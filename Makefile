@@ -5,7 +5,7 @@ LEAVES := lna_stage ptat_bias bias_mirror
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 PYTHON_BASE ?= python3.11
 
-.PHONY: all netlist params setup sim check test clean
+.PHONY: all netlist params setup sim check test clean layout layout-png
 
 all: netlist params
 
@@ -25,6 +25,19 @@ build/cells/%.spice: cells/%.sch Makefile
 	rm -f $(@D)/$*.raw.spice
 	grep -q '^\.subckt $* ' $@
 	! grep -n 'IS MISSING' $@
+
+# the drawn core: kit PCells placed and wired by one script, written by Magic
+KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.py layout/pcell.py $(NETLISTS) build/cells/lna_core.spice
+	python3 layout/lna_core.py
+
+# the committed picture of the layout
+layout-png: build/layout/lna_core.gds
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=doc/lna_core_layout.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,13 @@
+# run as: klayout -zz -r layout/render.py -rd gds=build/layout/lna_core.gds -rd png=doc/lna_core_layout.png
+import os
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.zoom_fit()
+view.save_image(png, int(size) if "size" in globals() else 1100, int(size) if "size" in globals() else 1100)
