@@ -153,7 +153,7 @@ VIAS = {"via1": ("metal1", "metal2", 0.0), "via2": ("metal2", "metal3", 0.0),
         "via5": ("metal5", "metal6", 0.1), "via6": ("metal6", "metal7", 0.5)}
 PAD = 0.4           # via1/via2 box on a strap
 STRAP = 0.4         # metal2 strap width
-WIDE = {"gnd": 2.0, "vcc": 2.0, "vl": 2.0, "c2": 2.0, "xstage/c1": 2.0}
+WIDE = {"gnd": 2.0, "vcc": 2.0, "vl": 2.0, "c2": 2.0, "xstage/c1": 2.0, "b1": 2.0}
 
 
 def track_width(net):
@@ -176,6 +176,8 @@ class Placed:
             self.y = row_y + dy + by0 + by1
         self.pins = []                   # (net, x, y, direction, width)
         self.art = Drawing()             # pads, bars and tabs, moved with the device
+        self.edges = []                  # (net, x, y, edge): pins drawn straight to an edge
+        self.pads = []                   # (net, box) of each via1 pad
         self.extent = [self.x + bx0, row_y + dy + by0, self.x + bx1, row_y + dy + by1]
 
     def at(self, lx, ly):
@@ -192,10 +194,16 @@ class Placed:
 
 
 def pin_pad(drawing, placed, net, lx, ly, direction, width=STRAP):
-    """A via1 pad on metal1 at a local point; the strap leaves it in a direction."""
+    """A via1 pad on metal1 at a local point; the strap leaves it in a direction.
+    Nets that carry the stage's current get two cuts, the pad grown towards the strap."""
     x, y = placed.at(lx, ly)
-    drawing.via("via1", x, y, PAD, PAD)
-    placed.grow(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+    height = PAD
+    if net in WIDE:
+        height = 0.9
+        y += (height - PAD) / 2 * (1 if placed.direction(direction) == "up" else -1)
+    drawing.via("via1", x, y, PAD, height)
+    placed.grow(x - PAD / 2, y - height / 2, x + PAD / 2, y + height / 2)
+    placed.pads.append((net, [x - PAD / 2, y - height / 2, x + PAD / 2, y + height / 2]))
     placed.pins.append((net, x, y, placed.direction(direction), width))
 
 
@@ -261,7 +269,10 @@ def draw_res(drawing, placed, spec):
     ends = sorted(s["metal1"], key=lambda r: r[1])
     first, second = placed.device["nets"][:2]
     for net, r, direction in ((first, ends[0], "down"), (second, ends[-1], "up")):
-        pin_pad(drawing, placed, net, (r[0] + r[2]) / 2, (r[1] + r[3]) / 2, direction)
+        count = max(1, int((r[2] - r[0]) / 1.6))   # wide resistors: a strap every 1.6 um
+        for k in range(count):
+            lx = r[0] + (r[2] - r[0]) * (k + 0.5) / count
+            pin_pad(drawing, placed, net, lx, (r[1] + r[3]) / 2, direction)
 
 
 def draw_cap(drawing, placed, spec):
@@ -287,14 +298,20 @@ def draw_cap(drawing, placed, spec):
         xa, ya = placed.at(lx, edge - sign * 1.5)
         xb, yb = placed.at(lx, end + sign * 1.0)
         xc, yc = placed.at(lx, end)
+        edge = spec.get("edge", {}).get(which)
         if which == "top":
             drawing.box("metal6", xa - 1.0, ya, xb + 1.0, yb)
-            drawing.stack(2, 6, xc, yc)
+            if not edge:
+                drawing.stack(2, 6, xc, yc)
         else:
             drawing.box("metal5", xa - 1.0, ya, xb + 1.0, yb)
-            drawing.stack(2, 5, xc, yc)
+            drawing.stack(2, 5, xc, yc) if not edge else drawing.via("via5", xc, yc, 1.0, 1.0)
         placed.grow(xa - 1.0, ya, xb + 1.0, yb)
-        placed.pins.append((net, xc, yc, direction, STRAP))
+        if edge:
+            # an RF pin: on TopMetal1 straight to the edge of the core
+            placed.edges.append((net, xc, yc, edge))
+        else:
+            placed.pins.append((net, xc, yc, direction, STRAP))
 
 
 def draw_tap(drawing, placed, spec):
@@ -319,10 +336,11 @@ ROWS = [
             ("mirror/qr1", 0.7, {}), ("mirror/qr2", 0.7, {}), ("mirror/qr3", 0.7, {}),
             ("mirror/qr4", 0.7, {}),
             ("tap:rf", 2.0, {"kind": "ptap", "w": 4.0, "side": "down", "dy": -2.0}),
-            ("stage/cin", 6.0, {"tabs": {"top": "down", "bottom": "down"}, "dy": -3.0})]),
+            ("stage/cin", 6.0, {"tabs": {"top": "down", "bottom": "down"}, "dy": -3.0,
+                                "edge": {"top": "bottom", "bottom": "bottom"}})]),
     ("cascode", [("stage/q2a", 20.0, {"emitter": "down"}), ("stage/q2b", 0.7, {"emitter": "down"}),
                  ("stage/rbc", 12.0, {}), ("stage/rl", 4.0, {}), ("stage/rd", 4.0, {}),
-                 ("stage/cout", 6.0, {"tabs": {"top": "up", "bottom": "down"}})]),
+                 ("stage/cout", 6.0, {"tabs": {"top": "up", "bottom": "down"}, "edge": {"bottom": "right"}})]),
     ("decoupling", [("stage/ccas", 2.0, {}), ("stage/cd", 6.0, {}), ("mirror/cf", 6.0, {}),
                     ("mirror/cc", 6.0, {}), ("mirror/cs", 6.0, {})]),
     ("ptat_low", [("bias/qb1", 2.0, {"emitter": "down"})] +
@@ -411,6 +429,8 @@ def shift(placed, dy):
     placed.extent[1] += dy
     placed.extent[3] += dy
     placed.pins = [(n, x, y + dy, d, w) for n, x, y, d, w in placed.pins]
+    placed.edges = [(n, x, y + dy, e) for n, x, y, e in placed.edges]
+    placed.pads = [(n, [b[0], b[1] + dy, b[2], b[3] + dy]) for n, b in placed.pads]
 
 
 def local_nets(rows):
@@ -508,6 +528,7 @@ def route(rows, drawing):
                 span = spans[(channel, net)]
                 span[0], span[1] = min(span[0], x - width / 2), max(span[1], x + width / 2)
     fill_notches(drawing, straps + [(net, b[0], b[1], b[2], b[3]) for net, b in pads(rows)])
+    strap_spans = {key: tuple(value) for key, value in spans.items()}
     right = max(p.extent[2] for _, row in rows for p in row)
     left = min(p.extent[0] for _, row in rows for p in row)
     # trunks for nets in more than one channel, and for nets that leave at the top
@@ -528,16 +549,14 @@ def route(rows, drawing):
         for c in channels_of[net]:
             spans[(c, net)][1] = max(spans[(c, net)][1], tx + w / 2)
             drawing.via("via3", tx, tracks[(c, net)], w, track_width(net))
-    return {"tracks": tracks, "spans": spans, "trunks": trunk_x, "left": left, "right": right,
+    return {"tracks": tracks, "spans": spans, "strap_spans": strap_spans, "trunks": trunk_x, "left": left, "right": right,
             "gutter_end": gutter_end, "top": top, "orders": orders}
 
 
 def pads(rows):
     for _, row in rows:
         for p in row:
-            for net, x, y, _, _ in p.pins:
-                if p.device["model"] != "cap_cmim":
-                    yield net, (x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+            yield from p.pads
 
 
 def fill_notches(drawing, pieces, space=0.22):
@@ -612,23 +631,41 @@ def draw_pins(drawing, plan, rows, chip):
     ty = tracks[(0, "gnd")]
     spans[(0, "gnd")][0] = min(spans[(0, "gnd")][0], left + 1.0)
     pin_stack(drawing, "gnd", left + 1.5, ty, (left, ty - 1.5, left + 3.0, ty + 1.5))
-    # Lb's pins and rfin on the bottom edge, under their straps
-    for net in ("b1", "lb1", "rfin"):
-        ty = tracks[(0, net)]
-        x0, x1 = spans[(0, net)]
-        x = (x0 + x1) / 2 if net == "b1" else x0 + 0.2
-        if net != "b1":
-            spans[(0, net)][0] = x - 1.0
-        pin_stack(drawing, net, x, ty, (x - 1.5, bottom, x + 1.5, ty + 1.5))
-    # Lc's pins, rfout and vcc on the right edge, from one track each
-    for net, channel in RIGHT_PINS:
-        ty = tracks[(channel, net)]
+    # b1: its track doubled on TopMetal2, the pin under Q1 on the bottom edge
+    ty = tracks[(0, "b1")]
+    x0, x1 = plan["strap_spans"][(0, "b1")]
+    drawing.box("metal7", x0, ty - 1.5, x1, ty + 1.5)
+    count = max(2, int((x1 - x0) / 12))
+    for k in range(count):
+        drawing.stack(3, 7, x0 + 1.5 + (x1 - x0 - 3.0) * k / (count - 1), ty)
+    x = (x0 + x1) / 2
+    pad = (x - 1.5, bottom, x + 1.5, ty)
+    drawing.box("metal7", *pad)
+    drawing.labels.append(("b1", "metal7", pad, True))
+    # rfin, lb1 and rfout straight from Cin's and Cout's tabs on TopMetal1
+    for _, row in rows:
+        for p in row:
+            for net, x, y, edge in p.edges:
+                if edge == "bottom":
+                    pad = (x - 1.0, bottom, x + 1.0, y + 1.0)
+                else:
+                    pad = (x - 1.0, y - 1.0, right, y + 1.0)
+                drawing.box("metal6", *pad)
+                drawing.labels.append((net, "metal6", pad, True))
+    # Lc's pins and vcc on the right edge, each from one of its tracks, clear of the others
+    taken = [y for _, row in rows for p in row for _, _, y, e in p.edges if e == "right"]
+    for net in RIGHT_PINS:
+        choices = sorted((c, y) for (c, n), y in tracks.items() if n == net)
+        free = [(c, y) for c, y in choices if all(abs(y - t) > 5.0 for t in taken)]
+        if not free:
+            raise SystemExit("no track of %s reaches the right edge clear of the other pins" % net)
+        channel, ty = free[0]
+        taken.append(ty)
         spans[(channel, net)][1] = right - 0.5
         pin_stack(drawing, net, right - 1.5, ty, (right - 3.0, ty - 1.5, right, ty + 1.5))
 
 
-# right-edge pins: (net, channel whose track reaches the edge)
-RIGHT_PINS = [("rfout", 1), ("c2", 2), ("vl", 3), ("vcc", 8)]
+RIGHT_PINS = ["c2", "vl", "vcc"]
 
 
 def label_probed(drawing, plan):
