@@ -352,11 +352,9 @@ ROWS = [
      [("bias/qb%d" % k, 0.7, {"emitter": "up"}) for k in (10, 11, 12)] +
      [("bias/qa2", 0.7, {"emitter": "up"})] +
      [("bias/qb%d" % k, 0.7, {"emitter": "up"}) for k in (13, 14, 15, 16)]),
-    ("strings", [("mirror/rb1", 2.0, {})] +
-     [("mirror/rb%d" % k, 1.0, {"mirrored": k % 2 == 0}) for k in range(2, 36)] +
-     [("mirror/rk1", 1.0, {})] +
-     [("mirror/rk%d" % k, 1.0, {"mirrored": k % 2 == 0}) for k in range(2, 8)] +
-     [("bias/re", 4.0, {}), ("bias/rc", 4.0, {}), ("mirror/rls", 4.0, {})]),
+    # Qref's base string and the choke: units of one rhigh, side by side, as many as the netlist has
+    ("strings", [("chain:mirror/rb", 2.0, {}), ("chain:mirror/rk", 1.0, {}),
+                 ("bias/re", 4.0, {}), ("bias/rc", 4.0, {}), ("mirror/rls", 4.0, {})]),
     ("long", [("bias/rsa", 2.0, {}), ("bias/rsb", 1.0, {}), ("bias/rsh", 4.0, {}),
               ("mirror/rbl", 4.0, {})]),
     ("nmos", [("bias/mnd", 10.0, {}), ("bias/mnc", 2.0, {}), ("bias/mns", 2.0, {}),
@@ -380,15 +378,41 @@ def tap_shapes(kind, width):
     return make_pcell(pcell, {"w": "%gu" % width, "l": "1u"})
 
 
+def expand(entries, devices):
+    """A chain entry becomes its numbered units, every other one upside down."""
+    out = []
+    for name, gap, spec in entries:
+        if not name.startswith("chain:"):
+            out.append((name, gap, spec))
+            continue
+        prefix = name[len("chain:"):]
+        leaf, stem = prefix.split("/")
+        units = sorted((int(key[len(leaf) + 3 + len(stem):]), key) for key in devices
+                       if key.startswith("x%s/x%s" % (leaf, stem)) and key[len(leaf) + 3 + len(stem):].isdigit())
+        for k, (_, key) in enumerate(units):
+            out.append(("%s/%s" % (leaf, key.split("/x")[1]), gap if k == 0 else 1.0, dict(spec, mirrored=k % 2 == 1)))
+    return out
+
+
 def place(devices, drawing, options):
     """Rows from the table; returns the placed devices, row by row."""
     rows, row_y = [], 0.0
-    for index, (row_name, entries) in enumerate(ROWS):
+    table = [(row_name, expand(entries, devices)) for row_name, entries in ROWS]
+    spill = [(key[1:].replace("/x", "/"), 2.0, {}) for key in sorted(devices)
+             if key[1:].replace("/x", "/") not in {n for _, entries in table for n, _, _ in entries}]
+    if spill:
+        print("note: not in the placement table, put in a row of their own: " + " ".join(n for n, _, _ in spill))
+        table.append(("spill", spill))
+    for index, (row_name, entries) in enumerate(table):
         placed_row, cursor, by_name = [], 0.0, {}
         for name, gap, spec in entries:
             if name.startswith("tap:"):
                 continue
-            device = devices.pop("x" + name.replace("/", "/x"))
+            key = "x" + name.replace("/", "/x")
+            if key not in devices:
+                print("note: %s is not in the netlist; left out" % name)
+                continue
+            device = devices.pop(key)
             shapes = make_pcell(*pcell_of(device))
             placed = Placed(name, device, shapes, cursor + gap, 0.0, spec.get("mirrored", False),
                             spec.get("dy", 0.0))
@@ -403,7 +427,8 @@ def place(devices, drawing, options):
             if name in options.get("without", ()):
                 continue
             if "under" in spec:
-                first, last = (by_name[n] for n in spec["under"])
+                group = [by_name[n] for n in spec["under"] if n in by_name]
+                first, last = group[0], group[-1]
                 x0, x1 = first.extent[0] - 1.0, last.extent[2] + 1.0
             else:
                 x0 = cursor + gap
@@ -672,7 +697,8 @@ def label_probed(drawing, plan):
     for net in PROBED:
         found = [(c, n) for (c, n) in plan["tracks"] if n == net]
         if not found:
-            raise SystemExit("probed net %s has no track" % net)
+            print("note: probed net %s is not in the netlist; no label" % net)
+            continue
         channel = found[0][0]
         x0, x1 = plan["spans"][(channel, net)]
         ty, tw = plan["tracks"][(channel, net)], track_width(net)
