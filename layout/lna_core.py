@@ -335,14 +335,17 @@ ROWS = [
             ("stage/q1c", 0.7, {"emitter": "e1"}), ("stage/q1d", 0.7, {"emitter": "e1"}),
             ("mirror/qr1", 0.7, {}), ("mirror/qr2", 0.7, {}), ("mirror/qr3", 0.7, {}),
             ("mirror/qr4", 0.7, {}),
-            ("tap:rf", 2.0, {"kind": "ptap", "w": 4.0, "side": "down", "dy": -2.0}),
-            ("stage/cin", 6.0, {"tabs": {"top": "down", "bottom": "down"}, "dy": -3.0,
-                                "edge": {"top": "bottom", "bottom": "bottom"}})]),
+            ("tap:rf", 2.0, {"kind": "ptap", "w": 4.0, "side": "down", "dy": -2.0})]),
+    # Q2 over Q1 in a low row, so that c1 and c2 stay short
     ("cascode", [("stage/q2a", 20.0, {"emitter": "down"}), ("stage/q2b", 0.7, {"emitter": "down"}),
-                 ("stage/rbc", 12.0, {}), ("stage/rl", 4.0, {}), ("stage/rd", 4.0, {}),
-                 ("stage/cout", 6.0, {"tabs": {"top": "up", "bottom": "down"}, "edge": {"bottom": "right"}})]),
-    ("decoupling", [("stage/ccas", 2.0, {}), ("stage/cd", 6.0, {}), ("mirror/cf", 6.0, {}),
-                    ("mirror/cc", 6.0, {}), ("mirror/cs", 6.0, {})]),
+                 ("stage/rl", 6.0, {}), ("stage/rd", 4.0, {})]),
+    # Cin clear of the rows below, so that rfin and lb1 drop straight to the edge; rfout leaves
+    # Cout's top for the right edge, away from c2's pin
+    ("rf_capacitors", [("stage/rbc", 2.0, {}),
+                       ("stage/cin", 8.0, {"clear": True, "tabs": {"top": "down", "bottom": "down"},
+                                           "edge": {"top": "bottom", "bottom": "bottom"}}),
+                       ("stage/cout", 6.0, {"tabs": {"top": "down", "bottom": "up"},
+                                            "edge": {"bottom": "right"}})]),
     ("ptat_low", [("bias/qb1", 2.0, {"emitter": "down"})] +
      [("bias/qb%d" % k, 0.7, {"emitter": "down"}) for k in (2, 3, 4)] +
      [("bias/qa1", 0.7, {"emitter": "down"})] +
@@ -355,8 +358,12 @@ ROWS = [
     # Qref's base string and the choke: units of one rhigh, side by side, as many as the netlist has
     ("strings", [("chain:mirror/rb", 2.0, {}), ("chain:mirror/rk", 1.0, {}),
                  ("bias/re", 4.0, {}), ("bias/rc", 4.0, {}), ("mirror/rls", 4.0, {})]),
-    ("long", [("bias/rsa", 2.0, {}), ("bias/rsb", 1.0, {}), ("bias/rsh", 4.0, {}),
-              ("mirror/rbl", 4.0, {})]),
+    # the long resistors share the height of the decoupling capacitors, which keep the bias NMOS
+    # group more than 20 um from every HBT ring
+    ("decoupling", [("stage/ccas", 2.0, {}), ("stage/cd", 6.0, {}), ("mirror/cf", 6.0, {}),
+                    ("mirror/cc", 6.0, {}), ("mirror/cs", 6.0, {}),
+                    ("bias/rsa", 6.0, {}), ("bias/rsb", 1.0, {}), ("bias/rsh", 4.0, {}),
+                    ("mirror/rbl", 4.0, {})]),
     ("nmos", [("bias/mnd", 10.0, {}), ("bias/mnc", 2.0, {}), ("bias/mns", 2.0, {}),
               ("bias/mni", 2.0, {}), ("bias/mnk", 2.0, {}),
               # the bias NMOS group's own substrate tie: the only tie within 20 um of it
@@ -369,8 +376,8 @@ ROWS = [
 ]
 
 CHANNEL_GAP = 1.2       # row extent to the nearest track edge
-TRACK_SPACE = 0.6
-TRUNK_SPACE = 0.8
+TRACK_SPACE = 0.4
+TRUNK_SPACE = 0.6
 
 
 def tap_shapes(kind, width):
@@ -414,6 +421,8 @@ def place(devices, drawing, options):
                 continue
             device = devices.pop(key)
             shapes = make_pcell(*pcell_of(device))
+            if spec.get("clear"):
+                cursor = max([cursor] + [p.extent[2] for _, row in rows for p in row])
             placed = Placed(name, device, shapes, cursor + gap, 0.0, spec.get("mirrored", False),
                             spec.get("dy", 0.0))
             placed.spec = spec
