@@ -330,10 +330,11 @@ DRAW = {"npn13G2": draw_npn, "sg13_hv_nmos": draw_mos, "sg13_hv_pmos": draw_mos,
 # device names are the schematic's, lower case: stage/q1a is xstage/xq1a
 
 ROWS = [
-    ("rf", [("stage/cbe", 2.0, {"tabs": {"top": "down", "bottom": "up"}, "dy": -4.75, "special": "cbe"}),
-            ("stage/q1a", 4.0, {"emitter": "e1"}), ("stage/q1b", 0.7, {"emitter": "e1"}),
+    # Q1 next to the e1 pin on the left edge; Cbe between Q1 and Qref
+    ("rf", [("stage/q1a", 2.0, {"emitter": "e1"}), ("stage/q1b", 0.7, {"emitter": "e1"}),
             ("stage/q1c", 0.7, {"emitter": "e1"}), ("stage/q1d", 0.7, {"emitter": "e1"}),
-            ("mirror/qr1", 0.7, {}), ("mirror/qr2", 0.7, {}), ("mirror/qr3", 0.7, {}),
+            ("stage/cbe", 2.0, {"tabs": {"top": "down", "bottom": "up"}, "dy": -4.75, "special": "cbe"}),
+            ("mirror/qr1", 2.0, {}), ("mirror/qr2", 0.7, {}), ("mirror/qr3", 0.7, {}),
             ("mirror/qr4", 0.7, {}),
             ("tap:rf", 2.0, {"kind": "ptap", "w": 4.0, "side": "down", "dy": -2.0})]),
     # Q2 over Q1 in a low row, so that c1 and c2 stay short
@@ -642,11 +643,15 @@ def draw_e1(rows, drawing, chip_left):
     ey = stacks[0][2]
     strap = (chip_left, ey - 2.5, max(s[1] for s in stacks) + 0.5, ey + 2.5)
     drawing.box("metal7", *strap)
-    # Cbe's bottom plate to Q1a's stack on metal5
+    # Cbe's bottom plate to the nearest emitter stack on metal5
     plate = cbe.shapes["metal5"][0]
-    px, _ = cbe.at(plate[2], 0)
-    first = min(stacks)
-    drawing.box("metal5", px - 1.0, ey - 0.6, first[0] + 1.0, ey + 0.6)
+    px0, _ = cbe.at(plate[0], 0)
+    px1, _ = cbe.at(plate[2], 0)
+    near = min(stacks, key=lambda st: min(abs(st[1] - px0), abs(st[0] - px1)))
+    if near[1] <= px0:
+        drawing.box("metal5", near[1] - 1.0, ey - 0.6, px0 + 1.0, ey + 0.6)
+    else:
+        drawing.box("metal5", px1 - 1.0, ey - 0.6, near[0] + 1.0, ey + 0.6)
     drawing.labels.append(("e1", "metal7", (chip_left, ey - 2.5, chip_left + 2.0, ey + 2.5), True))
     return {"strap_um": strap, "stacks": stacks}
 

@@ -10,4 +10,6 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
+if "window" in globals():
+    view.zoom_box(pya.DBox(*[float(v) for v in window.split(",")]))
 view.save_image(png, int(size) if "size" in globals() else 1100, int(size) if "size" in globals() else 1100)
