@@ -153,11 +153,16 @@ VIAS = {"via1": ("metal1", "metal2", 0.0), "via2": ("metal2", "metal3", 0.0),
         "via5": ("metal5", "metal6", 0.1), "via6": ("metal6", "metal7", 0.5)}
 PAD = 0.4           # via1/via2 box on a strap
 STRAP = 0.4         # metal2 strap width
-WIDE = {"gnd": 2.0, "vcc": 2.0, "vl": 2.0, "c2": 2.0, "xstage/c1": 2.0, "b1": 2.0}
+WIDE = {"gnd": 2.0, "vcc": 2.0, "vl": 2.0, "c2": 2.0, "xstage/c1": 2.0}
+SUPPLIES = ("gnd", "vcc")   # the only wide trunks
 
 
 def track_width(net):
     return WIDE.get(net, 0.5)
+
+
+def trunk_width(net):
+    return 2.0 if net in SUPPLIES else 0.6
 
 
 # ---------------------------------------------------------------- devices and pins
@@ -330,6 +335,10 @@ DRAW = {"npn13G2": draw_npn, "sg13_hv_nmos": draw_mos, "sg13_hv_pmos": draw_mos,
 # device names are the schematic's, lower case: stage/q1a is xstage/xq1a
 
 ROWS = [
+    # Qref's base string and the choke: units of one rhigh, side by side, as many as the netlist
+    # has, under Q1 and Qref so that b1 and qb meet them in the channel between
+    ("strings", [("chain:mirror/rb", 2.0, {}), ("chain:mirror/rk", 1.0, {}),
+                 ("bias/re", 4.0, {}), ("bias/rc", 4.0, {}), ("mirror/rls", 4.0, {})]),
     # Q1 next to the e1 pin on the left edge; Cbe between Q1 and Qref
     ("rf", [("stage/q1a", 2.0, {"emitter": "e1"}), ("stage/q1b", 0.7, {"emitter": "e1"}),
             ("stage/q1c", 0.7, {"emitter": "e1"}), ("stage/q1d", 0.7, {"emitter": "e1"}),
@@ -339,7 +348,7 @@ ROWS = [
             ("tap:rf", 2.0, {"kind": "ptap", "w": 4.0, "side": "down", "dy": -2.0})]),
     # Q2 over Q1 in a low row, so that c1 and c2 stay short
     ("cascode", [("stage/q2a", 20.0, {"emitter": "down"}), ("stage/q2b", 0.7, {"emitter": "down"}),
-                 ("stage/rl", 6.0, {}), ("stage/rd", 4.0, {})]),
+                 ("stage/rl", 6.0, {}), ("stage/rd", 4.0, {"mirrored": True})]),
     # Cin clear of the rows below, so that rfin and lb1 drop straight to the edge; rfout leaves
     # Cout's top for the right edge, away from c2's pin
     ("rf_capacitors", [("stage/rbc", 2.0, {}),
@@ -356,9 +365,6 @@ ROWS = [
      [("bias/qb%d" % k, 0.7, {"emitter": "up"}) for k in (10, 11, 12)] +
      [("bias/qa2", 0.7, {"emitter": "up"})] +
      [("bias/qb%d" % k, 0.7, {"emitter": "up"}) for k in (13, 14, 15, 16)]),
-    # Qref's base string and the choke: units of one rhigh, side by side, as many as the netlist has
-    ("strings", [("chain:mirror/rb", 2.0, {}), ("chain:mirror/rk", 1.0, {}),
-                 ("bias/re", 4.0, {}), ("bias/rc", 4.0, {}), ("mirror/rls", 4.0, {})]),
     # the long resistors share the height of the decoupling capacitors, which keep the bias NMOS
     # group more than 20 um from every HBT ring
     ("decoupling", [("stage/ccas", 2.0, {}), ("stage/cd", 6.0, {}), ("mirror/cf", 6.0, {}),
@@ -387,7 +393,7 @@ def tap_shapes(kind, width):
 
 
 def expand(entries, devices):
-    """A chain entry becomes its numbered units, every other one upside down."""
+    """A chain entry becomes its numbered units, every other one upside down, the last upright."""
     out = []
     for name, gap, spec in entries:
         if not name.startswith("chain:"):
@@ -398,7 +404,8 @@ def expand(entries, devices):
         units = sorted((int(key[len(leaf) + 3 + len(stem):]), key) for key in devices
                        if key.startswith("x%s/x%s" % (leaf, stem)) and key[len(leaf) + 3 + len(stem):].isdigit())
         for k, (_, key) in enumerate(units):
-            out.append(("%s/%s" % (leaf, key.split("/x")[1]), gap if k == 0 else 1.0, dict(spec, mirrored=k % 2 == 1)))
+            out.append(("%s/%s" % (leaf, key.split("/x")[1]), gap if k == 0 else 1.0,
+                        dict(spec, mirrored=(len(units) - 1 - k) % 2 == 1)))
     return out
 
 
@@ -573,12 +580,12 @@ def route(rows, drawing):
     trunk_x, x = {}, right + 3.0
     for net in sorted(channels_of, key=lambda n: (n not in ("gnd", "vcc"), n)):
         if len(channels_of[net]) > 1:
-            w = track_width(net)
+            w = trunk_width(net)
             trunk_x[net] = x + w / 2
             x += w + TRUNK_SPACE
     gutter_end = x + 2.0
     for net, tx in trunk_x.items():
-        w = track_width(net)
+        w = trunk_width(net)
         ys = [tracks[(c, net)] for c in channels_of[net]]
         drawing.box("metal4", tx - w / 2, min(ys) - track_width(net) / 2, tx + w / 2, max(ys) + track_width(net) / 2)
         for c in channels_of[net]:
@@ -615,9 +622,15 @@ def fill_notches(drawing, pieces, space=0.22):
 
 
 def draw_tracks(drawing, plan):
+    """Full width along the straps; out to a trunk at the trunk's width; out to a pin in full."""
     for (channel, net), (x0, x1) in plan["spans"].items():
         ty, tw = plan["tracks"][(channel, net)], track_width(net)
-        drawing.box("metal3", x0, ty - tw / 2, x1, ty + tw / 2)
+        s0, s1 = plan["strap_spans"].get((channel, net), (x0, x1))
+        drawing.box("metal3", s0, ty - tw / 2, s1, ty + tw / 2)
+        for a, b in ((x0, s0), (s1, x1)):
+            if b > a:
+                w = tw if (channel, net) in plan["pin_tracks"] else min(tw, trunk_width(net))
+                drawing.box("metal3", a, ty - w / 2, b, ty + w / 2)
 
 
 # ---------------------------------------------------------------- e1, pins, labels
@@ -666,13 +679,17 @@ def pin_stack(drawing, net, x, y, pad):
 def draw_pins(drawing, plan, rows, chip):
     tracks, spans = plan["tracks"], plan["spans"]
     left, bottom, right = chip["left"], chip["bottom"], chip["right"]
-    # gnd beside e1 on the left edge, from the bottom channel's track
-    ty = tracks[(0, "gnd")]
-    spans[(0, "gnd")][0] = min(spans[(0, "gnd")][0], left + 1.0)
+    below = [name for name, _ in rows].index("rf")    # the channel under Q1
+    # gnd beside e1 on the left edge, from the track under Q1
+    plan["pin_tracks"] = {(below, "gnd")}
+    ty = tracks[(below, "gnd")]
+    spans[(below, "gnd")][0] = min(spans[(below, "gnd")][0], left + 1.0)
     pin_stack(drawing, "gnd", left + 1.5, ty, (left, ty - 1.5, left + 3.0, ty + 1.5))
     # b1: its track doubled on TopMetal2, the pin under Q1 on the bottom edge
-    ty = tracks[(0, "b1")]
-    x0, x1 = plan["strap_spans"][(0, "b1")]
+    ty = tracks[(below, "b1")]
+    x0, x1 = [x for x in plan["strap_spans"][(below, "b1")]]
+    q1 = [p.extent for _, row in rows for p in row if p.spec.get("emitter") == "e1"]
+    x0, x1 = max(x0, q1[0][0]), min(x1, q1[-1][2])   # along Q1's base straps
     drawing.box("metal7", x0, ty - 1.5, x1, ty + 1.5)
     count = max(2, int((x1 - x0) / 12))
     for k in range(count):
@@ -693,18 +710,23 @@ def draw_pins(drawing, plan, rows, chip):
                 drawing.labels.append((net, "metal6", pad, True))
     # Lc's pins and vcc on the right edge, each from one of its tracks, clear of the others
     taken = [y for _, row in rows for p in row for _, _, y, e in p.edges if e == "right"]
-    for net in RIGHT_PINS:
+    cascode = [name for name, _ in rows].index("cascode")
+    for net, side in RIGHT_PINS:
+        wanted = cascode + (1 if side == "above" else 0)
         choices = sorted((c, y) for (c, n), y in tracks.items() if n == net)
         free = [(c, y) for c, y in choices if all(abs(y - t) > 5.0 for t in taken)]
         if not free:
             raise SystemExit("no track of %s reaches the right edge clear of the other pins" % net)
-        channel, ty = free[0]
+        channel, ty = min(free, key=lambda item: abs(item[0] - wanted))
         taken.append(ty)
+        plan["pin_tracks"].add((channel, net))
         spans[(channel, net)][1] = right - 0.5
         pin_stack(drawing, net, right - 1.5, ty, (right - 3.0, ty - 1.5, right, ty + 1.5))
+        print("%s pin: on the right edge, from its track in channel %d" % (net, channel))
 
 
-RIGHT_PINS = ["c2", "vl", "vcc"]
+# right-edge pins, each from its track nearest the cascode row: the stage's current path
+RIGHT_PINS = [("c2", "above"), ("vl", "below"), ("vcc", "above")]
 
 
 def label_probed(drawing, plan):
