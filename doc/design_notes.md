@@ -59,3 +59,53 @@ against a 0.1 dB budget. The choke is now seven units, R1 one unit before C_F an
 after it, and Qref's base string is 35 units of the same size. With this change and the
 dead-state clamp made together, NF at tt fell from 1.58 to 1.47 dB (noise bench at tt,
 schematic).
+
+## Layout of the core
+
+`make layout` draws lna_core: the kit's PCells, one GDS each from KLayout, placed by the
+table in the layout script and wired by Magic, which writes the GDS. Rows of devices
+alternate with channels; each pin rises or drops on a Metal2 strap to its net's Metal3 track,
+and a net in several channels joins them on a Metal4 trunk in the gutter at the right. The
+e1 strap, b1 over Q1, rfin, lb1 and rfout are drawn apart on TopMetal2 and TopMetal1. The
+picture of the drawn core is made by `make layout-png` from that GDS. Figures below come
+from `signoff run signoff/lna_core.toml --only drc,lvs,pex` on the drawn layout.
+
+Drawn core: no DRC violation in the kit's decks, LVS match (100 devices, 9 ports), area
+87,807 um2, 2.1 pF of wiring capacitance in all. e1 strap: one TopMetal2 rectangle 5.0 um
+wide, 61.6 um from the e1 pin to the far edge of the last emitter stack, 7.4 um to the first.
+LU.b: the farthest N+ point of the bias NMOS group is 6.5 um from its substrate tie, and
+over 100 um from every other tie once that tie is removed (the script prints both).
+
+### rhigh chain ends open in LVS
+The metal1 jumpers between neighbouring rhigh units were drawn before the rows were stacked,
+at the row's own origin, so the string and the choke were 42 loose units. The jumpers are
+now drawn once the rows have their final height.
+
+### PMOS bodies on a floating well
+The sg13_hv_pmos PCell draws its own NWell and no tie. One NWell now covers the whole PMOS
+group and an ntap row under it, which a strap joins to vcc.
+
+### Metal2 notches between straps of one net
+Straps of one net 0.11 to 0.17 um apart (an ntap strap beside a PMOS source strap, a Q1
+collector strap beside a Q2 emitter strap) broke M2.b. The script now joins pieces of one
+net closer than 0.22 um and stops on two nets that close. It must see each pad as drawn: the
+two-cut pads are 0.9 um tall, and a check on 0.4 um squares left the notch in place.
+
+### rfin, lb1 and b1 shorted
+b1's TopMetal2 copy with its via stacks ran along the whole b1 track, which then passed
+under Cin's TopMetal1 drops to the edge. The copy now runs along Q1's base straps only.
+
+### b1 and c1 loaded by long tracks
+The first extraction gave 154 fF of wiring on b1 and 134 fF on c1: b1 reached the choke
+through a 2 um trunk in the gutter, and wide tracks ran at full width out to their trunks.
+The rhigh row now sits under Q1 and Qref, so the choke's end and Qref's base string meet b1
+and qb in the channel between; only supplies get wide trunks, and a track is wide only along
+its straps and on its way to a pin. b1 fell to 40 fF and c1 to 76 fF.
+
+### Probes of inner nets on the extracted core
+The extracted netlist is flat and names a matched net after the schematic (xstage/c1 becomes
+xstage_c1), whatever its label says (tried xstage_c1, xstage.c1, xstage/c1 and an unrelated
+name); a layout that does not match gives no netlist. With the core instantiated directly as
+xdut, signoff turns a probe v(xdut.xstage.c1) into v(xdut.xstage_c1). With the core one level
+down, as in amrova, v(xdut.xcore.xstage.c1) is left as written and ngspice refuses it; the
+node is xdut.xcore.xstage_c1. The labels in the top cell are spelled as the extracted names.
