@@ -67,8 +67,9 @@ table in the layout script and wired by Magic, which writes the GDS. Rows of dev
 alternate with channels; each pin rises or drops on a Metal2 strap to its net's Metal3 track,
 and a net in several channels joins them on a Metal4 trunk in the gutter at the right. The
 e1 strap, b1 over Q1, rfin, lb1 and rfout are drawn apart on TopMetal2 and TopMetal1. The
-picture of the drawn core is made by `make layout-png` from that GDS. Figures below come
-from `signoff run signoff/lna_core.toml --only drc,lvs,pex` on the drawn layout.
+picture of the drawn core is made by `make layout-png` from that GDS. DRC, LVS, area and
+wiring figures come from `signoff run signoff/lna_core.toml --only drc,lvs,pex` on the drawn
+layout; the strap and LU.b distances are printed by `make layout` from the drawn shapes.
 
 Drawn core: no DRC violation in the kit's decks, LVS match (100 devices, 9 ports), area
 87,807 um2, 2.1 pF of wiring capacitance in all. e1 strap: one TopMetal2 rectangle 5.0 um
