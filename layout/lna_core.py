@@ -1,17 +1,7 @@
-"""Draw lna_core: kit PCells placed by hand in rows, wired by channels, written by Magic.
-
-usage: python3 layout/lna_core.py [--no-tie]   (from the project's root)
-
-Rows of devices alternate with routing channels. Every pin rises (or drops) on a Metal2
-strap to its net's Metal3 track in the channel beside its row; a net in several channels
-joins them on a Metal4 trunk in the gutter at the right. e1 is drawn apart: Q1's emitters
-go up to one TopMetal2 strap that ends at the e1 pin on the left edge.
-"""
 import json
 import math
 import os
 import subprocess
-import sys
 from collections import defaultdict
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -19,11 +9,11 @@ BUILD = os.path.join(ROOT, "build", "layout")
 CELLS = os.path.join(ROOT, "build", "cells")
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 PORTS = "rfin lb1 b1 e1 c2 vl rfout vcc gnd".split()
-# inner nets that benches probe, labelled in the top cell
+# nets probed by benches
 PROBED = ["xstage/c1", "xbias/cb", "xbias/eb", "xmirror/qc", "xmirror/hc", "xmirror/he"]
 GRID = 0.005
 
-# ---------------------------------------------------------------- netlist
+# netlist
 
 
 def number(text):
@@ -51,7 +41,6 @@ def read_subcircuits(path):
 
 
 def flat_devices():
-    """The devices of lna_core, flat, with nets named as in the schematic (xbias/pg)."""
     subcircuits = read_subcircuits(os.path.join(CELLS, "lna_core.spice"))
     devices = {}
     for words in subcircuits["lna_core"]["lines"]:
@@ -74,7 +63,6 @@ def flat_devices():
 
 
 def pcell_of(device):
-    """The kit PCell and its parameters for one schematic device."""
     model, p = device["model"], device["params"]
 
     def um(key):
@@ -98,7 +86,6 @@ def cell_name(pcell, params):
 
 
 def make_pcell(pcell, params):
-    """One PCell as its own GDS, with a summary of its shapes (cached in build/)."""
     name = cell_name(pcell, params)
     folder = os.path.join(BUILD, "devices")
     os.makedirs(folder, exist_ok=True)
@@ -115,7 +102,7 @@ def make_pcell(pcell, params):
     return shapes
 
 
-# ---------------------------------------------------------------- geometry
+# geometry
 
 
 def snap(value):
@@ -124,37 +111,34 @@ def snap(value):
 
 class Drawing:
     def __init__(self):
-        self.paint = []       # (magic layer, box)
-        self.cells = []       # (cell, x, y, mirrored, instance)
-        self.labels = []      # (text, magic layer, box, port)
+        self.paint = []
+        self.labels = []
 
     def box(self, layer, x0, y0, x1, y1):
         self.paint.append((layer, tuple(snap(v) for v in (min(x0, x1), min(y0, y1),
                                                             max(x0, x1), max(y0, y1)))))
 
     def via(self, kind, x, y, width, height):
-        """A via box with its metals grown around it."""
         lower, upper, grow = VIAS[kind]
         self.box(lower, x - width / 2 - grow, y - height / 2 - grow, x + width / 2 + grow, y + height / 2 + grow)
         self.box(upper, x - width / 2 - grow, y - height / 2 - grow, x + width / 2 + grow, y + height / 2 + grow)
         self.box(kind, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
     def stack(self, bottom, top, x, y, size=0.6):
-        """Vias from metal number bottom up to top at one point."""
         for level in range(bottom, top):
             kind = "via%d" % level
             side = {5: 1.0, 6: 2.0}.get(level, size)
             self.via(kind, x, y, side, side)
 
 
-# magic via: (lower metal, upper metal, metal grown beyond the via box)
+# via: lower, upper, metal overhang
 VIAS = {"via1": ("metal1", "metal2", 0.0), "via2": ("metal2", "metal3", 0.0),
         "via3": ("metal3", "metal4", 0.0), "via4": ("metal4", "metal5", 0.0),
         "via5": ("metal5", "metal6", 0.1), "via6": ("metal6", "metal7", 0.5)}
-PAD = 0.4           # via1/via2 box on a strap
-STRAP = 0.4         # metal2 strap width
+PAD = 0.4
+STRAP = 0.4
 WIDE = {"gnd": 2.0, "vcc": 2.0, "vl": 2.0, "c2": 2.0, "xstage/c1": 2.0}
-SUPPLIES = ("gnd", "vcc")   # the only wide trunks
+SUPPLIES = ("gnd", "vcc")
 
 
 def track_width(net):
@@ -165,24 +149,23 @@ def trunk_width(net):
     return 2.0 if net in SUPPLIES else 0.6
 
 
-# ---------------------------------------------------------------- devices and pins
+# devices and pins
 
 
 class Placed:
-    """One device instance in a row; pins in chip coordinates."""
 
     def __init__(self, name, device, shapes, x, row_y, mirrored=False, dy=0.0, pins=None):
         self.name, self.device, self.shapes = name, device, shapes
         self.mirrored = mirrored
         bx0, by0, bx1, by1 = shapes["bbox"]
-        self.x = x - bx0                 # device's left bbox edge at x
+        self.x = x - bx0
         self.y = row_y + dy
         if mirrored:
             self.y = row_y + dy + by0 + by1
-        self.pins = []                   # (net, x, y, direction, width)
-        self.art = Drawing()             # pads, bars and tabs, moved with the device
-        self.edges = []                  # (net, x, y, edge): pins drawn straight to an edge
-        self.pads = []                   # (net, box) of each via1 pad
+        self.pins = []                   # net, x, y, direction, width
+        self.art = Drawing()             # moves with the device
+        self.edges = []                  # pins straight to an edge
+        self.pads = []
         self.extent = [self.x + bx0, row_y + dy + by0, self.x + bx1, row_y + dy + by1]
 
     def at(self, lx, ly):
@@ -199,8 +182,6 @@ class Placed:
 
 
 def pin_pad(drawing, placed, net, lx, ly, direction, width=STRAP):
-    """A via1 pad on metal1 at a local point; the strap leaves it in a direction.
-    Nets that carry the stage's current get two cuts, the pad grown towards the strap."""
     x, y = placed.at(lx, ly)
     height = PAD
     if net in WIDE:
@@ -251,7 +232,7 @@ def draw_mos(drawing, placed, spec):
             pin_pad(drawing, placed, d, sx, max(r[3] - PAD / 2 - 0.05, (r[1] + r[3]) / 2), "up")
         else:
             pin_pad(drawing, placed, src, sx, min(r[1] + PAD / 2 + 0.05, (r[1] + r[3]) / 2), "down")
-    # poly bar over the gate ends, contacts at some gates
+    # gate bar
     bar0, bar1 = top - 0.05, top + 0.45
     x0, _ = placed.at(gates[0][0], bar0)
     x1, y0 = placed.at(gates[-1][2], bar0)
@@ -274,17 +255,15 @@ def draw_res(drawing, placed, spec):
     ends = sorted(s["metal1"], key=lambda r: r[1])
     first, second = placed.device["nets"][:2]
     for net, r, direction in ((first, ends[0], "down"), (second, ends[-1], "up")):
-        count = max(1, int((r[2] - r[0]) / 1.6))   # wide resistors: a strap every 1.6 um
+        count = max(1, int((r[2] - r[0]) / 1.6))
         for k in range(count):
             lx = r[0] + (r[2] - r[0]) * (k + 0.5) / count
             pin_pad(drawing, placed, net, lx, (r[1] + r[3]) / 2, direction)
 
 
 def draw_cap(drawing, placed, spec):
-    """Tabs out of the plates, each ending in a stack down to a metal2 strap."""
     s = placed.shapes
-    plate = s["metal5"][0]          # bottom plate
-    upper = s["topmetal1"][0]       # top plate
+    plate = s["metal5"][0]
     top_net, bottom_net = placed.device["nets"][:2]
     width = plate[2] - plate[0]
     sides = spec.get("tabs", {"top": "up", "bottom": "down"})
@@ -299,7 +278,7 @@ def draw_cap(drawing, placed, spec):
         local_up = sides[which] == "up"
         edge = plate[3] if local_up else plate[1]
         sign = 1 if local_up else -1
-        end = edge + sign * 3.6         # stack centre, clear of the plate
+        end = edge + sign * 3.6
         xa, ya = placed.at(lx, edge - sign * 1.5)
         xb, yb = placed.at(lx, end + sign * 1.0)
         xc, yc = placed.at(lx, end)
@@ -313,7 +292,6 @@ def draw_cap(drawing, placed, spec):
             drawing.stack(2, 5, xc, yc) if not edge else drawing.via("via5", xc, yc, 1.0, 1.0)
         placed.grow(xa - 1.0, ya, xb + 1.0, yb)
         if edge:
-            # an RF pin: on TopMetal1 straight to the edge of the core
             placed.edges.append((net, xc, yc, edge))
         else:
             placed.pins.append((net, xc, yc, direction, STRAP))
@@ -330,27 +308,24 @@ DRAW = {"npn13G2": draw_npn, "sg13_hv_nmos": draw_mos, "sg13_hv_pmos": draw_mos,
         "rppd": draw_res, "rhigh": draw_res, "cap_cmim": draw_cap}
 
 
-# ---------------------------------------------------------------- placement table
-# rows from the bottom; each entry: (device or tap, gap before it in um, options)
-# device names are the schematic's, lower case: stage/q1a is xstage/xq1a
+# placement table
+# rows from the bottom: device, gap before it (um), options
 
 ROWS = [
-    # Qref's base string and the choke: units of one rhigh, side by side, as many as the netlist
-    # has, under Q1 and Qref so that b1 and qb meet them in the channel between
+    # one rhigh unit, under q1 and qref
     ("strings", [("chain:mirror/rb", 2.0, {}), ("chain:mirror/rk", 1.0, {}),
                  ("bias/re", 4.0, {}), ("bias/rc", 4.0, {}), ("mirror/rls", 4.0, {})]),
-    # Q1 next to the e1 pin on the left edge; Cbe between Q1 and Qref
+    # q1 beside the e1 pin
     ("rf", [("stage/q1a", 2.0, {"emitter": "e1"}), ("stage/q1b", 0.7, {"emitter": "e1"}),
             ("stage/q1c", 0.7, {"emitter": "e1"}), ("stage/q1d", 0.7, {"emitter": "e1"}),
             ("stage/cbe", 2.0, {"tabs": {"top": "down", "bottom": "up"}, "dy": -4.75, "special": "cbe"}),
             ("mirror/qr1", 2.0, {}), ("mirror/qr2", 0.7, {}), ("mirror/qr3", 0.7, {}),
             ("mirror/qr4", 0.7, {}),
             ("tap:rf", 2.0, {"kind": "ptap", "w": 4.0, "side": "down", "dy": -2.0})]),
-    # Q2 over Q1 in a low row, so that c1 and c2 stay short
+    # q2 over q1
     ("cascode", [("stage/q2a", 20.0, {"emitter": "down"}), ("stage/q2b", 0.7, {"emitter": "down"}),
                  ("stage/rl", 6.0, {}), ("stage/rd", 4.0, {"mirrored": True})]),
-    # Cin clear of the rows below, so that rfin and lb1 drop straight to the edge; rfout leaves
-    # Cout's top for the right edge, away from c2's pin
+    # cin clear of the rows below
     ("rf_capacitors", [("stage/rbc", 2.0, {}),
                        ("stage/cin", 8.0, {"clear": True, "tabs": {"top": "down", "bottom": "down"},
                                            "edge": {"top": "bottom", "bottom": "bottom"}}),
@@ -365,15 +340,14 @@ ROWS = [
      [("bias/qb%d" % k, 0.7, {"emitter": "up"}) for k in (10, 11, 12)] +
      [("bias/qa2", 0.7, {"emitter": "up"})] +
      [("bias/qb%d" % k, 0.7, {"emitter": "up"}) for k in (13, 14, 15, 16)]),
-    # the long resistors share the height of the decoupling capacitors, which keep the bias NMOS
-    # group more than 20 um from every HBT ring
+    # keeps the nmos 20 um from hbt rings
     ("decoupling", [("stage/ccas", 2.0, {}), ("stage/cd", 6.0, {}), ("mirror/cf", 6.0, {}),
                     ("mirror/cc", 6.0, {}), ("mirror/cs", 6.0, {}),
                     ("bias/rsa", 6.0, {}), ("bias/rsb", 1.0, {}), ("bias/rsh", 4.0, {}),
                     ("mirror/rbl", 4.0, {})]),
     ("nmos", [("bias/mnd", 10.0, {}), ("bias/mnc", 2.0, {}), ("bias/mns", 2.0, {}),
               ("bias/mni", 2.0, {}), ("bias/mnk", 2.0, {}),
-              # the bias NMOS group's own substrate tie: the only tie within 20 um of it
+              # the nmos group's only tie
               ("tap:nmos", 0.0, {"kind": "ptap", "under": ("bias/mnd", "bias/mnk"), "side": "down",
                                  "dy": -2.5})]),
     ("pmos", [("bias/mpb", 2.0, {}), ("bias/mpa", 2.0, {}), ("bias/mpn", 2.0, {}),
@@ -382,7 +356,7 @@ ROWS = [
                                  "dy": -3.0})]),
 ]
 
-CHANNEL_GAP = 1.2       # row extent to the nearest track edge
+CHANNEL_GAP = 1.2
 TRACK_SPACE = 0.4
 TRUNK_SPACE = 0.6
 
@@ -393,7 +367,6 @@ def tap_shapes(kind, width):
 
 
 def expand(entries, devices):
-    """A chain entry becomes its numbered units, every other one upside down, the last upright."""
     out = []
     for name, gap, spec in entries:
         if not name.startswith("chain:"):
@@ -410,7 +383,6 @@ def expand(entries, devices):
 
 
 def place(devices, drawing, options):
-    """Rows from the table; returns the placed devices, row by row."""
     rows, row_y = [], 0.0
     table = [(row_name, expand(entries, devices)) for row_name, entries in ROWS]
     spill = [(key[1:].replace("/x", "/"), 2.0, {}) for key in sorted(devices)
@@ -476,7 +448,6 @@ def shift(placed, dy):
 
 
 def local_nets(rows):
-    """Nets whose only pins are neighbours on one side of one row: joined on metal1."""
     where = defaultdict(set)
     for r, (_, row) in enumerate(rows):
         for p in row:
@@ -496,10 +467,9 @@ def local_nets(rows):
 
 
 def route(rows, drawing):
-    """Rows stacked with channels between them; tracks, straps and trunks."""
     local = local_nets(rows)
-    # channel k lies below row k; channel len(rows) above the last row
-    channel_pins = defaultdict(list)       # channel -> (net, x, width, from 'below' or 'above')
+    # channel k lies below row k
+    channel_pins = defaultdict(list)
     for r, (_, row) in enumerate(rows):
         for p in row:
             for net, x, y, direction, width in p.pins:
@@ -507,7 +477,7 @@ def route(rows, drawing):
                     continue
                 channel = r + 1 if direction == "up" else r
                 channel_pins[channel].append((net, x, width, "below" if direction == "up" else "above", p, y))
-    # track order in each channel: a strap from below ends under any crossing strap from above
+    # crossing straps: lower net below
     orders = {}
     for channel, pins in channel_pins.items():
         nets = sorted({n for n, *_ in pins}, key=lambda n: (n not in ("gnd", "vcc"), n))
@@ -515,7 +485,7 @@ def route(rows, drawing):
         for na, xa, wa, sa, *_ in pins:
             for nb, xb, wb, sb, *_ in pins:
                 if sa == "below" and sb == "above" and na != nb and abs(xa - xb) < (wa + wb) / 2 + 0.3:
-                    below_of[nb].add(na)        # na's track lies below nb's
+                    below_of[nb].add(na)
         order, done = [], set()
         while len(order) < len(nets):
             ready = [n for n in nets if n not in done and below_of[n] <= done]
@@ -525,9 +495,9 @@ def route(rows, drawing):
             order.append(ready[0])
             done.add(ready[0])
         orders[channel] = order
-    # stack rows and channels from the bottom
+    # stack rows and channels
     heights = {c: sum(track_width(n) + TRACK_SPACE for n in orders.get(c, [])) for c in range(len(rows) + 1)}
-    tracks = {}                                   # (channel, net) -> y
+    tracks = {}
     y = 0.0
     for r, (_, row) in enumerate(rows):
         base = y
@@ -547,7 +517,7 @@ def route(rows, drawing):
     for net in local:
         xa, xb = [(x, y) for _, row in rows for p in row for n, x, y, _, _ in p.pins if n == net][0:2]
         drawing.box("metal1", xa[0] - PAD / 2, xa[1] - 0.15, xb[0] + PAD / 2, xb[1] + 0.15)
-    # one well for the PMOS group and its tie
+    # one well, pmos and tie
     for _, row in rows:
         wells = [p.extent for p in row if p.device["model"] in ("sg13_hv_pmos", "ntap")]
         if wells:
@@ -573,7 +543,7 @@ def route(rows, drawing):
     strap_spans = {key: tuple(value) for key, value in spans.items()}
     right = max(p.extent[2] for _, row in rows for p in row)
     left = min(p.extent[0] for _, row in rows for p in row)
-    # trunks for nets in more than one channel, and for nets that leave at the top
+    # trunks
     channels_of = defaultdict(list)
     for (channel, net) in tracks:
         channels_of[net].append(channel)
@@ -602,7 +572,6 @@ def pads(rows):
 
 
 def fill_notches(drawing, pieces, space=0.22):
-    """Metal2 pieces of one net closer than the spacing rule are joined; of two nets, refused."""
     pieces = sorted(pieces, key=lambda p: p[1])
     for i, (na, ax0, ay0, ax1, ay1) in enumerate(pieces):
         for nb, bx0, by0, bx1, by1 in pieces[i + 1:]:
@@ -622,7 +591,6 @@ def fill_notches(drawing, pieces, space=0.22):
 
 
 def draw_tracks(drawing, plan):
-    """Full width along the straps; out to a trunk at the trunk's width; out to a pin in full."""
     for (channel, net), (x0, x1) in plan["spans"].items():
         ty, tw = plan["tracks"][(channel, net)], track_width(net)
         s0, s1 = plan["strap_spans"].get((channel, net), (x0, x1))
@@ -633,11 +601,10 @@ def draw_tracks(drawing, plan):
                 drawing.box("metal3", a, ty - w / 2, b, ty + w / 2)
 
 
-# ---------------------------------------------------------------- e1, pins, labels
+# e1, pins, labels
 
 
 def draw_e1(rows, drawing, chip_left):
-    """Q1's emitters up to one TopMetal2 strap that runs to the e1 pin on the left edge."""
     q1 = [p for _, row in rows for p in row if p.spec.get("emitter") == "e1"]
     cbe = [p for _, row in rows for p in row if p.spec.get("special") == "cbe"][0]
     stacks = []
@@ -656,7 +623,7 @@ def draw_e1(rows, drawing, chip_left):
     ey = stacks[0][2]
     strap = (chip_left, ey - 2.5, max(s[1] for s in stacks) + 0.5, ey + 2.5)
     drawing.box("metal7", *strap)
-    # Cbe's bottom plate to the nearest emitter stack on metal5
+    # cbe bottom plate
     plate = cbe.shapes["metal5"][0]
     px0, _ = cbe.at(plate[0], 0)
     px1, _ = cbe.at(plate[2], 0)
@@ -670,7 +637,6 @@ def draw_e1(rows, drawing, chip_left):
 
 
 def pin_stack(drawing, net, x, y, pad):
-    """Metal3 up to TopMetal2 at (x, y); pad is the TopMetal2 box out to the edge."""
     drawing.stack(3, 7, x, y)
     drawing.box("metal7", *pad)
     drawing.labels.append((net, "metal7", pad, True))
@@ -679,17 +645,17 @@ def pin_stack(drawing, net, x, y, pad):
 def draw_pins(drawing, plan, rows, chip):
     tracks, spans = plan["tracks"], plan["spans"]
     left, bottom, right = chip["left"], chip["bottom"], chip["right"]
-    below = [name for name, _ in rows].index("rf")    # the channel under Q1
-    # gnd beside e1 on the left edge, from the track under Q1
+    below = [name for name, _ in rows].index("rf")
+    # gnd beside e1
     plan["pin_tracks"] = {(below, "gnd")}
     ty = tracks[(below, "gnd")]
     spans[(below, "gnd")][0] = min(spans[(below, "gnd")][0], left + 1.0)
     pin_stack(drawing, "gnd", left + 1.5, ty, (left, ty - 1.5, left + 3.0, ty + 1.5))
-    # b1: its track doubled on TopMetal2, the pin under Q1 on the bottom edge
+    # b1 doubled on topmetal2
     ty = tracks[(below, "b1")]
     x0, x1 = [x for x in plan["strap_spans"][(below, "b1")]]
     q1 = [p.extent for _, row in rows for p in row if p.spec.get("emitter") == "e1"]
-    x0, x1 = max(x0, q1[0][0]), min(x1, q1[-1][2])   # along Q1's base straps
+    x0, x1 = max(x0, q1[0][0]), min(x1, q1[-1][2])
     drawing.box("metal7", x0, ty - 1.5, x1, ty + 1.5)
     count = max(2, int((x1 - x0) / 12))
     for k in range(count):
@@ -698,7 +664,7 @@ def draw_pins(drawing, plan, rows, chip):
     pad = (x - 1.5, bottom, x + 1.5, ty)
     drawing.box("metal7", *pad)
     drawing.labels.append(("b1", "metal7", pad, True))
-    # rfin, lb1 and rfout straight from Cin's and Cout's tabs on TopMetal1
+    # rfin, lb1, rfout on topmetal1
     for _, row in rows:
         for p in row:
             for net, x, y, edge in p.edges:
@@ -708,7 +674,7 @@ def draw_pins(drawing, plan, rows, chip):
                     pad = (x - 1.0, y - 1.0, right, y + 1.0)
                 drawing.box("metal6", *pad)
                 drawing.labels.append((net, "metal6", pad, True))
-    # Lc's pins and vcc on the right edge, each from one of its tracks, clear of the others
+    # right edge
     taken = [y for _, row in rows for p in row for _, _, y, e in p.edges if e == "right"]
     cascode = [name for name, _ in rows].index("cascode")
     for net, side in RIGHT_PINS:
@@ -725,7 +691,7 @@ def draw_pins(drawing, plan, rows, chip):
         print("%s pin: on the right edge, from its track in channel %d" % (net, channel))
 
 
-# right-edge pins, each from its track nearest the cascode row: the stage's current path
+# on the stage's current path
 RIGHT_PINS = [("c2", "above"), ("vl", "below"), ("vcc", "above")]
 
 
@@ -745,7 +711,7 @@ def LABEL(net):
     return net.replace("/", "_")
 
 
-# ---------------------------------------------------------------- latch-up distance
+# latch-up distance
 
 
 def box_distance(x, y, box):
@@ -755,7 +721,6 @@ def box_distance(x, y, box):
 
 
 def lu_distance(rows, skip=()):
-    """Farthest point of the bias NMOS group's N+ from its nearest substrate tie."""
     ties, nplus = [], []
     for _, row in rows:
         for p in row:
@@ -786,7 +751,7 @@ def active_boxes(p):
     return boxes
 
 
-# ---------------------------------------------------------------- magic
+# magic
 
 
 def um(v):

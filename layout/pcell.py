@@ -1,5 +1,3 @@
-# run as: klayout -zz -r layout/pcell.py -rd spec=FILE.json
-# writes one kit PCell as its own GDS, flattened, and a summary of its shapes
 import json
 import pya
 

@@ -1,4 +1,3 @@
-# run as: klayout -zz -r layout/render.py -rd gds=build/layout/lna_core.gds -rd png=doc/lna_core_layout.png
 import os
 import pya
 
