@@ -348,11 +348,11 @@ ROWS = [
     ("nmos", [("bias/mnd", 10.0, {}), ("bias/mnc", 2.0, {}), ("bias/mns", 2.0, {}),
               ("bias/mni", 2.0, {}), ("bias/mnk", 2.0, {}),
               # the nmos group's only tie
-              ("tap:nmos", 0.0, {"kind": "ptap", "under": ("bias/mnd", "bias/mnk"), "side": "down",
+              ("tap:nmos", 0.0, {"kind": "ptap", "under": "sg13_hv_nmos", "side": "down",
                                  "dy": -2.5})]),
     ("pmos", [("bias/mpb", 2.0, {}), ("bias/mpa", 2.0, {}), ("bias/mpn", 2.0, {}),
               ("bias/mps", 2.0, {}), ("bias/mpi", 2.0, {}),
-              ("tap:pmos", 0.0, {"kind": "ntap", "under": ("bias/mpb", "bias/mpi"), "side": "down",
+              ("tap:pmos", 0.0, {"kind": "ntap", "under": "sg13_hv_pmos", "side": "down",
                                  "dy": -3.0})]),
 ]
 
@@ -385,11 +385,22 @@ def expand(entries, devices):
 def place(devices, drawing, options):
     rows, row_y = [], 0.0
     table = [(row_name, expand(entries, devices)) for row_name, entries in ROWS]
-    spill = [(key[1:].replace("/x", "/"), 2.0, {}) for key in sorted(devices)
-             if key[1:].replace("/x", "/") not in {n for _, entries in table for n, _, _ in entries}]
+    listed = {n for _, entries in table for n, _, _ in entries}
+    spill = [key[1:].replace("/x", "/") for key in sorted(devices) if key[1:].replace("/x", "/") not in listed]
     if spill:
-        print("note: not in the placement table, put in a row of their own: " + " ".join(n for n, _, _ in spill))
-        table.append(("spill", spill))
+        print("note: not in the placement table, added: " + " ".join(spill))
+    # new mos beside their group, under its tie
+    home = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
+    rest = []
+    for name in spill:
+        row = home.get(devices["x" + name.replace("/", "/x")]["model"])
+        if row:
+            entries = dict(table)[row]
+            entries.insert(len([e for e in entries if not e[0].startswith("tap:")]), (name, 2.0, {}))
+        else:
+            rest.append((name, 2.0, {}))
+    if rest:
+        table.append(("spill", rest))
     for index, (row_name, entries) in enumerate(table):
         placed_row, cursor, by_name = [], 0.0, {}
         for name, gap, spec in entries:
@@ -416,7 +427,7 @@ def place(devices, drawing, options):
             if name in options.get("without", ()):
                 continue
             if "under" in spec:
-                group = [by_name[n] for n in spec["under"] if n in by_name]
+                group = [p for p in placed_row if p.device["model"] == spec["under"]]
                 first, last = group[0], group[-1]
                 x0, x1 = first.extent[0] - 1.0, last.extent[2] + 1.0
             else:
