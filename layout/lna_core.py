@@ -71,10 +71,13 @@ def pcell_of(device):
     if model == "npn13G2":
         return "npn13G2", {"Nx": int(p["nx"])}
     if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+        finger = number(p["w"]) * 1e6 / int(p.get("ng", "1"))
+        if finger < 0.3 and abs(finger * 100 - round(finger * 100)) > 1e-6:
+            raise SystemExit("%s: a %.4g um finger, which the PCell draws without contacts" % (model, finger))
         return {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}[model], {
             "w": um("w"), "l": um("l"), "ng": str(int(p.get("ng", "1")))}
     if model in ("rppd", "rhigh"):
-        return model, {"w": um("w"), "l": um("l"), "b": "0"}
+        return model, {"w": um("w"), "l": um("l"), "b": str(int(p.get("b", "0")))}
     if model == "cap_cmim":
         return "cmim", {"w": um("w"), "l": um("l")}
     raise SystemExit("no PCell for model %s" % model)
