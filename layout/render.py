@@ -1,0 +1,14 @@
+import os
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"))
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.zoom_fit()
+if "window" in globals():
+    view.zoom_box(pya.DBox(*[float(v) for v in window.split(",")]))
+view.save_image(png, int(size) if "size" in globals() else 1100, int(size) if "size" in globals() else 1100)
