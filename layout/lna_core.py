@@ -24,11 +24,15 @@ def number(text):
     return float(text)
 
 
-def read_subcircuits(path):
+def read_subcircuits(paths):
     subcircuits, current = {}, None
-    for line in open(path):
+    lines = [line for path in paths for line in open(path)]
+    for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
+            continue
+        # estimated wire loads: the drawn wires replace them
+        if words[0].lower().startswith("cwire_"):
             continue
         if words[0].lower() == ".subckt":
             current = {"ports": words[2:], "lines": []}
@@ -41,7 +45,10 @@ def read_subcircuits(path):
 
 
 def flat_devices():
-    subcircuits = read_subcircuits(os.path.join(CELLS, "lna_core.spice"))
+    # the hierarchy as written; build/cells/lna_core.spice is the flattened copy for LVS
+    sources = [os.path.join(ROOT, "spice", "lna_core.sp")]
+    sources += [os.path.join(CELLS, leaf + ".spice") for leaf in ("lna_stage", "ptat_bias", "bias_mirror")]
+    subcircuits = read_subcircuits(sources)
     devices = {}
     for words in subcircuits["lna_core"]["lines"]:
         instance, leaf = words[0].lower(), words[-1]
