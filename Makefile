@@ -5,7 +5,7 @@ LEAVES := lna_stage ptat_bias bias_mirror
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 PYTHON_BASE ?= python3.11
 
-.PHONY: all netlist params setup sim check test clean
+.PHONY: all netlist flat params setup sim check test clean
 
 all: netlist params
 
@@ -17,6 +17,13 @@ netlist: $(NETLISTS) build/cells/lna_core.spice
 # loads, which the extraction replaces
 build/cells/lna_core.spice: spice/lna_core.sp $(NETLISTS)
 	cat $^ | grep -v '^Cwire_' >$@
+
+# the core flattened and renumbered as an extraction gives it, a stand-in for the command
+# benches until the drawn core is extracted
+flat: build/cells/lna_core.flat.spice
+
+build/cells/lna_core.flat.spice: build/cells/lna_core.spice amrova/netlist.py
+	.venv/bin/python -m amrova.netlist flatten $< lna_core $@
 
 build/cells/%.spice: cells/%.sch Makefile
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -53,7 +60,7 @@ check: test
 	@echo "pending (signoff/pending):"; cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-BENCHES := tran sp noise spread p1db startup loop
+BENCHES := tran sp noise spread p1db startup loop margins
 
 # the typical benches and the results table
 sim: setup all

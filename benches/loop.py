@@ -1,144 +1,158 @@
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from amrova import bias, netlist
+from amrova.errors import MeasureError
+from amrova.ngspice import run, values
+
 ROOT = Path(__file__).resolve().parents[1]
+CORE = "lna_core"
+INSTANCE = ("xdut", "xcore")
+DUT = ["vcc vcc 0 dc {vdd}", "rsrc rfin 0 50", "rload rfout 0 50", "xdut rfin rfout vcc 0 amrova"]
+ALIVE_A = 1e-3
+CELLS = None
 
-# bench-only breaks: (subckt, instance, pin index, the node that drives it)
-BREAKS = {"helper": ("bias_mirror", "xqh", 2, "iref"), "ptat": ("ptat_bias", "xmpa", 2, "pg")}
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
-                   r"unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
-
-
-def fail(message):
-    print(f"loop: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def subckt(text, name):
-    found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends.*?$", text, re.I | re.M | re.S)
-    if not found:
-        fail(f"no subcircuit {name} in the netlist")
-    return found[0]
+# kick: 20 uA into iref for 2 us from the operating point
+KICK_A = 20e-6
+KICK_START_S = 1e-6
+KICK_LENGTH_S = 2e-6
+KICK_STOP_S = 103e-6
+KICK_STEP_S = 20e-9
+SETTLE_BAND = 0.001
 
 
-def broken(text, loop):
-    cell, instance, pin, driver = BREAKS[loop]
-    body = subckt(text, cell)
-    lines = body.split("\n")
-    hits = [n for n, line in enumerate(lines) if line.split() and line.split()[0].lower() == instance]
-    if len(hits) != 1:
-        fail(f"{instance} not found once in {cell}")
-    words = lines[hits[0]].split()
-    if words[pin] != driver:
-        fail(f"{instance} pin {pin} is on {words[pin]}, not {driver}")
-    words[pin] = "loop_y"
-    lines[hits[0]] = " ".join(words)
-    ports = lines[0].split()[2:]
-    added = ["loop_y"] + ([driver] if driver not in ports else [])
-    lines[0] = " ".join([".subckt", f"{cell}_{loop}", *ports, *added])
-    return "\n".join(lines), ["ly"] + (["lx"] if driver not in ports else []), "lx" if driver not in ports else driver
+def broken_core(circuit, device, pin, extra):
+    """The core, flat, with one device pin moved from its driving net to loop_y."""
+    moved = []
+    for other in circuit.devices:
+        if other is device:
+            other = netlist.Device(other.path, other.kind, dict(other.pins, **{pin: "loop_y"}), other.params,
+                                   other.value)
+        moved.append(other)
+    flat = netlist.Circuit(circuit.top, circuit.ports, moved, circuit.nets)
+    return netlist.write_subckt(flat, extra)
 
 
-def deck(loop, nodes, driver, folder):
-    mirror = f"{' '.join(nodes)} bias_mirror_{loop}" if loop == "helper" else "bias_mirror"
-    ptat = f"{' '.join(nodes)} ptat_bias_{loop}" if loop == "ptat" else "ptat_bias"
-    return f"""* {loop} loop gain, Tian's double injection
-.include {Path(os.environ['SIGNOFF_HEADER']).resolve()}
-.include {Path(os.environ['SIGNOFF_NETLIST']).resolve()}
-.include {folder}/broken.spice
-vdd vcc 0 dc {os.environ['SIGNOFF_VDD']}
-xb iref vcas vl vcc 0 {ptat}
-xm iref b1 vcc 0 {mirror}
-xs rfin lb1 b1 e1 c2 vl rfout vcas vcc 0 lna_stage
-* source, load, coils and emitter strap as in the IP
-.include {ROOT / 'spice' / 'coil.sp'}
-.include {ROOT / 'spice' / 'amrova_params.sp'}
-rsrc rfin 0 50
-rload rfout 0 50
-xlb lb1 b1 0 coil l={{lb_l}} rs={{lb_rs}} cs={{lb_cs}} cox={{lb_cox}} rsub={{lb_rsub}}
-xlc vl c2 0 coil l={{lc_l}} rs={{lc_rs}} cs={{lc_cs}} cox={{lc_cox}} rsub={{lc_rsub}}
-lstrap e1 e1c {{l_strap}}
-xle e1c 0 0 coil l={{le_l}} rs={{le_rs}} cs={{le_cs}} cox={{le_cox}} rsub={{le_rsub}}
-* probe: {driver} drives, ly is the input that it drove
-vi {driver} ly dc 0 ac 1
-ii 0 {driver} dc 0 ac 0
-.control
-set num_threads=1
-op
-let ie = lstrap#branch
-echo "q1_ma $&ie"
-ac dec 40 1 100g
-let v1 = v({driver})
-let i1 = i(vi)
-alter vi ac = 0
-alter ii ac = 1
-ac dec 40 1 100g
-let v2 = v({driver})
-let i2 = i(vi)
-wrdata {folder}/{loop}.txt ac1.v1 ac1.i1 v2 i2
-.endc
-.end
-"""
+def header():
+    """The corner's models, and the netlist's cells less its own core, which the deck's copy replaces."""
+    return [f".include {Path(os.environ['SIGNOFF_HEADER']).resolve()}", f".include {CELLS}"]
+
+
+def tian_deck(top, core, driver, voltage_ac, current_ac):
+    """One of Tian's two injections: a series voltage at the break, or a current into the driver."""
+    probe = f"v(xdut.xcore.{driver})" if driver not in ("vcc", "gnd") else "v(vcc)"
+    return "\n".join([
+        f"* loop gain, Tian's injection (voltage {voltage_ac}, current {current_ac})",
+        *header(), top, core, *DUT,
+        ".control", "op",
+        "let q1 = i(l.xdut.lstrap)",
+        'echo "current q1 $&q1"',
+        "ac dec 40 1 100g",
+        f"let vx = {probe}",
+        "let ix = i(v.xdut.xcore.vloop)",
+        "wrdata tian.txt vx ix",
+        ".endc", ".end"]) + "\n"
+
+
+def kick_deck(top, core):
+    return "\n".join([
+        "* helper loop: a current kick into iref from the operating point",
+        *header(), top, core, *DUT,
+        ".options method=gear reltol=1e-4",
+        f".tran {KICK_STEP_S} {KICK_STOP_S} 0 {KICK_STEP_S}",
+        ".control", "run",
+        "let q1 = i(l.xdut.lstrap)",
+        "wrdata kick.txt q1",
+        ".endc", ".end"]) + "\n"
+
+
+def tian_table(path):
+    """wrdata of two complex vectors: frequency, re, im, repeated for each vector."""
+    if not path.exists():
+        raise MeasureError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 6 or len(data) < 50 or not np.array_equal(data[:, 0], data[:, 3]):
+        raise MeasureError(f"{path} is not the expected table ({data.shape})")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
+
+
+def return_ratio(folder, top, circuit, device, pin):
+    """Tian's return ratio T(f) of the loop broken at the device's pin, T > 0 for negative feedback."""
+    driver = device[pin]
+    runs = {}
+    for name, (voltage_ac, current_ac) in {"voltage": (1, 0), "current": (0, 1)}.items():
+        extra = [f"vloop {driver} loop_y dc 0 ac {voltage_ac}", f"iloop 0 {driver} dc 0 ac {current_ac}"]
+        work = folder / name
+        log = run(tian_deck(top, broken_core(circuit, device, pin, extra), driver, voltage_ac, current_ac),
+                  work, "tian")
+        current = values(log, "current").get("q1")
+        if not current or not current[0] > ALIVE_A:
+            raise MeasureError(f"the bias is dead at the operating point of {work} (Q1 {current})")
+        runs[name] = tian_table(work / "tian.txt")
+    freq, v1, i1 = runs["voltage"]
+    other, v2, i2 = runs["current"]
+    if not np.array_equal(freq, other):
+        raise MeasureError("the two injections have different frequencies")
+    return freq, bias.tian_ratio(v1, i1, v2, i2)
 
 
 def main():
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         if not os.environ.get(key):
-            fail(f"{key} is not set")
+            raise MeasureError(f"{key} is not set")
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    subckt(text, "lna_stage")
-    results = {}
-    for loop in BREAKS:
-        body, nodes, driver = broken(text, loop)
-        work = folder / loop
-        work.mkdir(exist_ok=True)
-        # the probe nodes are the subcircuit's two new ports
-        (work / "broken.spice").write_text(body + "\n")
-        (work / "loop.sp").write_text(deck(loop, nodes, driver, work))
-        data = work / f"{loop}.txt"
-        data.unlink(missing_ok=True)
-        done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=work, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (work / "loop.log").write_text(log)
-        if done.returncode or ERROR.search(log) or not data.exists():
-            fail(f"the {loop} simulation failed, see {work / 'loop.log'}")
-        current = re.search(r"^q1_ma (\S+)", log, re.M)
-        if not current or not float(current[1]) > 1e-3:
-            fail(f"the {loop} operating point has the bias dead (Q1 {current and current[1]} A)")
-        columns = np.loadtxt(data, ndmin=2)
-        if columns.shape[1] != 12 or len(columns) < 100:
-            fail(f"{data} is not the expected table")
-        freq = columns[:, 0]
-        v1, i1, v2, i2 = (columns[:, 1 + 3 * k] + 1j * columns[:, 2 + 3 * k] for k in range(4))
-        loop_gain = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
-        if not np.all(np.isfinite(loop_gain)):
-            fail(f"the {loop} loop gain is not finite")
-        results[loop] = (freq, loop_gain)
+    given = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    global CELLS
+    CELLS = folder / "cells_without_core.spice"
+    CELLS.write_text(netlist.drop_subckts(given, {CORE}))
+    top = netlist.ip_text(ROOT / "spice" / "amrova.sp", netlist.Netlist(given), {CORE: ""})
+    circuit = netlist.Netlist(netlist.ip_text(ROOT / "spice" / "amrova.sp", netlist.Netlist(given)), given,
+                              "\n".join(DUT)).flatten(CORE, INSTANCE)
 
-    freq, gain = results["helper"]
-    magnitude = np.abs(gain)
-    if magnitude[0] <= 1:
-        fail("the helper loop gain is below 1 at the lowest frequency")
-    below = np.nonzero(magnitude < 1)[0]
-    if not len(below):
-        fail("the helper loop gain never falls below 1")
-    k = below[0]
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    # a negative low-frequency gain (self-heating of Qref when hot) is read as -180 deg
-    phase -= 360 * np.ceil((phase[0] - 90) / 360)
-    ratio = np.log(magnitude[k - 1]) / np.log(magnitude[k - 1] / magnitude[k])
-    crossing = phase[k - 1] + ratio * (phase[k] - phase[k - 1])
-    margin = 180 + crossing
-    peak = 20 * np.log10(np.max(np.abs(results["ptat"][1])))
-    print(f"helper_pm_deg = {margin:.2f}")
-    print(f"ptat_peak_db = {peak:.2f}")
+    helper = netlist.helper(circuit)
+    freq, ratio = return_ratio(folder / "helper", top, circuit, helper, "b")
+    print(f"loop: helper return ratio {ratio[0].real:.4g}{ratio[0].imag:+.4g}j at {freq[0]:.3g} Hz, "
+          f"broken at {helper.flat_name} base", file=sys.stderr)
+    margin = bias.phase_margin(freq, ratio)
+
+    kick = [f"ikick 0 {helper['b']} dc 0 pulse(0 {KICK_A} {KICK_START_S} 1n 1n {KICK_LENGTH_S} 1)"]
+    core = netlist.write_subckt(circuit, kick)
+    run(kick_deck(top, core), folder / "kick", "kick")
+    path = folder / "kick" / "kick.txt"
+    if not path.exists():
+        raise MeasureError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2:
+        raise MeasureError(f"{path} is not the expected table ({data.shape})")
+    if len(data) < 100 or data[-1, 0] < KICK_STOP_S * 0.99:
+        raise MeasureError("the kick run stopped early")
+    if not abs(data[0, 1]) > ALIVE_A:
+        raise MeasureError(f"the bias is dead before the kick (Q1 {data[0, 1]:.3g} A)")
+    settle = bias.settling_us(data[:, 0], data[:, 1], KICK_START_S + KICK_LENGTH_S, SETTLE_BAND)
+    print(f"loop: Q1 {data[0, 1] * 1e3:.4f} mA before the kick, {data[-1, 1] * 1e3:.4f} mA at the end",
+          file=sys.stderr)
+
+    feedback = netlist.ptat_feedback(circuit)
+    _, ptat = return_ratio(folder / "ptat", top, circuit, feedback, "g")
+    print(f"loop: PTAT cell broken at {feedback.flat_name} gate", file=sys.stderr)
+
+    print(f"helper_settle_us = {settle:.3f}")
+    print(f"ptat_peak_db = {20 * np.log10(np.max(np.abs(ptat))):.2f}")
+    if margin is None:
+        # the kick settled, so the closed loop is stable; a phase margin would prove nothing
+        print("loop: the helper's low-frequency return ratio is negative: no phase margin printed",
+              file=sys.stderr)
+    else:
+        print(f"helper_pm_deg = {margin:.2f}")
 
 
-main()
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as exc:
+        print(f"loop: {exc}", file=sys.stderr)
+        sys.exit(1)

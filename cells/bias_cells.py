@@ -4,7 +4,7 @@
 import sys
 from pathlib import Path
 
-CHOKE_UNITS = 7          # R1 one unit, then C_F, then R2 six units
+CHOKE_UNITS = 4          # R1 one unit, then C_F, then R2 three units
 CHOKE_R1_UNITS = 1
 MIRROR_RATIO = 5         # Q1 twenty Nx units against Qref's four
 UNIT = ("1u", "1.4u")    # rhigh unit segment of the choke and of Qref's base string
@@ -38,7 +38,7 @@ def ptat_bias():
     devices += [
         res("RSH", "rhigh", "bl", "gnd", "0.5u", "67u", "200 kohm: leakage cannot start the cell"),
         res("RE", "rppd", "eb", "gnd", "2u", "6.68u", "I = Vt ln 8 / RE, 60 uA at 27 C"),
-        mos("MPI", "pmos", "iref", "pg", "vcc", "vcc", "800u", "2u", 80, "iref 1.2 mA, 20 x the branch"),
+        mos("MPI", "pmos", "iref", "pg", "vcc", "vcc", "850u", "2u", 85, "1.27 mA: Qref's 1.2 mA and RIB's share"),
         mos("MPN", "pmos", "nd", "pg", "vcc", "vcc", "10u", "2u", 1, "feeds the sink diode"),
         mos("MND", "nmos", "nd", "nd", "gnd", "gnd", "10u", "2u", 2, "sink diode"),
         mos("MNC", "nmos", "vcas", "nd", "gnd", "gnd", "40u", "2u", 8, "vcas sink, about 60 uA PTAT"),
@@ -65,14 +65,16 @@ def bias_mirror():
     devices += [
         cap("CS", "he", "qb", "8u", "8u", "0.1 pF across the base string for phase margin"),
         npn("QH", "hc", "iref", "he", "beta helper"),
-        npn("QD", "vcc", "vcc", "hc", "helper collector one Vbe under vcc"),
+        res("RHC", "rppd", "vcc", "hc", "1u", "56u", "15 kohm feeds the helper collector when cold"),
+        npn("QD", "vcc", "vcc", "hc", "clamps the drop to a Vbe when hot"),
         res("RBL", "rhigh", "he", "gnd", "1u", "20u", "28 kohm bleed: Q1's base path when dead"),
     ]
     for i in range(CHOKE_UNITS):
         start = "he" if i == 0 else ("cf" if i == CHOKE_R1_UNITS else f"ch{i}")
         end = "b1" if i == CHOKE_UNITS - 1 else ("cf" if i == CHOKE_R1_UNITS - 1 else f"ch{i + 1}")
-        devices.append(res(f"RK{i + 1}", "rhigh", start, end, *UNIT, "choke: R1 one unit, R2 six for noise" if i == 0 else ""))
+        devices.append(res(f"RK{i + 1}", "rhigh", start, end, *UNIT, "choke: R1 one unit, R2 three" if i == 0 else ""))
     devices.append(cap("CF", "cf", "gnd", "40u", "40u", "RF bypass outside the helper loop"))
+    devices.append(res("RIB", "rhigh", "iref", "gnd", "0.5u", "7.4u", "20 kohm outweighs Qref's thermal gout when hot"))
     return "bias_mirror", ["iref", "b1", "vcc", "gnd"], devices
 
 

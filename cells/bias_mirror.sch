@@ -99,95 +99,49 @@ C {lab_pin.sym} 0 750 0 0 {name=l57 sig_type=std_logic lab=rb18}
 C {lab_pin.sym} 0 810 0 0 {name=l58 sig_type=std_logic lab=rb19}
 C {sg13g2_pr/rhigh.sym} 300 780 0 0 {name=RB20 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 750 0 0 {name=l59 sig_type=std_logic lab=rb19}
-C {lab_pin.sym} 300 810 0 0 {name=l60 sig_type=std_logic lab=rb20}
-C {sg13g2_pr/rhigh.sym} 600 780 0 0 {name=RB21 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 750 0 0 {name=l61 sig_type=std_logic lab=rb20}
-C {lab_pin.sym} 600 810 0 0 {name=l62 sig_type=std_logic lab=rb21}
-C {sg13g2_pr/rhigh.sym} 900 780 0 0 {name=RB22 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 750 0 0 {name=l63 sig_type=std_logic lab=rb21}
-C {lab_pin.sym} 900 810 0 0 {name=l64 sig_type=std_logic lab=rb22}
-C {sg13g2_pr/rhigh.sym} 1200 780 0 0 {name=RB23 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 750 0 0 {name=l65 sig_type=std_logic lab=rb22}
-C {lab_pin.sym} 1200 810 0 0 {name=l66 sig_type=std_logic lab=rb23}
-C {sg13g2_pr/rhigh.sym} 1500 780 0 0 {name=RB24 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 750 0 0 {name=l67 sig_type=std_logic lab=rb23}
-C {lab_pin.sym} 1500 810 0 0 {name=l68 sig_type=std_logic lab=rb24}
-C {sg13g2_pr/rhigh.sym} 1800 780 0 0 {name=RB25 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 750 0 0 {name=l69 sig_type=std_logic lab=rb24}
-C {lab_pin.sym} 1800 810 0 0 {name=l70 sig_type=std_logic lab=rb25}
-C {sg13g2_pr/rhigh.sym} 2100 780 0 0 {name=RB26 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 750 0 0 {name=l71 sig_type=std_logic lab=rb25}
-C {lab_pin.sym} 2100 810 0 0 {name=l72 sig_type=std_logic lab=rb26}
-C {sg13g2_pr/rhigh.sym} 0 1040 0 0 {name=RB27 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1010 0 0 {name=l73 sig_type=std_logic lab=rb26}
-C {lab_pin.sym} 0 1070 0 0 {name=l74 sig_type=std_logic lab=rb27}
-C {sg13g2_pr/rhigh.sym} 300 1040 0 0 {name=RB28 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 1010 0 0 {name=l75 sig_type=std_logic lab=rb27}
-C {lab_pin.sym} 300 1070 0 0 {name=l76 sig_type=std_logic lab=rb28}
-C {sg13g2_pr/rhigh.sym} 600 1040 0 0 {name=RB29 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 1010 0 0 {name=l77 sig_type=std_logic lab=rb28}
-C {lab_pin.sym} 600 1070 0 0 {name=l78 sig_type=std_logic lab=rb29}
-C {sg13g2_pr/rhigh.sym} 900 1040 0 0 {name=RB30 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 1010 0 0 {name=l79 sig_type=std_logic lab=rb29}
-C {lab_pin.sym} 900 1070 0 0 {name=l80 sig_type=std_logic lab=rb30}
-C {sg13g2_pr/rhigh.sym} 1200 1040 0 0 {name=RB31 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 1010 0 0 {name=l81 sig_type=std_logic lab=rb30}
-C {lab_pin.sym} 1200 1070 0 0 {name=l82 sig_type=std_logic lab=rb31}
-C {sg13g2_pr/rhigh.sym} 1500 1040 0 0 {name=RB32 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 1010 0 0 {name=l83 sig_type=std_logic lab=rb31}
-C {lab_pin.sym} 1500 1070 0 0 {name=l84 sig_type=std_logic lab=rb32}
-C {sg13g2_pr/rhigh.sym} 1800 1040 0 0 {name=RB33 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 1010 0 0 {name=l85 sig_type=std_logic lab=rb32}
-C {lab_pin.sym} 1800 1070 0 0 {name=l86 sig_type=std_logic lab=rb33}
-C {sg13g2_pr/rhigh.sym} 2100 1040 0 0 {name=RB34 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 1010 0 0 {name=l87 sig_type=std_logic lab=rb33}
-C {lab_pin.sym} 2100 1070 0 0 {name=l88 sig_type=std_logic lab=rb34}
-C {sg13g2_pr/rhigh.sym} 0 1300 0 0 {name=RB35 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1270 0 0 {name=l89 sig_type=std_logic lab=rb34}
-C {lab_pin.sym} 0 1330 0 0 {name=l90 sig_type=std_logic lab=qb}
-C {sg13g2_pr/cap_cmim.sym} 300 1300 0 0 {name=CS model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 1270 0 0 {name=l91 sig_type=std_logic lab=he}
-C {lab_pin.sym} 300 1330 0 0 {name=l92 sig_type=std_logic lab=qb}
-T {0.1 pF across the base string for phase margin} 240 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 600 1300 0 0 {name=QH model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 1270 0 0 {name=l93 sig_type=std_logic lab=hc}
-C {lab_pin.sym} 580 1300 0 1 {name=l94 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 620 1330 0 0 {name=l95 sig_type=std_logic lab=he}
-C {lab_pin.sym} 620 1300 0 0 {name=l96 sig_type=std_logic lab=gnd}
-T {beta helper} 540 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 900 1300 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 920 1270 0 0 {name=l97 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 880 1300 0 1 {name=l98 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 920 1330 0 0 {name=l99 sig_type=std_logic lab=hc}
-C {lab_pin.sym} 920 1300 0 0 {name=l100 sig_type=std_logic lab=gnd}
-T {helper collector one Vbe under vcc} 840 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1200 1300 0 0 {name=RBL w=1u l=20u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 1270 0 0 {name=l101 sig_type=std_logic lab=he}
-C {lab_pin.sym} 1200 1330 0 0 {name=l102 sig_type=std_logic lab=gnd}
-T {28 kohm bleed: Q1's base path when dead} 1140 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1500 1300 0 0 {name=RK1 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 1270 0 0 {name=l103 sig_type=std_logic lab=he}
-C {lab_pin.sym} 1500 1330 0 0 {name=l104 sig_type=std_logic lab=cf}
-T {choke: R1 one unit, R2 six for noise} 1440 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1800 1300 0 0 {name=RK2 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 1270 0 0 {name=l105 sig_type=std_logic lab=cf}
-C {lab_pin.sym} 1800 1330 0 0 {name=l106 sig_type=std_logic lab=ch2}
-C {sg13g2_pr/rhigh.sym} 2100 1300 0 0 {name=RK3 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 1270 0 0 {name=l107 sig_type=std_logic lab=ch2}
-C {lab_pin.sym} 2100 1330 0 0 {name=l108 sig_type=std_logic lab=ch3}
-C {sg13g2_pr/rhigh.sym} 0 1560 0 0 {name=RK4 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1530 0 0 {name=l109 sig_type=std_logic lab=ch3}
-C {lab_pin.sym} 0 1590 0 0 {name=l110 sig_type=std_logic lab=ch4}
-C {sg13g2_pr/rhigh.sym} 300 1560 0 0 {name=RK5 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 1530 0 0 {name=l111 sig_type=std_logic lab=ch4}
-C {lab_pin.sym} 300 1590 0 0 {name=l112 sig_type=std_logic lab=ch5}
-C {sg13g2_pr/rhigh.sym} 600 1560 0 0 {name=RK6 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 1530 0 0 {name=l113 sig_type=std_logic lab=ch5}
-C {lab_pin.sym} 600 1590 0 0 {name=l114 sig_type=std_logic lab=ch6}
-C {sg13g2_pr/rhigh.sym} 900 1560 0 0 {name=RK7 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 1530 0 0 {name=l115 sig_type=std_logic lab=ch6}
-C {lab_pin.sym} 900 1590 0 0 {name=l116 sig_type=std_logic lab=b1}
-C {sg13g2_pr/cap_cmim.sym} 1200 1560 0 0 {name=CF model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1530 0 0 {name=l117 sig_type=std_logic lab=cf}
-C {lab_pin.sym} 1200 1590 0 0 {name=l118 sig_type=std_logic lab=gnd}
-T {RF bypass outside the helper loop} 1140 1620 0 0 0.15 0.15 {}
+C {lab_pin.sym} 300 810 0 0 {name=l60 sig_type=std_logic lab=qb}
+C {sg13g2_pr/cap_cmim.sym} 600 780 0 0 {name=CS model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 750 0 0 {name=l61 sig_type=std_logic lab=he}
+C {lab_pin.sym} 600 810 0 0 {name=l62 sig_type=std_logic lab=qb}
+T {0.1 pF across the base string for phase margin} 540 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 900 780 0 0 {name=QH model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 920 750 0 0 {name=l63 sig_type=std_logic lab=hc}
+C {lab_pin.sym} 880 780 0 1 {name=l64 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 920 810 0 0 {name=l65 sig_type=std_logic lab=he}
+C {lab_pin.sym} 920 780 0 0 {name=l66 sig_type=std_logic lab=gnd}
+T {beta helper} 840 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 780 0 0 {name=RHC w=1u l=56u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 750 0 0 {name=l67 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1200 810 0 0 {name=l68 sig_type=std_logic lab=hc}
+T {15 kohm feeds the helper collector when cold} 1140 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1500 780 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1520 750 0 0 {name=l69 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1480 780 0 1 {name=l70 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1520 810 0 0 {name=l71 sig_type=std_logic lab=hc}
+C {lab_pin.sym} 1520 780 0 0 {name=l72 sig_type=std_logic lab=gnd}
+T {clamps the drop to a Vbe when hot} 1440 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1800 780 0 0 {name=RBL w=1u l=20u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 750 0 0 {name=l73 sig_type=std_logic lab=he}
+C {lab_pin.sym} 1800 810 0 0 {name=l74 sig_type=std_logic lab=gnd}
+T {28 kohm bleed: Q1's base path when dead} 1740 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 2100 780 0 0 {name=RK1 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 750 0 0 {name=l75 sig_type=std_logic lab=he}
+C {lab_pin.sym} 2100 810 0 0 {name=l76 sig_type=std_logic lab=cf}
+T {choke: R1 one unit, R2 three} 2040 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 0 1040 0 0 {name=RK2 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1010 0 0 {name=l77 sig_type=std_logic lab=cf}
+C {lab_pin.sym} 0 1070 0 0 {name=l78 sig_type=std_logic lab=ch2}
+C {sg13g2_pr/rhigh.sym} 300 1040 0 0 {name=RK3 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 1010 0 0 {name=l79 sig_type=std_logic lab=ch2}
+C {lab_pin.sym} 300 1070 0 0 {name=l80 sig_type=std_logic lab=ch3}
+C {sg13g2_pr/rhigh.sym} 600 1040 0 0 {name=RK4 w=1u l=1.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1010 0 0 {name=l81 sig_type=std_logic lab=ch3}
+C {lab_pin.sym} 600 1070 0 0 {name=l82 sig_type=std_logic lab=b1}
+C {sg13g2_pr/cap_cmim.sym} 900 1040 0 0 {name=CF model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 1010 0 0 {name=l83 sig_type=std_logic lab=cf}
+C {lab_pin.sym} 900 1070 0 0 {name=l84 sig_type=std_logic lab=gnd}
+T {RF bypass outside the helper loop} 840 1100 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1200 1040 0 0 {name=RIB w=0.5u l=7.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1010 0 0 {name=l85 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1200 1070 0 0 {name=l86 sig_type=std_logic lab=gnd}
+T {20 kohm outweighs Qref's thermal gout when hot} 1140 1100 0 0 0.15 0.15 {}

@@ -1,0 +1,86 @@
+import os
+import sys
+from pathlib import Path
+
+from amrova import bias, netlist
+from amrova.errors import MeasureError
+from amrova.ngspice import run, values
+
+ROOT = Path(__file__).resolve().parents[1]
+CORE = "lna_core"
+ALIVE_A = 1e-3
+
+
+DUT = ["vcc vcc 0 dc {vdd}", "rsrc rfin 0 50", "rload rfout 0 50", "xdut rfin rfout vcc 0 amrova"]
+
+
+def deck(top, circuit, sources, hbts):
+    lines = ["* amrova operating point: saturation margins and base-collector voltages",
+             f".include {Path(os.environ['SIGNOFF_HEADER']).resolve()}",
+             f".include {Path(os.environ['SIGNOFF_NETLIST']).resolve()}",
+             top, *DUT,
+             ".control", "op",
+             "let q1 = i(l.xdut.lstrap)",
+             "let supply = -i(vcc)",
+             'echo "current q1 $&q1"',
+             'echo "current supply $&supply"']
+
+    volt = circuit.voltage
+    for n, device in enumerate(sources):
+        element = circuit.element(device)
+        lines += [f"let vds{n} = abs({volt(device['d'])} - {volt(device['s'])})",
+                  f"let vdss{n} = abs({element}[vdss])",
+                  f'echo "mos {device.flat_name} $&vds{n} $&vdss{n}"']
+    for n, device in enumerate(hbts):
+        lines += [f"let vbc{n} = {volt(device['b'])} - {volt(device['c'])}",
+                  f"let vce{n} = {volt(device['c'])} - {volt(device['e'])}",
+                  f'echo "hbt {device.flat_name} $&vbc{n} $&vce{n}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(key):
+            raise MeasureError(f"{key} is not set")
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    given = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    top = netlist.ip_text(ROOT / "spice" / "amrova.sp", netlist.Netlist(given))
+    circuit = netlist.Netlist(top, given, "\n".join(DUT)).flatten(CORE, ("xdut", "xcore"))
+
+    # current sources only: diodes, switches and the start-up detector carry no headroom budget
+    sources = netlist.current_sources(circuit)
+    hbts = circuit.some("HBTs", netlist.NPN)
+    netlist.input_transistor(circuit)
+    log = run(deck(top, circuit, sources, hbts), folder / "margins", "margins")
+
+    currents = values(log, "current")
+    mos, vbc = values(log, "mos"), values(log, "hbt")
+    if set(currents) != {"q1", "supply"} or len(mos) != len(sources) or len(vbc) != len(hbts):
+        raise MeasureError("the operating point printed fewer values than the devices found")
+    if not currents["q1"][0] > ALIVE_A:
+        raise MeasureError(f"the bias is dead at the operating point (Q1 {currents['q1'][0]:.3g} A)")
+
+    for name, (vds, vdss) in sorted(mos.items()):
+        print(f"margins: {name} |Vds| {vds:.4f} V, Vdsat {vdss:.4f} V, margin {vds - vdss:.4f} V", file=sys.stderr)
+    for name, (value, vce) in sorted(vbc.items(), key=lambda item: -item[1][0])[:6]:
+        print(f"margins: {name} Vbc {value:.4f} V, Vce {vce:.4f} V", file=sys.stderr)
+    helper = netlist.helper(circuit).flat_name
+    print(f"margins: helper {helper} Vbc {vbc[helper][0]:.4f} V, Vce {vbc[helper][1]:.4f} V", file=sys.stderr)
+    highest = max(vbc, key=lambda name: vbc[name][1])
+    print(f"margins: highest Vce {highest} {vbc[highest][1]:.4f} V (no signal)", file=sys.stderr)
+    worst_mos, margin = bias.worst_margin(mos)
+    worst_hbt, forward = bias.worst_vbc({name: pair[0] for name, pair in vbc.items()})
+    print(f"margins: worst MOS {worst_mos}, worst HBT {worst_hbt}", file=sys.stderr)
+    print(f"mos_margin_v = {margin:.4f}")
+    print(f"vbc_max_v = {forward:.4f}")
+    print(f"q1_ma = {currents['q1'][0] * 1e3:.4f}")
+    print(f"bias_ma = {(currents['supply'][0] - currents['q1'][0]) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as exc:
+        print(f"margins: {exc}", file=sys.stderr)
+        sys.exit(1)

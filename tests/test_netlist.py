@@ -1,0 +1,134 @@
+from pathlib import Path
+
+import pytest
+
+from amrova import netlist
+from amrova.netlist import Netlist, NetlistError
+
+CASES = Path(__file__).parent / "cases"
+SOURCES = {"xmpa": "xbias_ra", "xmpi": "iref", "xmpn": "xbias_nd", "xmnc": "vcas"}
+
+
+def hierarchical():
+    return Netlist((CASES / "core_hier.sp").read_text()).flatten("lna_core")
+
+
+def flat():
+    return Netlist((CASES / "core_flat.sp").read_text()).flatten("lna_core")
+
+
+def test_nets_flatten_as_an_extraction_names_them():
+    circuit = hierarchical()
+    helper = circuit.one("helper", netlist.NPN, b="iref")
+    assert helper.path == ("xmirror", "xqh")
+    assert helper.pins == {"c": "xmirror_hc", "b": "iref", "e": "xmirror_he", "s": "gnd"}
+    assert circuit.probe("xmirror_he") == "xmirror.he"
+    assert circuit.probe("b1") == "b1"
+    resistor = circuit.one("split line", "rppd", p="xbias_ra")
+    assert resistor.params == {"w": "1u", "l": "22u", "m": "1", "b": "0"}
+
+
+def test_probes_follow_the_deck():
+    deck = (CASES / "core_hier.sp").read_text() + ".subckt top a b vcc gnd\nxcore a b c2 vl vcc gnd lna_core\n.ends\n"
+    circuit = Netlist(deck, "xdut in out vdd 0 top").flatten("lna_core", ("xdut", "xcore"))
+    assert circuit.probe("b1") == "in"
+    assert circuit.probe("e1") == "out"
+    assert circuit.probe("vl") == "xdut.vl"
+    assert circuit.probe("gnd") == "0"
+    assert circuit.voltage("gnd") == "0"
+    assert circuit.probe("xmirror_he") == "xdut.xcore.xmirror.he"
+    mpi = netlist.iref_source(circuit)
+    assert circuit.element(mpi) == "@n.xdut.xcore.xbias.xmpi.nsg13_hv_pmos"
+
+
+@pytest.mark.parametrize("build", [hierarchical, flat])
+def test_current_sources_are_the_mirror_outputs(build):
+    circuit = build()
+    found = {d["d"] for d in netlist.current_sources(circuit)}
+    assert found == set(SOURCES.values())
+
+
+@pytest.mark.parametrize("build", [hierarchical, flat])
+def test_loop_devices_found_by_terminals(build):
+    circuit = build()
+    assert netlist.helper(circuit).pins == {"c": "xmirror_hc", "b": "iref", "e": "xmirror_he", "s": "gnd"}
+    assert netlist.iref_source(circuit)["g"] == "xbias_pg"
+    assert netlist.ptat_feedback(circuit)["d"] == "xbias_ra"
+    assert len(netlist.input_transistor(circuit)) == 2
+
+
+def test_flat_and_hierarchical_agree():
+    def signature(circuit):
+        return sorted((d.kind, tuple(sorted(d.pins.items()))) for d in circuit.devices if d.kind != "c")
+    assert signature(hierarchical()) == signature(flat())
+
+
+def test_written_core_reads_back_alike():
+    circuit = hierarchical()
+    again = Netlist(netlist.write_subckt(circuit, renumber=True)).flatten("lna_core")
+    assert [d.pins for d in again.devices] == [d.pins for d in circuit.devices]
+    assert [d.params for d in again.devices] == [d.params for d in circuit.devices]
+    assert again.devices[0].path == ("x0",)
+
+
+def test_a_missing_helper_fails():
+    text = "\n".join(line for line in (CASES / "core_flat.sp").read_text().splitlines()
+                     if not line.startswith("X0 "))
+    circuit = Netlist(text).flatten("lna_core")
+    with pytest.raises(NetlistError, match="helper"):
+        netlist.helper(circuit)
+
+
+def test_two_helpers_fail():
+    text = (CASES / "core_flat.sp").read_text().replace(
+        ".ends", "X99 xmirror_hc iref xmirror_he2 gnd npn13G2 Nx=1\n.ends", 1)
+    with pytest.raises(NetlistError, match="2 HBTs"):
+        netlist.helper(Netlist(text).flatten("lna_core"))
+
+
+def test_a_missing_mirror_source_fails():
+    text = (CASES / "core_flat.sp").read_text().replace("X11 iref xbias_pg", "X11 iref xbias_other")
+    with pytest.raises(NetlistError, match="iref source"):
+        netlist.iref_source(Netlist(text).flatten("lna_core"))
+
+
+@pytest.mark.parametrize("line, message", [
+    ("X30 a b npn13G2 Nx=1", "2 nodes"),
+    ("X31 a b c d foo w=1u", "unknown subcircuit"),
+    ("Z1 a b 1k", "unknown element"),
+    ("X32 a w=1u b sg13_hv_nmos", "after parameters"),
+    ("R1 a", "needs 2 nodes"),
+    (".bogus x", "unknown control"),
+])
+def test_garbled_lines_fail(line, message):
+    text = (CASES / "core_flat.sp").read_text().replace(".ends", line + "\n.ends", 1)
+    with pytest.raises(NetlistError, match=message):
+        Netlist(text).flatten("lna_core")
+
+
+def test_a_subckt_without_ends_fails():
+    with pytest.raises(NetlistError, match="no .ends"):
+        Netlist(".subckt a x y\nR1 x y 1k\n")
+
+
+def test_no_top_fails():
+    with pytest.raises(NetlistError, match="no subcircuit"):
+        Netlist((CASES / "core_flat.sp").read_text()).flatten("lna_stage")
+
+
+def test_ip_text_drops_the_netlists_own_cells(tmp_path):
+    (tmp_path / "part.sp").write_text(".subckt inner a b\nR1 a b 1k\n.ends inner\n")
+    (tmp_path / "top.sp").write_text(".include part.sp\n.subckt lna_core a b\nR1 a b 2k\n.ends lna_core\n"
+                                     ".subckt amrova a b\nxcore a b lna_core\n.ends\n")
+    given = Netlist(".subckt lna_core a b\nR9 a b 3k\n.ends\n")
+    text = netlist.ip_text(tmp_path / "top.sp", given)
+    assert ".subckt inner" in text and "R1 a b 1k" in text
+    assert "2k" not in text and ".subckt amrova" in text
+    replaced = netlist.ip_text(tmp_path / "top.sp", Netlist(""), {"lna_core": ".subckt lna_core a b\nR7 a b 7k\n.ends\n"})
+    assert "7k" in replaced and "2k" not in replaced
+
+
+def test_a_missing_include_fails(tmp_path):
+    (tmp_path / "top.sp").write_text(".include gone.sp\n")
+    with pytest.raises(NetlistError, match="does not exist"):
+        netlist.ip_text(tmp_path / "top.sp", Netlist(""))
