@@ -13,7 +13,6 @@ CORE = "lna_core"
 INSTANCE = ("xdut", "xcore")
 DUT = ["vcc vcc 0 dc {vdd}", "rsrc rfin 0 50", "rload rfout 0 50", "xdut rfin rfout vcc 0 amrova"]
 ALIVE_A = 1e-3
-CELLS = None
 
 # kick: 20 uA into iref for 2 us from the operating point
 KICK_A = 20e-6
@@ -36,17 +35,47 @@ def broken_core(circuit, device, pin, extra):
     return netlist.write_subckt(flat, extra)
 
 
-def header():
+def header(folder):
     """The corner's models, and the netlist's cells less its own core, which the deck's copy replaces."""
-    return [f".include {Path(os.environ['SIGNOFF_HEADER']).resolve()}", f".include {CELLS}"]
+    cells = folder / "cells_without_core.spice"
+    cells.write_text(netlist.drop_subckts(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), {CORE}))
+    return [f".include {Path(os.environ['SIGNOFF_HEADER']).resolve()}", f".include {cells}"]
 
 
-def tian_deck(top, core, driver, voltage_ac, current_ac):
+def flat_probes(circuit):
+    """Every net of the deck's flat core and its probe path: inner nets sit right under xcore."""
+    probes = {net: f"xdut.xcore.{net}" for net in circuit.nets if net not in circuit.ports}
+    probes.update({port: circuit.probe(port) for port in circuit.ports if circuit.probe(port) != "0"})
+    return probes
+
+
+def op_deck(head, top, core, probes):
+    """The unbroken core's operating point, every net echoed for the broken decks' node sets."""
+    lines = ["* operating point of the whole IP, for node sets", *head, top, core, *DUT, ".control", "op"]
+    # nets by number: ngspice reads a word gnd as node 0 even in an echo
+    for n, (net, path) in enumerate(sorted(probes.items())):
+        lines += [f"let node{n} = v({path})", f'echo "node {n} $&node{n}"']
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def node_sets(voltages, probes, driver=None):
+    """.nodeset lines at the unbroken operating point; the broken input starts where its driver sits.
+
+    Without them the broken PTAT deck's operating point failed at ss with bcs passives, 125 C.
+    """
+    lines = [f".nodeset v({probes[net]})={value[0]:.6g}" for net, value in sorted(voltages.items())]
+    if driver:
+        lines.append(f".nodeset v(xdut.xcore.loop_y)={voltages[driver][0]:.6g}")
+    return lines
+
+
+def tian_deck(head, top, core, driver, voltage_ac, current_ac):
     """One of Tian's two injections: a series voltage at the break, or a current into the driver."""
+    # the deck's core is the flat copy, so every inner net sits right under xcore
     probe = f"v(xdut.xcore.{driver})" if driver not in ("vcc", "gnd") else "v(vcc)"
     return "\n".join([
         f"* loop gain, Tian's injection (voltage {voltage_ac}, current {current_ac})",
-        *header(), top, core, *DUT,
+        *head, top, core, *DUT,
         ".control", "op",
         "let q1 = i(l.xdut.lstrap)",
         'echo "current q1 $&q1"',
@@ -57,10 +86,10 @@ def tian_deck(top, core, driver, voltage_ac, current_ac):
         ".endc", ".end"]) + "\n"
 
 
-def kick_deck(top, core):
+def kick_deck(head, top, core):
     return "\n".join([
         "* helper loop: a current kick into iref from the operating point",
-        *header(), top, core, *DUT,
+        *head, top, core, *DUT,
         ".options method=gear reltol=1e-4",
         f".tran {KICK_STEP_S} {KICK_STOP_S} 0 {KICK_STEP_S}",
         ".control", "run",
@@ -79,14 +108,15 @@ def tian_table(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
 
 
-def return_ratio(folder, top, circuit, device, pin):
+def return_ratio(folder, head, top, circuit, device, pin, start):
     """Tian's return ratio T(f) of the loop broken at the device's pin, T > 0 for negative feedback."""
     driver = device[pin]
+    head = head + node_sets(*start, driver)
     runs = {}
     for name, (voltage_ac, current_ac) in {"voltage": (1, 0), "current": (0, 1)}.items():
         extra = [f"vloop {driver} loop_y dc 0 ac {voltage_ac}", f"iloop 0 {driver} dc 0 ac {current_ac}"]
         work = folder / name
-        log = run(tian_deck(top, broken_core(circuit, device, pin, extra), driver, voltage_ac, current_ac),
+        log = run(tian_deck(head, top, broken_core(circuit, device, pin, extra), driver, voltage_ac, current_ac),
                   work, "tian")
         current = values(log, "current").get("q1")
         if not current or not current[0] > ALIVE_A:
@@ -106,22 +136,28 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     given = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    global CELLS
-    CELLS = folder / "cells_without_core.spice"
-    CELLS.write_text(netlist.drop_subckts(given, {CORE}))
-    top = netlist.ip_text(ROOT / "spice" / "amrova.sp", netlist.Netlist(given), {CORE: ""})
-    circuit = netlist.Netlist(netlist.ip_text(ROOT / "spice" / "amrova.sp", netlist.Netlist(given)), given,
-                              "\n".join(DUT)).flatten(CORE, INSTANCE)
+    head = header(folder)
+    ip = ROOT / "spice" / "amrova.sp"
+    top = netlist.ip_text(ip, netlist.Netlist(given), {CORE: ""})
+    circuit = netlist.Netlist(netlist.ip_text(ip, netlist.Netlist(given)), given, "\n".join(DUT)).flatten(CORE, INSTANCE)
+
+    probes = flat_probes(circuit)
+    log = run(op_deck(head, top, netlist.write_subckt(circuit), probes), folder / "op", "op")
+    numbered = values(log, "node")
+    voltages = {net: numbered.get(str(n)) for n, net in enumerate(sorted(probes))}
+    if None in voltages.values() or len(numbered) != len(probes):
+        raise MeasureError("the operating point printed fewer nets than the core has")
+    start = (voltages, probes)
 
     helper = netlist.helper(circuit)
-    freq, ratio = return_ratio(folder / "helper", top, circuit, helper, "b")
+    freq, ratio = return_ratio(folder / "helper", head, top, circuit, helper, "b", start)
     print(f"loop: helper return ratio {ratio[0].real:.4g}{ratio[0].imag:+.4g}j at {freq[0]:.3g} Hz, "
           f"broken at {helper.flat_name} base", file=sys.stderr)
     margin = bias.phase_margin(freq, ratio)
 
     kick = [f"ikick 0 {helper['b']} dc 0 pulse(0 {KICK_A} {KICK_START_S} 1n 1n {KICK_LENGTH_S} 1)"]
     core = netlist.write_subckt(circuit, kick)
-    run(kick_deck(top, core), folder / "kick", "kick")
+    run(kick_deck(head + node_sets(*start), top, core), folder / "kick", "kick")
     path = folder / "kick" / "kick.txt"
     if not path.exists():
         raise MeasureError(f"{path} was not written")
@@ -137,7 +173,7 @@ def main():
           file=sys.stderr)
 
     feedback = netlist.ptat_feedback(circuit)
-    _, ptat = return_ratio(folder / "ptat", top, circuit, feedback, "g")
+    _, ptat = return_ratio(folder / "ptat", head, top, circuit, feedback, "g", start)
     print(f"loop: PTAT cell broken at {feedback.flat_name} gate", file=sys.stderr)
 
     print(f"helper_settle_us = {settle:.3f}")

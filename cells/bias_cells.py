@@ -28,17 +28,17 @@ def mos(name, kind, d, g, s, b, w, l, ng, note=""):
 
 def ptat_bias():
     devices = [
-        mos("MPB", "pmos", "pg", "pg", "vcc", "vcc", "40u", "2u", 4, "mirror diode on the xN side, 60 uA"),
-        mos("MPA", "pmos", "ra", "pg", "vcc", "vcc", "40u", "2u", 4, "x1 side, long l for matching"),
-        res("RSB", "rppd", "pg", "cb", "1u", "22u", "5.8 kohm keeps Vce of xN under 1.5 V at ff_cold"),
-        res("RSA", "rppd", "ra", "bl", "1u", "22u", "matches the x1 drain to the xN side"),
+        mos("MPB", "pmos", "pg", "pg", "vcc", "vcc", "60u", "2u", 6, "mirror diode on the xN side, 60 uA"),
+        mos("MPA", "pmos", "ra", "pg", "vcc", "vcc", "60u", "2u", 6, "x1 side, long l for matching"),
+        res("RSB", "rppd", "pg", "cb", "1u", "25u", "6.6 kohm keeps Vce of xN under 1.5 V at ff, wcs"),
+        res("RSA", "rppd", "ra", "bl", "1u", "25u", "matches the x1 drain to the xN side"),
     ]
     devices += [npn(f"QA{i + 1}", "bl", "bl", "gnd", "x1 side, two instances" if i == 0 else "") for i in range(2)]
     devices += [npn(f"QB{i + 1}", "cb", "bl", "eb", "xN side, sixteen instances, N = 8" if i == 0 else "") for i in range(16)]
     devices += [
         res("RSH", "rhigh", "bl", "gnd", "0.5u", "67u", "200 kohm: leakage cannot start the cell"),
         res("RE", "rppd", "eb", "gnd", "2u", "6.68u", "I = Vt ln 8 / RE, 60 uA at 27 C"),
-        mos("MPI", "pmos", "iref", "pg", "vcc", "vcc", "850u", "2u", 85, "1.27 mA: Qref's 1.2 mA and RIB's share"),
+        mos("MPI", "pmos", "iref", "pg", "vcc", "vcc", "1280u", "2u", 128, "1.27 mA for Qref and RIB; Vdsat 0.34 V at ss_hot"),
         mos("MPN", "pmos", "nd", "pg", "vcc", "vcc", "10u", "2u", 1, "feeds the sink diode"),
         mos("MND", "nmos", "nd", "nd", "gnd", "gnd", "10u", "2u", 2, "sink diode"),
         mos("MNC", "nmos", "vcas", "nd", "gnd", "gnd", "40u", "2u", 8, "vcas sink, about 60 uA PTAT"),
@@ -65,7 +65,7 @@ def bias_mirror():
     devices += [
         cap("CS", "he", "qb", "8u", "8u", "0.1 pF across the base string for phase margin"),
         npn("QH", "hc", "iref", "he", "beta helper"),
-        res("RHC", "rppd", "vcc", "hc", "1u", "56u", "15 kohm feeds the helper collector when cold"),
+        res("RHC", "rppd", "vcc", "hc", "1u", "63.5u", "17 kohm feeds the helper collector when cold"),
         npn("QD", "vcc", "vcc", "hc", "clamps the drop to a Vbe when hot"),
         res("RBL", "rhigh", "he", "gnd", "1u", "20u", "28 kohm bleed: Q1's base path when dead"),
     ]

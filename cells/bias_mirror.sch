@@ -110,10 +110,10 @@ C {lab_pin.sym} 880 780 0 1 {name=l64 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 920 810 0 0 {name=l65 sig_type=std_logic lab=he}
 C {lab_pin.sym} 920 780 0 0 {name=l66 sig_type=std_logic lab=gnd}
 T {beta helper} 840 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 780 0 0 {name=RHC w=1u l=56u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 780 0 0 {name=RHC w=1u l=63.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 750 0 0 {name=l67 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1200 810 0 0 {name=l68 sig_type=std_logic lab=hc}
-T {15 kohm feeds the helper collector when cold} 1140 840 0 0 0.15 0.15 {}
+T {17 kohm feeds the helper collector when cold} 1140 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 1500 780 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1520 750 0 0 {name=l69 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1480 780 0 1 {name=l70 sig_type=std_logic lab=vcc}

@@ -11,23 +11,23 @@ C {iopin.sym} -400 40 0 0 {name=p2 lab=vcas}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=vl}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=vcc}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPB l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPB l=2u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vcc}
 T {mirror diode on the xN side, 60 uA} -60 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MPA l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MPA l=2u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l5 sig_type=std_logic lab=ra}
 C {lab_pin.sym} 280 0 0 1 {name=l6 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vcc}
 T {x1 side, long l for matching} 240 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RSB w=1u l=22u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RSB w=1u l=25u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 600 30 0 0 {name=l10 sig_type=std_logic lab=cb}
-T {5.8 kohm keeps Vce of xN under 1.5 V at ff_cold} 540 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RSA w=1u l=22u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {6.6 kohm keeps Vce of xN under 1.5 V at ff, wcs} 540 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RSA w=1u l=25u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l11 sig_type=std_logic lab=ra}
 C {lab_pin.sym} 900 30 0 0 {name=l12 sig_type=std_logic lab=bl}
 T {matches the x1 drain to the xN side} 840 60 0 0 0.15 0.15 {}
@@ -131,12 +131,12 @@ C {sg13g2_pr/rppd.sym} 2100 520 0 0 {name=RE w=2u l=6.68u model=rppd body=gnd sp
 C {lab_pin.sym} 2100 490 0 0 {name=l87 sig_type=std_logic lab=eb}
 C {lab_pin.sym} 2100 550 0 0 {name=l88 sig_type=std_logic lab=gnd}
 T {I = Vt ln 8 / RE, 60 uA at 27 C} 2040 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=MPI l=2u w=850u ng=85 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=MPI l=2u w=1280u ng=128 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 0 {name=l89 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 780 0 1 {name=l90 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 750 0 0 {name=l91 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 780 0 0 {name=l92 sig_type=std_logic lab=vcc}
-T {1.27 mA: Qref's 1.2 mA and RIB's share} -60 840 0 0 0.15 0.15 {}
+T {1.27 mA for Qref and RIB; Vdsat 0.34 V at ss_hot} -60 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 780 0 0 {name=MPN l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 810 0 0 {name=l93 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 280 780 0 1 {name=l94 sig_type=std_logic lab=pg}

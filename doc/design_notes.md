@@ -59,3 +59,56 @@ against a 0.1 dB budget. The choke is now seven units, R1 one unit before C_F an
 after it, and Qref's base string is 35 units of the same size. With this change and the
 dead-state clamp made together, NF at tt fell from 1.58 to 1.47 dB (noise bench at tt,
 schematic).
+
+## The bias ran out of headroom at 2.25 V
+
+At ss_hot the PMOS that sources iref (MPI) sat in triode (|Vds| 0.382 V against a Vdsat of
+0.411 V), and the helper's base-collector junction was forward-biased by 0.31 V there and
+by 0.39 V at ss_cold (margins bench, schematic, before the change). Two stacks caused it.
+Q1's base current through the 15 kohm choke lifted the helper's emitter 0.42 V above b1 at
+ss_hot, and at ss_cold Vbe(Q1) + Vbe(helper) + Vbe(QD) reached 2.54 V against the 2.25 V
+supply, so the helper's collector, one Vbe under vcc, sat below its base whatever the choke.
+Feeding the collector from vcc alone puts the helper near 1.9 V at ff, and a resistor alone
+cannot serve both ends: the helper's current (the bleed plus the base currents of Q1 and
+Qref) grows from about 31 uA at ff_cold to about 75 uA at ss_hot.
+
+Three changes fix it. The choke is now four rhigh units (R1 one, R2 three) and Qref's base
+string twenty, which halves the drop. The helper's collector is fed by a 15 kohm rppd from
+vcc with the diode QD across it: when cold the resistor sets the drop (about 0.45 V), and
+when hot QD's lower Vbe clamps it, so the drop follows the temperature the way the
+helper's current does. MPI stays 800 um per 1.2 mA, so its Vdsat is unchanged.
+
+| Corner | MPI margin (V) | Helper Vbc (V) | Helper Vce (V) | Worst HBT Vbc (V) |
+|---|---|---|---|---|
+| tt | 0.529 | -0.274 | 1.038 | 0.000 |
+| ss_cold | 0.242 | -0.050 | 0.881 | 0.000 |
+| ss_hot | 0.137 | 0.107 | 0.580 | 0.153 (Q1) |
+| ff_cold | 0.794 | -0.587 | 1.412 | 0.000 |
+| ff_hot | 0.854 | -0.683 | 1.343 | 0.000 |
+
+Run: margins bench at each corner, schematic, no signal. The worst MOS current source is
+MPI at every corner. The shorter choke costs about 0.05 dB of NF (1.52 dB at tt, 2.49 dB
+at ss_hot, noise bench, schematic).
+
+A forward base-collector voltage of 0.3 V, the margins row's bound, passes about 2.4 nA in
+one Nx=1 npn13G2 at 125 C (12 nA for Nx=5), against 3.7 pA at 27 C and 39 nA at 0.4 V,
+125 C (a single HBT with emitter tied to base, typical models). That is under 0.01 % of
+any base current in the bias, so the bound leaves the transistors in their forward region.
+
+## The helper loop's return ratio was negative at ff_hot
+
+At ff_hot Tian's return ratio of the helper loop was -454 at 1 Hz after the headroom change
+(-2990 before it). With the loop broken, Qref is driven through its 38 kohm base string,
+close to a fixed base current, and its beta falls as it heats: a higher Vce gives less
+collector current, a negative output conductance of about 21 uS at iref that outweighed
+MPI's. The broken loop was then unstable by itself, so a phase margin read from it proved
+nothing, and the earlier bench turned that case into 87.5 deg by wrapping the phase.
+
+A 20 kohm rhigh (RIB) from iref to gnd now outweighs that conductance, and MPI was widened
+to 850 um so that Qref still gets its 1.2 mA at tt. The return ratio at 1 Hz is then
+positive at every corner and crossing (17 at ss_cold to 342 at ff_hot), so the
+helper_loop_pm row is a plain phase margin. A 100 kohm RIB gave -870 and 33 kohm +1003
+(too close to the sign change). Run: loop bench at ff_hot and tt, schematic. The loop
+bench no longer wraps the phase: when the low-frequency return ratio is negative it prints
+no phase margin, and it prints the settling time of a 20 uA, 2 us kick into iref at every
+corner.
