@@ -245,8 +245,6 @@ class Netlist:
                 if element.model not in KIT_PINS:
                     raise NetlistError(f"{'.'.join(path + (element.name,))}: unknown subcircuit {element.model}")
                 pins = KIT_PINS[element.model]
-                if element.model == "npn13g2" and len(element.nodes) == 3:
-                    pins = pins[:3]
             elif letter == "q":
                 pins = ("c", "b", "e", "s")[:len(element.nodes)]
             else:

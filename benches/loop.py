@@ -141,6 +141,8 @@ def main():
     top = netlist.ip_text(ip, netlist.Netlist(given), {CORE: ""})
     circuit = netlist.Netlist(netlist.ip_text(ip, netlist.Netlist(given)), given, "\n".join(DUT)).flatten(CORE, INSTANCE)
 
+    helper = netlist.helper(circuit)
+    feedback = netlist.ptat_feedback(circuit)
     probes = flat_probes(circuit)
     log = run(op_deck(head, top, netlist.write_subckt(circuit), probes), folder / "op", "op")
     numbered = values(log, "node")
@@ -149,7 +151,6 @@ def main():
         raise MeasureError("the operating point printed fewer nets than the core has")
     start = (voltages, probes)
 
-    helper = netlist.helper(circuit)
     freq, ratio = return_ratio(folder / "helper", head, top, circuit, helper, "b", start)
     print(f"loop: helper return ratio {ratio[0].real:.4g}{ratio[0].imag:+.4g}j at {freq[0]:.3g} Hz, "
           f"broken at {helper.flat_name} base", file=sys.stderr)
@@ -172,7 +173,6 @@ def main():
     print(f"loop: Q1 {data[0, 1] * 1e3:.4f} mA before the kick, {data[-1, 1] * 1e3:.4f} mA at the end",
           file=sys.stderr)
 
-    feedback = netlist.ptat_feedback(circuit)
     _, ptat = return_ratio(folder / "ptat", head, top, circuit, feedback, "g", start)
     print(f"loop: PTAT cell broken at {feedback.flat_name} gate", file=sys.stderr)
 

@@ -52,6 +52,7 @@ def main():
     sources = netlist.current_sources(circuit)
     hbts = circuit.some("HBTs", netlist.NPN)
     netlist.input_transistor(circuit)
+    helper = netlist.helper(circuit).flat_name
     log = run(deck(top, circuit, sources, hbts), folder / "margins", "margins")
 
     currents = values(log, "current")
@@ -65,7 +66,6 @@ def main():
         print(f"margins: {name} |Vds| {vds:.4f} V, Vdsat {vdss:.4f} V, margin {vds - vdss:.4f} V", file=sys.stderr)
     for name, (value, vce) in sorted(vbc.items(), key=lambda item: -item[1][0])[:6]:
         print(f"margins: {name} Vbc {value:.4f} V, Vce {vce:.4f} V", file=sys.stderr)
-    helper = netlist.helper(circuit).flat_name
     print(f"margins: helper {helper} Vbc {vbc[helper][0]:.4f} V, Vce {vbc[helper][1]:.4f} V", file=sys.stderr)
     highest = max(vbc, key=lambda name: vbc[name][1])
     print(f"margins: highest Vce {highest} {vbc[highest][1]:.4f} V (no signal)", file=sys.stderr)

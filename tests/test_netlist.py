@@ -132,3 +132,35 @@ def test_a_missing_include_fails(tmp_path):
     (tmp_path / "top.sp").write_text(".include gone.sp\n")
     with pytest.raises(NetlistError, match="does not exist"):
         netlist.ip_text(tmp_path / "top.sp", Netlist(""))
+
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run_bench(bench, tmp_path, netlist_text):
+    import os
+    import subprocess
+    import sys
+    cells = tmp_path / "cells.spice"
+    cells.write_text(netlist_text)
+    (tmp_path / "header.spice").write_text("* no models\n")
+    env = dict(os.environ, SIGNOFF_NETLIST=str(cells), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+               SIGNOFF_DIR=str(tmp_path / "run"))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / f"{bench}.py")], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=120)
+
+
+@pytest.mark.parametrize("bench", ["margins", "loop"])
+def test_benches_stop_on_a_garbled_netlist(bench, tmp_path):
+    text = (CASES / "core_flat.sp").read_text().replace("X0 xmirror_hc iref", "X0 xmirror_hc")
+    done = run_bench(bench, tmp_path, text)
+    assert done.returncode == 1
+    assert "nodes" in done.stderr
+
+
+@pytest.mark.parametrize("bench", ["margins", "loop"])
+def test_benches_stop_without_the_helper(bench, tmp_path):
+    text = "\n".join(line for line in (CASES / "core_flat.sp").read_text().splitlines() if not line.startswith("X0 "))
+    done = run_bench(bench, tmp_path, text)
+    assert done.returncode == 1
+    assert "helper: 0 HBTs" in done.stderr

@@ -68,47 +68,77 @@ by 0.39 V at ss_cold (margins bench, schematic, before the change). Two stacks c
 Q1's base current through the 15 kohm choke lifted the helper's emitter 0.42 V above b1 at
 ss_hot, and at ss_cold Vbe(Q1) + Vbe(helper) + Vbe(QD) reached 2.54 V against the 2.25 V
 supply, so the helper's collector, one Vbe under vcc, sat below its base whatever the choke.
-Feeding the collector from vcc alone puts the helper near 1.9 V at ff, and a resistor alone
-cannot serve both ends: the helper's current (the bleed plus the base currents of Q1 and
-Qref) grows from about 31 uA at ff_cold to about 75 uA at ss_hot.
+Feeding the collector from vcc alone puts the helper near 1.9 V at ff. A resistor alone
+cannot serve both ends either, because the helper's current (the bleed plus the base
+currents of Q1 and Qref) grows from about 31 uA at ff_cold to about 75 uA at ss_hot: a
+12 kohm rppd left 0.34 V forward at ss_hot with the helper still at 1.50 V at ff_cold.
 
-Three changes fix it. The choke is now four rhigh units (R1 one, R2 three) and Qref's base
-string twenty, which halves the drop. The helper's collector is fed by a 15 kohm rppd from
-vcc with the diode QD across it: when cold the resistor sets the drop (about 0.45 V), and
-when hot QD's lower Vbe clamps it, so the drop follows the temperature the way the
-helper's current does. MPI stays 800 um per 1.2 mA, so its Vdsat is unchanged.
+Four changes fix it:
 
-| Corner | MPI margin (V) | Helper Vbc (V) | Helper Vce (V) | Worst HBT Vbc (V) |
-|---|---|---|---|---|
-| tt | 0.529 | -0.274 | 1.038 | 0.000 |
-| ss_cold | 0.242 | -0.050 | 0.881 | 0.000 |
-| ss_hot | 0.137 | 0.107 | 0.580 | 0.153 (Q1) |
-| ff_cold | 0.794 | -0.587 | 1.412 | 0.000 |
-| ff_hot | 0.854 | -0.683 | 1.343 | 0.000 |
+- The choke is four rhigh units (R1 one, R2 three) and Qref's base string twenty, which
+  halves the drop.
+- The helper's collector is fed by a 17 kohm rppd (RHC) from vcc with the diode QD across
+  it. When cold the resistor sets the drop (about 0.5 V), and when hot QD's lower Vbe clamps
+  it, so the drop follows the temperature the way the helper's current does.
+- MPI, MPB and MPA are 1.5 times wider at the same current, so MPI's Vdsat at ss_hot falls
+  from 0.41 V to 0.35 V.
+- RSA and RSB are 6.6 kohm (from 5.8 kohm). The wider MPB lifted pg by about 40 mV, and
+  the xN transistors then reached 1.51 V of Vce at ff with wcs passives, 2.75 V, -40 C (a
+  crossing corner).
 
-Run: margins bench at each corner, schematic, no signal. The worst MOS current source is
-MPI at every corner. The shorter choke costs about 0.05 dB of NF (1.52 dB at tt, 2.49 dB
-at ss_hot, noise bench, schematic).
+| Corner | MPI margin (V) | Helper Vbc (V) | Helper Vce (V) | Largest HBT Vbc (V) | Bias current (mA) |
+|---|---|---|---|---|---|
+| tt | 0.576 | -0.202 | 0.966 | 0.000 | 1.50 |
+| ss_cold | 0.277 | 0.009 | 0.823 | 0.009 (helper) | 1.05 |
+| ss_hot | 0.196 | 0.116 | 0.572 | 0.116 (helper) | 1.81 |
+| ff_cold | 0.831 | -0.527 | 1.352 | 0.000 | 1.28 |
+| ff_hot | 0.921 | -0.672 | 1.331 | 0.000 | 2.21 |
 
-A forward base-collector voltage of 0.3 V, the margins row's bound, passes about 2.4 nA in
-one Nx=1 npn13G2 at 125 C (12 nA for Nx=5), against 3.7 pA at 27 C and 39 nA at 0.4 V,
-125 C (a single HBT with emitter tied to base, typical models). That is under 0.01 % of
-any base current in the bias, so the bound leaves the transistors in their forward region.
+Run: margins bench at each corner, schematic, no signal. The bias current is the supply
+current less Q1's emitter current. MPI is the worst MOS current source at every corner.
+The shorter choke costs about 0.05 dB of NF (1.52 dB at tt, 2.49 dB at ss_hot, against
+1.47 and 2.42 dB before; noise bench, schematic).
+
+The margins bench counts as current sources the MOS whose gate sits on a diode-connected
+MOS's gate and which are not diodes themselves (MPA, MPI, MPN and MNC). The start-up
+detector MNS is gated from the mirror too, but its drain carries the rail-gated pull-up MPS
+and it works as a switch, so it is meant to leave saturation once the cell runs.
+
+A forward base-collector voltage of 0.3 V, the bound of the margins row, passes about
+2.4 nA in one Nx=1 npn13G2 at 125 C (12 nA for Nx=5), against 3.7 pA at 27 C and 39 nA at
+0.4 V and 125 C (one HBT with its emitter tied to its base, typical models, a hand-run
+operating point). That is under 0.01 % of any base current in the bias, so the bound keeps
+every HBT in its forward region.
 
 ## The helper loop's return ratio was negative at ff_hot
 
 At ff_hot Tian's return ratio of the helper loop was -454 at 1 Hz after the headroom change
 (-2990 before it). With the loop broken, Qref is driven through its 38 kohm base string,
-close to a fixed base current, and its beta falls as it heats: a higher Vce gives less
+close to a fixed base current, and its beta falls as it heats. A higher Vce then gives less
 collector current, a negative output conductance of about 21 uS at iref that outweighed
-MPI's. The broken loop was then unstable by itself, so a phase margin read from it proved
-nothing, and the earlier bench turned that case into 87.5 deg by wrapping the phase.
+MPI's. The broken loop was unstable by itself, so a phase margin read from it proved
+nothing, and the earlier loop bench turned that case into 87.5 deg by wrapping the phase.
 
 A 20 kohm rhigh (RIB) from iref to gnd now outweighs that conductance, and MPI was widened
-to 850 um so that Qref still gets its 1.2 mA at tt. The return ratio at 1 Hz is then
-positive at every corner and crossing (17 at ss_cold to 342 at ff_hot), so the
-helper_loop_pm row is a plain phase margin. A 100 kohm RIB gave -870 and 33 kohm +1003
-(too close to the sign change). Run: loop bench at ff_hot and tt, schematic. The loop
-bench no longer wraps the phase: when the low-frequency return ratio is negative it prints
-no phase margin, and it prints the settling time of a 20 uA, 2 us kick into iref at every
-corner.
+so that Qref still gets its 1.2 mA at tt. A 100 kohm RIB gave -870 and 33 kohm +1003, too
+close to the sign change. The return ratio at 1 Hz is now positive at every corner and
+crossing (17 at ss_cold to 346 at ff_hot), so the helper_loop_pm row is a plain phase
+margin (84.3 deg at ss_cold to 91.5 deg at ss_hot). Run: loop bench at each corner,
+schematic.
+
+The loop bench no longer wraps the phase. Where the low-frequency return ratio is negative
+it prints no phase margin, and it fails unless a kick settles. It also prints
+helper_settle_us at every corner, the time after a 20 uA, 2 us kick into iref until Q1's
+current stays within 0.1 % of its operating value. The kick moves Q1 by about 1 %, so the
+band is a tenth of the step and shows ringing or a slow thermal tail. The bound is 1 us,
+the time after the supply ramp at which the startup bench reads Q1. Measured: 0.023 us
+(ff_hot) to 0.081 us (ss_cold).
+
+## The broken PTAT loop found no operating point at one crossing
+
+At ss with bcs passives, 2.25 V and 125 C, the loop bench's deck with the PTAT loop broken
+at MPA's gate stopped with 'timestep too small' in the operating point, after gmin and
+source stepping had failed, although the unbroken circuit and the broken helper loop
+converged there. The bench now simulates the unbroken core's operating point first and
+starts every broken deck and the kick run from it with .nodeset lines, the broken input
+starting where its driver sits. The loop then gave 95.7 deg and -8.70 dB there.
