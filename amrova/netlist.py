@@ -1,8 +1,4 @@
-"""SPICE netlists flattened to devices and nets, so that benches find devices by their terminals.
-
-Nets of a subcircuit instance flatten as x1/n -> x1_n, the names that an extracted netlist
-gives them, so the same search works on the schematic's hierarchy and on a flat extraction.
-"""
+"""SPICE netlists flattened to devices, with nets named x1/n -> x1_n as an extraction names them."""
 
 import re
 from dataclasses import dataclass, field
@@ -305,7 +301,7 @@ class Circuit:
         return f"@n.{path}.n{device.kind}"
 
 
-# ---- the Amrova core: its devices found by their terminals -------------------------------
+# the core's devices, found by their terminals
 
 NPN = "npn13g2"
 PMOS = ("sg13_hv_pmos", "sg13_lv_pmos")
@@ -386,7 +382,7 @@ def input_transistor(circuit):
     return circuit.some("Q1", NPN, b="b1", e="e1")
 
 
-# ---- decks derived from the IP's top level ------------------------------------------------
+# decks derived from the IP's top level
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
 

@@ -9,8 +9,6 @@ from amrova.ngspice import run, values
 ROOT = Path(__file__).resolve().parents[1]
 CORE = "lna_core"
 ALIVE_A = 1e-3
-
-
 DUT = ["vcc vcc 0 dc {vdd}", "rsrc rfin 0 50", "rload rfout 0 50", "xdut rfin rfout vcc 0 amrova"]
 
 

@@ -136,7 +136,7 @@ C {lab_pin.sym} 20 810 0 0 {name=l89 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 780 0 1 {name=l90 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 750 0 0 {name=l91 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 780 0 0 {name=l92 sig_type=std_logic lab=vcc}
-T {1.27 mA for Qref and RIB; Vdsat 0.34 V at ss_hot} -60 840 0 0 0.15 0.15 {}
+T {1.27 mA for Qref and RIB; Vdsat 0.35 V at ss_hot} -60 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 780 0 0 {name=MPN l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 810 0 0 {name=l93 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 280 780 0 1 {name=l94 sig_type=std_logic lab=pg}

@@ -52,13 +52,15 @@ startup bench the 10 ns ramp only.
 | ff_wcs_cold_high | margins | largest HBT Vbc | 0.000 V | <= 0.3 V |
 
 Run: `signoff sim` of each bench at each crossing, one at a time, with `--samples 0`, on
-this tree's schematic; the crossings were carried by a configuration of kind models with
-these four corners and no limits of its own beyond the rows above.
+this tree's schematic. The four corners were carried by a configuration of kind models
+with the rows above, of which only the failing case is kept.
 
-Every row holds at every crossing, so no crossing is kept as a configuration. Two things
-were mended on the way, and both are in the design notes. The loop bench's deck with the
-PTAT loop broken found no operating point at ss_bcs_hot_low until it started from the
-unbroken circuit's. The xN transistors of the PTAT cell reached 1.51 V of Vce at
-ff_wcs_cold_high after MPB was widened, over the 1.5 V that the design aims at, and RSA
-and RSB were raised to 6.6 kohm. The largest Vce at the crossings is now 1.480 V, the
-helper at ff_wcs_cold_high.
+Every row holds at every crossing after two mends, both in the design notes. The loop
+bench stopped at ss_bcs_hot_low: its deck with the PTAT loop broken found no operating
+point until it started from the unbroken circuit's. That case stays in CI as the one corner
+of the configuration `signoff/crossings.toml`, with the three loop rows, and fails when the
+broken decks start without the node sets (checked once by removing them). The xN
+transistors of the PTAT cell reached 1.51 V of Vce at ff_wcs_cold_high after MPB was
+widened, over the 1.5 V that the design aims at though under the 1.6 V row, and RSA and
+RSB were raised to 6.6 kohm. The largest Vce at the crossings is now 1.480 V, the helper at
+ff_wcs_cold_high.

@@ -80,8 +80,8 @@ Four changes fix it:
 - The helper's collector is fed by a 17 kohm rppd (RHC) from vcc with the diode QD across
   it. When cold the resistor sets the drop (about 0.5 V), and when hot QD's lower Vbe clamps
   it, so the drop follows the temperature the way the helper's current does.
-- MPI, MPB and MPA are 1.5 times wider at the same current, so MPI's Vdsat at ss_hot falls
-  from 0.41 V to 0.35 V.
+- MPB and MPA are 1.5 times wider at the same current, and MPI 1.6 times (it also feeds
+  RIB, below), so MPI's Vdsat at ss_hot falls from 0.41 V to 0.35 V.
 - RSA and RSB are 6.6 kohm (from 5.8 kohm). The wider MPB lifted pg by about 40 mV, and
   the xN transistors then reached 1.51 V of Vce at ff with wcs passives, 2.75 V, -40 C (a
   crossing corner).
