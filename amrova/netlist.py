@@ -136,7 +136,9 @@ def parse_element(line):
     count = len(PRIMITIVE_PINS[letter])
     if len(positional) < count + (1 if letter in "rcld" else 0):
         raise NetlistError(f"{name}: needs {count} nodes and a value or model")
-    model = positional[count] if len(positional) > count else ""
+    # a primitive keeps every word after its nodes (1k, dc 0 ac 1); a MOS or diode its model
+    rest = positional[count:]
+    model = (rest[0] if rest else "") if letter in "md" else " ".join(rest)
     return Element(name, positional[:count], model, params, line)
 
 

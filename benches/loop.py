@@ -69,10 +69,8 @@ def node_sets(voltages, probes, driver=None):
     return lines
 
 
-def tian_deck(head, top, core, driver, voltage_ac, current_ac):
+def tian_deck(head, top, core, probe, voltage_ac, current_ac):
     """One of Tian's two injections: a series voltage at the break, or a current into the driver."""
-    # the deck's core is the flat copy, so every inner net sits right under xcore
-    probe = f"v(xdut.xcore.{driver})" if driver not in ("vcc", "gnd") else "v(vcc)"
     return "\n".join([
         f"* loop gain, Tian's injection (voltage {voltage_ac}, current {current_ac})",
         *head, top, core, *DUT,
@@ -80,7 +78,7 @@ def tian_deck(head, top, core, driver, voltage_ac, current_ac):
         "let q1 = i(l.xdut.lstrap)",
         'echo "current q1 $&q1"',
         "ac dec 40 1 100g",
-        f"let vx = {probe}",
+        f"let vx = v({probe})",
         "let ix = i(v.xdut.xcore.vloop)",
         "wrdata tian.txt vx ix",
         ".endc", ".end"]) + "\n"
@@ -116,8 +114,8 @@ def return_ratio(folder, head, top, circuit, device, pin, start):
     for name, (voltage_ac, current_ac) in {"voltage": (1, 0), "current": (0, 1)}.items():
         extra = [f"vloop {driver} loop_y dc 0 ac {voltage_ac}", f"iloop 0 {driver} dc 0 ac {current_ac}"]
         work = folder / name
-        log = run(tian_deck(head, top, broken_core(circuit, device, pin, extra), driver, voltage_ac, current_ac),
-                  work, "tian")
+        core = broken_core(circuit, device, pin, extra)
+        log = run(tian_deck(head, top, core, flat_probes(circuit)[driver], voltage_ac, current_ac), work, "tian")
         current = values(log, "current").get("q1")
         if not current or not current[0] > ALIVE_A:
             raise MeasureError(f"the bias is dead at the operating point of {work} (Q1 {current})")

@@ -71,6 +71,13 @@ def test_written_core_reads_back_alike():
     assert again.devices[0].path == ("x0",)
 
 
+def test_sources_keep_their_values():
+    circuit = Netlist(".subckt top a b\nvkick a 0 dc 0 ac 1\nikick 0 b pulse(0 20u 1u 1n 1n 2u 1)\n"
+                      "c1 a b 5f m=1\n.ends\n").flatten("top")
+    assert [d.value for d in circuit.devices] == ["dc 0 ac 1", "pulse(0 20u 1u 1n 1n 2u 1)", "5f"]
+    assert "vvkick a 0 dc 0 ac 1" in netlist.write_subckt(circuit)
+
+
 def test_a_missing_helper_fails():
     text = "\n".join(line for line in (CASES / "core_flat.sp").read_text().splitlines()
                      if not line.startswith("X0 "))
