@@ -7,16 +7,20 @@ PYTHON_BASE ?= python3.11
 
 .PHONY: all netlist params setup sim check test clean kit-rules layout layout-png
 
-all: netlist params
+all: netlist layout params
 
 # leaf netlists from the xschem sources
 # xschem comments out its top cell's .subckt and .ends lines, so they are restored here.
 netlist: $(NETLISTS) build/cells/lna_core.spice
 
-# the drawn core's schematic: the three leaves under lna_core, without the estimated wire
-# loads, which the extraction replaces
-build/cells/lna_core.spice: spice/lna_core.sp $(NETLISTS)
+# the drawn core's schematic: the three leaves under lna_core without the estimated wire
+# loads, which the extraction replaces, flattened with the extraction's net names (x1/n
+# becomes x1_n) so that a deck probes one node name on the schematic and on the drawn core
+build/cells/lna_core.hier.spice: spice/lna_core.sp $(NETLISTS)
 	cat $^ | grep -v '^Cwire_' >$@
+
+build/cells/lna_core.spice: build/cells/lna_core.hier.spice amrova/netlist.py
+	python3 -m amrova.netlist flatten $< lna_core $@
 
 build/cells/%.spice: cells/%.sch Makefile
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -32,7 +36,7 @@ export KLAYOUT_PATH
 
 layout: build/layout/lna_core.gds
 
-build/layout/lna_core.gds: layout/lna_core.py layout/pcell.py $(NETLISTS) build/cells/lna_core.spice
+build/layout/lna_core.gds: layout/lna_core.py layout/pcell.py spice/lna_core.sp $(NETLISTS) build/cells/lna_core.spice
 	python3 layout/lna_core.py
 
 # the committed picture of the layout
@@ -51,10 +55,9 @@ clean:
 
 setup: .venv/.done
 
-# the drawn core; while empty, the generator keeps the planned strap bar of design/amrova.toml.
-# Set to build/layout/lna_core.gds once the layout target builds it: the strap is then measured
-# from its shapes and kit-rules builds it first.
-LAYOUT :=
+# the drawn core; the strap is measured from its shapes. Left empty, the generator keeps the
+# planned strap bar of design/amrova.toml.
+LAYOUT := build/layout/lna_core.gds
 STRAP := $(if $(LAYOUT),build/layout/strap.toml)
 
 params: spice/amrova_params.sp
@@ -75,11 +78,11 @@ test: setup all
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # what CI runs: tests, then every configuration whole; the pending list is printed first
-check: test
+check: test kit-rules
 	@echo "pending (signoff/pending):"; cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-BENCHES := tran sp noise spread p1db startup loop
+BENCHES := tran sp noise spread p1db startup loop margins
 
 # the typical benches and the results table
 sim: setup all

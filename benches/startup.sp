@@ -19,7 +19,7 @@ Rload rfout 0 50
 run
 let last = length(time) - 1
 let ic_ma = i(l.xdut.lstrap)[last]*1000
-let vce1_v = v(xdut.xcore.xstage.c1)[last] - v(xdut.e1)[last]
+let vce1_v = v(xdut.xcore.xstage_c1)[last] - v(xdut.e1)[last]
 print ic_ma vce1_v
 .endc
 .end

@@ -10,7 +10,7 @@ CELLS = os.path.join(ROOT, "build", "cells")
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 PORTS = "rfin lb1 b1 e1 c2 vl rfout vcc gnd".split()
 # nets probed by benches
-PROBED = ["xstage/c1", "xbias/cb", "xbias/eb", "xmirror/qc", "xmirror/hc", "xmirror/he"]
+PROBED = ["xstage/c1", "xbias/cb", "xbias/eb", "xmirror/qc", "xmirror/hc", "xmirror/he", "iref"]
 GRID = 0.005
 
 # netlist

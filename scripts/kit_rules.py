@@ -186,6 +186,8 @@ def main(argv=None):
     print(f"LU.b: n_plus_areas = {lub['areas']}")
     print(f"LU.b: lub_max_um = {lub['max']:.3f}{where} (limit {LUB_LIMIT_UM})")
     print(f"LU.b: violations = {lub['violations']}")
+    if lub["violations"]:
+        print(f"LU.b: FAIL, an N+ area reaches {lub['max']:.3f} um from the nearest substrate tie")
     failed |= lub["violations"] > 0
 
     for rule in SPACING_RULES:
@@ -193,6 +195,8 @@ def main(argv=None):
         smallest = f"{result['min']:.3f}" if result["min"] is not None else f"none below {result['search']:.2f}"
         print(f"{rule.name}: min_space_um = {smallest} (limit {rule.space_um}, width > {rule.width_um}, run > {rule.run_um})")
         print(f"{rule.name}: violations = {result['violations']}")
+        if result["violations"]:
+            print(f"{rule.name}: FAIL")
         failed |= result["violations"] > 0
 
     print("kit_rules: FAIL" if failed else "kit_rules: PASS")

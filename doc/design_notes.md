@@ -146,3 +146,86 @@ name); a layout that does not match gives no netlist. With the core instantiated
 xdut, signoff turns a probe v(xdut.xstage.c1) into v(xdut.xstage_c1). With the core one level
 down, as in amrova, v(xdut.xcore.xstage.c1) is left as written and ngspice refuses it; the
 node is xdut.xcore.xstage_c1. The labels in the top cell are spelled as the extracted names.
+
+## The bias ran out of headroom at 2.25 V
+
+At ss_hot the PMOS that sources iref (MPI) sat in triode (|Vds| 0.382 V against a Vdsat of
+0.411 V), and the helper's base-collector junction was forward-biased by 0.31 V there and
+by 0.39 V at ss_cold (margins bench, schematic, before the change). Two stacks caused it.
+Q1's base current through the 15 kohm choke lifted the helper's emitter 0.42 V above b1 at
+ss_hot, and at ss_cold Vbe(Q1) + Vbe(helper) + Vbe(QD) reached 2.54 V against the 2.25 V
+supply, so the helper's collector, one Vbe under vcc, sat below its base whatever the choke.
+Feeding the collector from vcc alone puts the helper near 1.9 V at ff. A resistor alone
+cannot serve both ends either, because the helper's current (the bleed plus the base
+currents of Q1 and Qref) grows from about 31 uA at ff_cold to about 75 uA at ss_hot: a
+12 kohm rppd left 0.34 V forward at ss_hot with the helper still at 1.50 V at ff_cold.
+
+Four changes fix it:
+
+- The choke is four rhigh units (R1 one, R2 three) and Qref's base string twenty, which
+  halves the drop.
+- The helper's collector is fed by a 17 kohm rppd (RHC) from vcc with the diode QD across
+  it. When cold the resistor sets the drop (about 0.5 V), and when hot QD's lower Vbe clamps
+  it, so the drop follows the temperature the way the helper's current does.
+- MPB and MPA are 1.5 times wider at the same current, and MPI 1.6 times (it also feeds
+  RIB, below), so MPI's Vdsat at ss_hot falls from 0.41 V to 0.35 V.
+- RSA and RSB are 6.6 kohm (from 5.8 kohm). The wider MPB lifted pg by about 40 mV, and
+  the xN transistors then reached 1.51 V of Vce at ff with wcs passives, 2.75 V, -40 C (a
+  crossing corner).
+
+| Corner | MPI margin (V) | Helper Vbc (V) | Helper Vce (V) | Largest HBT Vbc (V) | Bias current (mA) |
+|---|---|---|---|---|---|
+| tt | 0.576 | -0.202 | 0.966 | 0.000 | 1.50 |
+| ss_cold | 0.277 | 0.009 | 0.823 | 0.009 (helper) | 1.05 |
+| ss_hot | 0.196 | 0.116 | 0.572 | 0.116 (helper) | 1.81 |
+| ff_cold | 0.831 | -0.527 | 1.352 | 0.000 | 1.28 |
+| ff_hot | 0.921 | -0.672 | 1.331 | 0.000 | 2.21 |
+
+Run: margins bench at each corner, schematic, no signal. The bias current is the supply
+current less Q1's emitter current. MPI is the worst MOS current source at every corner.
+The shorter choke costs about 0.05 dB of NF (1.52 dB at tt, 2.49 dB at ss_hot, against
+1.47 and 2.42 dB before; noise bench, schematic).
+
+The margins bench counts as current sources the MOS whose gate sits on a diode-connected
+MOS's gate and which are not diodes themselves (MPA, MPI, MPN and MNC). The start-up
+detector MNS is gated from the mirror too, but its drain carries the rail-gated pull-up MPS
+and it works as a switch, so it is meant to leave saturation once the cell runs.
+
+A forward base-collector voltage of 0.3 V, the bound of the margins row, passes about
+2.4 nA in one Nx=1 npn13G2 at 125 C (12 nA for Nx=5), against 3.7 pA at 27 C and 39 nA at
+0.4 V and 125 C (one HBT with its emitter tied to its base, typical models, a hand-run
+operating point). That is under 0.01 % of any base current in the bias, so the bound keeps
+every HBT in its forward region.
+
+## The helper loop's return ratio was negative at ff_hot
+
+At ff_hot Tian's return ratio of the helper loop was -454 at 1 Hz after the headroom change
+(-2990 before it). With the loop broken, Qref is driven through its 38 kohm base string,
+close to a fixed base current, and its beta falls as it heats. A higher Vce then gives less
+collector current, a negative output conductance of about 21 uS at iref that outweighed
+MPI's. The broken loop was unstable by itself, so a phase margin read from it proved
+nothing, and the earlier loop bench turned that case into 87.5 deg by wrapping the phase.
+
+A 20 kohm rhigh (RIB) from iref to gnd now outweighs that conductance, and MPI was widened
+so that Qref still gets its 1.2 mA at tt. A 100 kohm RIB gave -870 and 33 kohm +1003, too
+close to the sign change. The return ratio at 1 Hz is now positive at every corner and
+crossing (17 at ss_cold to 346 at ff_hot), so the helper_loop_pm row is a plain phase
+margin (84.3 deg at ss_cold to 91.5 deg at ss_hot). Run: loop bench at each corner,
+schematic.
+
+The loop bench no longer wraps the phase. Where the low-frequency return ratio is negative
+it prints no phase margin, and it fails unless a kick settles. It also prints
+helper_settle_us at every corner, the time after a 20 uA, 2 us kick into iref until Q1's
+current stays within 0.1 % of its operating value. The kick moves Q1 by about 1 %, so the
+band is a tenth of the step and shows ringing or a slow thermal tail. The bound is 1 us,
+the time after the supply ramp at which the startup bench reads Q1. Measured: 0.023 us
+(ff_hot) to 0.081 us (ss_cold).
+
+## The broken PTAT loop found no operating point at one crossing
+
+At ss with bcs passives, 2.25 V and 125 C, the loop bench's deck with the PTAT loop broken
+at MPA's gate stopped with 'timestep too small' in the operating point, after gmin and
+source stepping had failed, although the unbroken circuit and the broken helper loop
+converged there. The bench now simulates the unbroken core's operating point first and
+starts every broken deck and the kick run from it with .nodeset lines, the broken input
+starting where its driver sits. The loop then gave 95.7 deg and -8.70 dB there.
