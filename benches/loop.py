@@ -75,6 +75,9 @@ def tian_deck(head, top, core, probe, voltage_ac, current_ac):
     return "\n".join([
         f"* loop gain, Tian's injection (voltage {voltage_ac}, current {current_ac})",
         *head, top, core, *DUT,
+        # more operating-point iterations: the broken PTAT deck of the extracted core stopped
+        # after the default 100 at ss_hot, though started from the unbroken operating point
+        ".options itl1=1000",
         ".control", "op",
         "let q1 = i(l.xdut.lstrap)",
         'echo "current q1 $&q1"',

@@ -44,8 +44,8 @@ def ptat_bias():
         mos("MNC", "nmos", "vcas", "nd", "gnd", "gnd", "40u", "2u", 8, "vcas sink, about 60 uA PTAT"),
         res("RC", "rppd", "vl", "vcas", "1u", "10.5u", "2.8 kohm: vcas 0.20 V under vl at 27 C"),
         mos("MNS", "nmos", "st", "nd", "gnd", "gnd", "5u", "2u", 1, "holds start-up off when running"),
-        mos("MPS", "pmos", "st", "gnd", "vcc", "vcc", "0.3u", "20u", 1, "weak pull-up, about 1 uA"),
-        mos("MNI", "nmos", "pg", "st", "gnd", "gnd", "0.5u", "4u", 1, "start-up injector"),
+        mos("MPS", "pmos", "st", "gnd", "vcc", "vcc", "0.3u", "5u", 1, "weak pull-up, a few uA: st up within 0.1 us"),
+        mos("MNI", "nmos", "pg", "st", "gnd", "gnd", "2u", "1u", 1, "start-up injector, pulls MPI's gate down fast"),
         mos("MNK", "nmos", "vcas", "st", "gnd", "gnd", "2u", "1u", 1, "dead state: vcas low, so Q1 sees under 1.6 V"),
     ]
     return "ptat_bias", ["iref", "vcas", "vl", "vcc", "gnd"], devices

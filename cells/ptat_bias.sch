@@ -165,18 +165,18 @@ C {lab_pin.sym} 1480 780 0 1 {name=l108 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1520 810 0 0 {name=l109 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1520 780 0 0 {name=l110 sig_type=std_logic lab=gnd}
 T {holds start-up off when running} 1440 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 780 0 0 {name=MPS l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 780 0 0 {name=MPS l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 810 0 0 {name=l111 sig_type=std_logic lab=st}
 C {lab_pin.sym} 1780 780 0 1 {name=l112 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1820 750 0 0 {name=l113 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1820 780 0 0 {name=l114 sig_type=std_logic lab=vcc}
-T {weak pull-up, about 1 uA} 1740 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 780 0 0 {name=MNI l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {weak pull-up, a few uA: st up within 0.1 us} 1740 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 780 0 0 {name=MNI l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 750 0 0 {name=l115 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 2080 780 0 1 {name=l116 sig_type=std_logic lab=st}
 C {lab_pin.sym} 2120 810 0 0 {name=l117 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2120 780 0 0 {name=l118 sig_type=std_logic lab=gnd}
-T {start-up injector} 2040 840 0 0 0.15 0.15 {}
+T {start-up injector, pulls MPI's gate down fast} 2040 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MNK l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l119 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} -20 1040 0 1 {name=l120 sig_type=std_logic lab=st}

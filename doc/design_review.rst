@@ -110,3 +110,70 @@ it. Where a covering row is not met yet, the pending list says so.
        the gnd pin, and only the strap is in series with e1. The generator counts the return
        at its share of the emitter current when it sizes the coil.
      - row s11 (every corner); test of the generator's sum
+   * - B1
+     - At 2.25 V the bias lost its headroom. At ss_hot the PMOS that sources iref was in
+       triode (|Vds| 0.381 V, Vdsat 0.411 V) and the helper loop's DC gain fell from 25.6
+       to 2.5. At ss_cold Vbe(Q1) + Vbe(helper) + Vbe(QD) was 2.54 V, so the helper's
+       base-collector junction was forward-biased by 0.39 V.
+     - serious
+     - The choke is four rhigh units and Qref's base string twenty. The helper's collector
+       is fed from vcc through a 17 kohm rppd with the diode QD across it. MPA, MPB and MPI
+       are wider, and RSA and RSB 6.6 kohm.
+     - rows mos_margin and vbc_max of the project's own configuration (margins bench, every
+       corner, extracted core); the crossing table
+   * - B2
+     - At ff_hot the helper loop's return ratio was -2990 at 1 Hz, so the broken loop was
+       unstable by itself, and the loop bench's 87.5 deg came from re-wrapping the phase.
+     - serious
+     - A 20 kohm rhigh from iref to gnd outweighs Qref's negative electrothermal output
+       conductance, so the return ratio is positive at low frequency at every corner. The
+       loop bench no longer wraps the phase, prints no margin for a negative return ratio
+       and then fails unless a kick settles, and prints the settling time at every corner.
+     - rows helper_loop_pm and helper_settle (every corner, extracted core); tests of the
+       phase-margin and settling code, a negative return ratio among them
+   * - B3
+     - The Le budget counted the ground return at 0.44 of its inductance, the share for a
+       40 ohm load, while the built load is about 80 ohm beside the Lc tank.
+     - minor
+     - The generator computes the share from R_L and Lc's parallel resistance against the
+       50 ohm port (0.60).
+     - test of the share in the generator's tests; row s11 (every corner)
+   * - B4
+     - The loop bench typed its own copy of the top level, with an ideal ground and no
+       return inductance, so a change of the IP's top level did not reach it.
+     - minor
+     - The loop and margins benches derive their decks from the IP's top level and
+       substitute only a broken copy of the core.
+     - rows helper_loop_pm, ptat_loop_gain, mos_margin (every corner)
+   * - L1
+     - Once the core is drawn every row runs on the extracted layout, so a start-up fault
+       that edits only the schematic is not seen, and one that edits only the layout fails
+       LVS.
+     - serious
+     - The fault edits the bias's device list; the schematic is typed out again from it and
+       the layout script takes its devices and nets from the netlists, so LVS still matches.
+       Every net that a bench probes is labelled in the top cell.
+     - the faults check of the drawn configuration (startup row, every corner, extracted)
+   * - L2
+     - A substrate tie removed beside Q1 cannot break LU.b, because the npn13G2 cell draws
+       its own p+ ring, which is a tie.
+     - serious
+     - The layout fault removes the only tie beside the group of bias NMOS, whose N+ areas
+       then lie over 100 um from every other tie.
+     - the faults check of the core's configuration (the kit's DRC deck and the project's
+       kit-rule script); tests of that script with an HBT and its own ring
+   * - L3
+     - The loop bench looked for the leaves' subcircuits and instance names, which the flat,
+       renumbered extracted core does not have.
+     - serious
+     - The loop and margins benches flatten the netlist that they are given and find each
+       device by its terminals, treating the fingers of one drawn MOS as one device.
+     - rows helper_loop_pm, ptat_loop_gain, helper_settle, mos_margin and vbc_max on the
+       extracted core; tests on a hierarchical and a flat netlist
+   * - L5
+     - A fault on the Lb or Lc coil moves S21 by under 0.5 dB, so the model's agreement row
+       would not catch it.
+     - minor
+     - The circuit fault that the model must see types the Le coil at least 17 pH off the
+       parameter file.
+     - not built yet: the model, its row model_s21 and this fault are on the pending list

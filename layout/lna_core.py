@@ -354,7 +354,7 @@ ROWS = [
     ("decoupling", [("stage/ccas", 2.0, {}), ("stage/cd", 6.0, {}), ("mirror/cf", 6.0, {}),
                     ("mirror/cc", 6.0, {}), ("mirror/cs", 6.0, {}),
                     ("bias/rsa", 6.0, {}), ("bias/rsb", 1.0, {}), ("bias/rsh", 4.0, {}),
-                    ("mirror/rbl", 4.0, {})]),
+                    ("mirror/rbl", 4.0, {}), ("mirror/rhc", 4.0, {}), ("mirror/rib", 4.0, {})]),
     ("nmos", [("bias/mnd", 10.0, {}), ("bias/mnc", 2.0, {}), ("bias/mns", 2.0, {}),
               ("bias/mni", 2.0, {}), ("bias/mnk", 2.0, {}),
               # the nmos group's only tie

@@ -171,3 +171,33 @@ def test_benches_stop_without_the_helper(bench, tmp_path):
     done = run_bench(bench, tmp_path, text)
     assert done.returncode == 1
     assert "helper: 0 HBTs" in done.stderr
+
+
+def fingered():
+    """core_flat.sp as Magic extracts it: each MOS finger its own device, every other one with
+    its ends named the other way round, and wiring capacitance on the PTAT cell's x1 drain."""
+    lines = []
+    for line in (CASES / "core_flat.sp").read_text().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5].startswith("sg13_hv"):
+            name, drain, gate, source, body, model = words[:6]
+            fingers = int(dict(word.split("=") for word in words[6:])["ng"])
+            for k in range(min(fingers, 4)):
+                ends = (drain, source) if k % 2 == 0 else (source, drain)
+                lines.append(f"{name}f{k} {ends[0]} {gate} {ends[1]} {body} {model} w=5u l=2u ng=1 m=1")
+        elif words[:1] == [".ends"]:
+            lines += ["Cw1 gnd xbias_ra 10f", "Cw2 iref xbias_ra 38f", line]
+        else:
+            lines.append(line)
+    return Netlist("\n".join(lines)).flatten("lna_core")
+
+
+def test_fingers_count_as_their_device():
+    circuit = fingered()
+    assert netlist.iref_source(circuit)["d"] == "iref"
+    assert netlist.ptat_feedback(circuit)["d"] == "xbias_ra"
+    assert {d["d"] for d in netlist.current_sources(circuit)} == set(SOURCES.values())
+    assert all(d["s"] in netlist.RAILS for d in circuit.devices if d.kind in netlist.PMOS + netlist.NMOS)
+    mpa = netlist.ptat_feedback(circuit)
+    assert len(circuit.parallel(mpa)) == 4
+    assert len(netlist.distinct(circuit.find(netlist.PMOS, d="iref"))) == 1

@@ -64,3 +64,7 @@ transistors of the PTAT cell reached 1.51 V of Vce at ff_wcs_cold_high after MPB
 widened, over the 1.5 V that the design aims at though under the 1.6 V row, and RSA and
 RSB were raised to 6.6 kohm. The largest Vce at the crossings is now 1.480 V, the helper at
 ff_wcs_cold_high.
+
+Since the core was drawn, `signoff/crossings.toml` lists the drawn core, so CI runs that
+crossing's loop rows on the extracted core. The table above was not run again on the
+extracted core.

@@ -147,6 +147,28 @@ xdut, signoff turns a probe v(xdut.xstage.c1) into v(xdut.xstage_c1). With the c
 down, as in amrova, v(xdut.xcore.xstage.c1) is left as written and ngspice refuses it; the
 node is xdut.xcore.xstage_c1. The labels in the top cell are spelled as the extracted names.
 
+The core's schematic netlist (build/cells/lna_core.spice) is therefore the three leaves
+flattened under lna_core with the same naming, by amrova.netlist, and the tran and startup
+decks probe xdut.xcore.xstage_c1 and the like. The same deck then runs on the schematic and
+on the extracted core, and LVS compares two flat netlists.
+
+### The loop bench found 64 iref sources on the extracted core
+On the extracted core the loop bench stopped at every corner: it looked for one PMOS with
+its drain on iref and its source on vcc, and found 64. Magic extracts each MOS finger as its
+own device (MPI's 128 fingers are 128 devices) and names either end of a finger its drain,
+so half of them had drain and source the other way round. It then missed the PTAT cell's
+x1-side PMOS as well, because the extracted wiring capacitors sit on its drain beside the
+one resistor that the search expects. The netlist reader now takes a MOS's source to be the
+end on a rail, counts parallel fingers as one device (the loop is broken at every finger of
+it), and passes over wiring capacitors when it follows a net. Run: loop bench at tt on the
+extracted core (signoff sim), before and after; a test with a fingered copy of the flat test
+core.
+
+On the extracted core the helper loop crosses unity at about 250 MHz instead of 1.26 GHz on
+the schematic, with 100 deg of phase margin instead of 86 deg at tt (loop bench, tt). The
+two runs differ only in the extraction's wiring capacitance (2 pF in all) and its
+finger-by-finger devices; which nets move the crossing was not traced.
+
 ## The bias ran out of headroom at 2.25 V
 
 At ss_hot the PMOS that sources iref (MPI) sat in triode (|Vds| 0.382 V against a Vdsat of
