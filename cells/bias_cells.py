@@ -38,7 +38,7 @@ def ptat_bias():
     devices += [
         res("RSH", "rhigh", "bl", "gnd", "0.5u", "67u", "200 kohm: leakage cannot start the cell"),
         res("RE", "rppd", "eb", "gnd", "2u", "6.68u", "I = Vt ln 8 / RE, 60 uA at 27 C"),
-        mos("MPI", "pmos", "iref", "pg", "vcc", "vcc", "1280u", "2u", 128, "1.27 mA for Qref and RIB; Vdsat 0.35 V at ss_hot"),
+        mos("MPI", "pmos", "iref", "pg", "vcc", "vcc", "1280u", "2u", 64, "1.27 mA for Qref and RIB; Vdsat 0.35 V at ss_hot"),
         mos("MPN", "pmos", "nd", "pg", "vcc", "vcc", "10u", "2u", 1, "feeds the sink diode"),
         mos("MND", "nmos", "nd", "nd", "gnd", "gnd", "10u", "2u", 2, "sink diode"),
         mos("MNC", "nmos", "vcas", "nd", "gnd", "gnd", "40u", "2u", 8, "vcas sink, about 60 uA PTAT"),

@@ -131,7 +131,7 @@ C {sg13g2_pr/rppd.sym} 2100 520 0 0 {name=RE w=2u l=6.68u model=rppd body=gnd sp
 C {lab_pin.sym} 2100 490 0 0 {name=l87 sig_type=std_logic lab=eb}
 C {lab_pin.sym} 2100 550 0 0 {name=l88 sig_type=std_logic lab=gnd}
 T {I = Vt ln 8 / RE, 60 uA at 27 C} 2040 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=MPI l=2u w=1280u ng=128 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=MPI l=2u w=1280u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 0 {name=l89 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 780 0 1 {name=l90 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 750 0 0 {name=l91 sig_type=std_logic lab=vcc}

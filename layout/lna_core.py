@@ -363,7 +363,10 @@ ROWS = [
     ("pmos", [("bias/mpb", 2.0, {}), ("bias/mpa", 2.0, {}), ("bias/mpn", 2.0, {}),
               ("bias/mps", 2.0, {}), ("bias/mpi", 2.0, {}),
               ("tap:pmos", 0.0, {"kind": "ntap", "under": "sg13_hv_pmos", "side": "down",
-                                 "dy": -3.0})]),
+                                 "dy": -3.0}),
+              # over the 20 um fingers of MPI too (LU.a); the well joins it to the tie below
+              ("tap:pmos_top", 0.0, {"kind": "ntap", "under": "sg13_hv_pmos", "side": "up",
+                                     "dy": 23.0, "straps": []})]),
 ]
 
 CHANNEL_GAP = 1.2
@@ -447,7 +450,7 @@ def place(devices, drawing, options):
             shapes = tap_shapes(spec["kind"], width)
             device = {"model": spec["kind"], "nets": [], "params": {}}
             placed = Placed(name, device, shapes, x0, 0.0, False, spec.get("dy", 0.0))
-            straps = spec.get("straps") or [1.0 + k * 16.0 for k in range(int((width - 2) // 16) + 1)]
+            straps = spec["straps"] if "straps" in spec else [1.0 + k * 16.0 for k in range(int((width - 2) // 16) + 1)]
             placed.spec = dict(spec, straps=straps)
             draw_tap(placed.art, placed, placed.spec)
             placed_row.append(placed)

@@ -251,3 +251,36 @@ source stepping had failed, although the unbroken circuit and the broken helper 
 converged there. The bench now simulates the unbroken core's operating point first and
 starts every broken deck and the kick run from it with .nodeset lines, the broken input
 starting where its driver sits. The loop then gave 95.7 deg and -8.70 dB there.
+
+## The start-up row missed at ss_hot on the extracted core
+
+The first whole run on the extracted core gave Q1 1.49 mA at ss_hot 1 us after the 10 ns
+supply ramp, against 7.38 mA on the schematic (signoff run, startup bench). A longer run of
+the same deck showed that the cell was not stuck but slow: Q1 was still off at 0.5 us,
+reached 1.0 mA at 1 us and 7.37 mA by 2 us. The start-up injector MNI (0.5/4 um) pulled
+MPI's gate (a 1280/2 um PMOS, several picofarads) down with a few microamps, and the
+extraction adds the wiring of that net. MNI is now 2/1 um and the pull-up MPS on its gate
+0.3/5 um instead of 0.3/20 um, so st rises within 0.1 us. With both, the same deck gave
+6.2 mA at 0.2 us and 7.39 mA at 0.5 us, and the startup bench meets the row at every corner
+on both ramps (3.95 mA at ss_cold to 9.05 mA at ff_hot; startup bench, extracted core, no
+mismatch). The start-up fault still leaves the cell dead, since MNI's drain is then open.
+
+## The broken PTAT loop stopped at ss_hot on the extracted core
+
+On the extracted core the loop bench's deck with the PTAT loop broken found no operating
+point at ss_hot: gmin and source stepping failed and the transient operating point stopped
+with 'timestep too small', although it starts from the unbroken circuit's node voltages and
+its DC circuit is the unbroken one. The same deck converged with the DC iteration limit
+raised from 100 to 1000 (.options itl1=1000), which the loop decks now set. Run: loop bench
+at ss_hot, extracted core (100.4 deg, -8.95 dB, 0.034 us).
+
+## Run time of the extracted core, and LU.a over long fingers
+
+Magic extracts every MOS finger as a device, and MPI's 128 fingers of 10 um made 142 PMOS
+instances in the extracted core. The first whole run took 29 minutes, most of it in the 1 ms
+start-up runs (about 2.5 minutes each with eight at a time). MPI is now 64 fingers of 20 um,
+the same width and length. Its P+ then reached more than 20 um from the ntap row under the
+PMOS group (LU.a in the kit's deck), so a second ntap row lies above the group, joined to
+vcc through the well. A 1 ms start-up run at tt took 1.9 minutes with 64 fingers, against
+about 5 minutes with 128 while the machine was equally loaded (startup bench, tt, extracted
+core). The core's area fell from 122,660 to 94,372 um2.
