@@ -282,5 +282,5 @@ start-up runs (about 2.5 minutes each with eight at a time). MPI is now 64 finge
 the same width and length. Its P+ then reached more than 20 um from the ntap row under the
 PMOS group (LU.a in the kit's deck), so a second ntap row lies above the group, joined to
 vcc through the well. A 1 ms start-up run at tt took 1.9 minutes with 64 fingers, against
-about 5 minutes with 128 while the machine was equally loaded (startup bench, tt, extracted
+about 5 minutes with 128 with the machine loaded by other runs both times, so the comparison is rough (startup bench, tt, extracted
 core). The core's area fell from 122,660 to 94,372 um2.
