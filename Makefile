@@ -65,7 +65,7 @@ params: spice/amrova_params.sp
 spice/amrova_params.sp: design/amrova.toml scripts/gen_params.py $(STRAP)
 	python3 scripts/gen_params.py design/amrova.toml $@ $(if $(STRAP),--strap $(STRAP))
 
-build/layout/strap.toml: $(LAYOUT) scripts/strap_inductance.py scripts/gen_params.py design/amrova.toml .venv/.done
+build/layout/strap.toml: $(LAYOUT) scripts/strap_inductance.py scripts/gds_file.py scripts/gen_params.py design/amrova.toml .venv/.done
 	.venv/bin/python scripts/strap_inductance.py $< $@
 
 # the project's own LU.b and wide-metal spacing measurement; fails on a missing GDS

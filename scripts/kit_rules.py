@@ -9,6 +9,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gds_file import LayoutError, read_top
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # layers of the kit's layer table
@@ -45,22 +48,12 @@ for number, layer in ((2, METAL2), (3, METAL3), (4, METAL4), (5, METAL5)):
 SPACING_RULES.append(SpacingRule("TM2.bR", TOPMETAL2, 5.0, 50.0, 5.0))
 
 
-class RuleError(Exception):
+class RuleError(LayoutError):
     pass
 
 
 def load(path, top_name):
-    path = Path(path)
-    if not path.is_file():
-        raise RuleError(f"no GDS at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RuleError(f"cannot read {path}: {error}") from error
-    top = layout.cell(top_name)
-    if top is None:
-        raise RuleError(f"{path} has no cell {top_name}")
+    layout, top = read_top(path, top_name)
     for layer, name in ((ACTIV, "Activ"), (METAL1, "Metal1")):
         if flat(layout, top, layer).is_empty():
             raise RuleError(f"{top_name} has no {name} shape ({layer[0]}/{layer[1]}), so it is no drawn core of this kit")
@@ -176,7 +169,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         layout, top = load(args.gds, args.top)
-    except RuleError as error:
+    except LayoutError as error:
         print(f"kit_rules: {error}", file=sys.stderr)
         return 2
 

@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gds_file import LayoutError, read_top
 from gen_params import bar_inductance
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,23 +21,8 @@ TOPMETAL2_PIN = (134, 2)
 TOPMETAL2_TEXT = (134, 25)
 
 
-class StrapError(Exception):
+class StrapError(LayoutError):
     pass
-
-
-def load(path, top_name):
-    path = Path(path)
-    if not path.is_file():
-        raise StrapError(f"no GDS at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise StrapError(f"cannot read {path}: {error}") from error
-    top = layout.cell(top_name)
-    if top is None:
-        raise StrapError(f"{path} has no cell {top_name}")
-    return layout, top
 
 
 def flat_polygons(layout, top, layer):
@@ -165,7 +151,7 @@ def bars(boxes, start, end, dbu):
 
 
 def measure(path, top_name, thickness_um, name="e1"):
-    layout, top = load(path, top_name)
+    layout, top = read_top(path, top_name)
     boxes, pin, cuts = net_boxes(layout, top, name)
     centre = db.Point(round(sum(cut.center().x for cut in cuts) / len(cuts)), round(sum(cut.center().y for cut in cuts) / len(cuts)))
     result = bars(box_path(boxes, centre, pin), centre, pin, layout.dbu)
@@ -198,7 +184,7 @@ def main(argv=None):
         except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
             raise StrapError(f"no TopMetal2 thickness in {args.design}: {error}") from error
         result = measure(args.gds, args.top, thickness)
-    except StrapError as error:
+    except LayoutError as error:
         print(f"strap_inductance: {error}", file=sys.stderr)
         return 2
     for number, bar in enumerate(result["bars"], 1):
