@@ -374,6 +374,16 @@ def iref_source(circuit):
     return device
 
 
+def startup_injector(circuit):
+    """The start-up injector: the NMOS that pulls the mirror's gate to gnd, gated by no mirror node."""
+    gate = iref_source(circuit)["g"]
+    mirrors = diode_gates(circuit)
+    found = distinct([d for d in circuit.find(NMOS, d=gate, s="gnd") if d["g"] not in mirrors])
+    if len(found) != 1:
+        raise NetlistError(f"start-up injector: {len(found)} NMOS from {gate} to gnd, not one")
+    return found[0]
+
+
 def ptat_feedback(circuit):
     """The PMOS of the delta-Vbe cell's x1 side: gated from iref's mirror, feeding the diode side.
 

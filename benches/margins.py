@@ -12,7 +12,7 @@ ALIVE_A = 1e-3
 DUT = ["vcc vcc 0 dc {vdd}", "rsrc rfin 0 50", "rload rfout 0 50", "xdut rfin rfout vcc 0 amrova"]
 
 
-def deck(top, circuit, sources, hbts):
+def deck(top, circuit, sources, hbts, injector, diode):
     lines = ["* amrova operating point: saturation margins and base-collector voltages",
              f".include {Path(os.environ['SIGNOFF_HEADER']).resolve()}",
              f".include {Path(os.environ['SIGNOFF_NETLIST']).resolve()}",
@@ -29,6 +29,12 @@ def deck(top, circuit, sources, hbts):
         lines += [f"let vds{n} = abs({volt(device['d'])} - {volt(device['s'])})",
                   f"let vdss{n} = abs({element}[vdss])",
                   f'echo "mos {device.flat_name} $&vds{n} $&vdss{n}"']
+    for n, device in enumerate(injector):
+        lines += [f"let inj{n} = abs({circuit.element(device)}[ids])",
+                  f'echo "injector {device.flat_name} $&inj{n}"']
+    for n, device in enumerate(diode):
+        lines += [f"let dio{n} = abs({circuit.element(device)}[ids])",
+                  f'echo "diode {device.flat_name} $&dio{n}"']
     for n, device in enumerate(hbts):
         lines += [f"let vbc{n} = {volt(device['b'])} - {volt(device['c'])}",
                   f"let vce{n} = {volt(device['c'])} - {volt(device['e'])}",
@@ -51,11 +57,16 @@ def main():
     hbts = circuit.some("HBTs", netlist.NPN)
     netlist.input_transistor(circuit)
     helper = netlist.helper(circuit).flat_name
-    log = run(deck(top, circuit, sources, hbts), folder / "margins", "margins")
+    injector = circuit.parallel(netlist.startup_injector(circuit))
+    gate = netlist.iref_source(circuit)["g"]
+    diode = circuit.parallel(circuit.one("mirror diode", netlist.PMOS, d=gate, g=gate, s="vcc"))
+    log = run(deck(top, circuit, sources, hbts, injector, diode), folder / "margins", "margins")
 
     currents = values(log, "current")
     mos, vbc = values(log, "mos"), values(log, "hbt")
-    if set(currents) != {"q1", "supply"} or len(mos) != len(sources) or len(vbc) != len(hbts):
+    injected, mirrored = values(log, "injector"), values(log, "diode")
+    if set(currents) != {"q1", "supply"} or len(mos) != len(sources) or len(vbc) != len(hbts) \
+            or len(injected) != len(injector) or len(mirrored) != len(diode):
         raise MeasureError("the operating point printed fewer values than the devices found")
     if not currents["q1"][0] > ALIVE_A:
         raise MeasureError(f"the bias is dead at the operating point (Q1 {currents['q1'][0]:.3g} A)")
@@ -73,7 +84,14 @@ def main():
     print(f"mos_margin_v = {margin:.4f}")
     print(f"vbc_max_v = {forward:.4f}")
     print(f"q1_ma = {currents['q1'][0] * 1e3:.4f}")
-    print(f"bias_ma = {(currents['supply'][0] - currents['q1'][0]) * 1e3:.4f}")
+    bias_a = currents["supply"][0] - currents["q1"][0]
+    print(f"bias_ma = {bias_a * 1e3:.4f}")
+    # once running, the start-up injector must take almost nothing from the mirror's diode:
+    # whatever it sinks there is copied into every branch of the bias
+    reference = sum(value[0] for value in mirrored.values())
+    if not reference > 0:
+        raise MeasureError("the mirror's diode carries no current")
+    print(f"startup_pct = {100 * sum(value[0] for value in injected.values()) / reference:.4f}")
 
 
 if __name__ == "__main__":

@@ -30,8 +30,10 @@ def ptat_bias():
     devices = [
         mos("MPB", "pmos", "pg", "pg", "vcc", "vcc", "60u", "2u", 6, "mirror diode on the xN side, 60 uA"),
         mos("MPA", "pmos", "ra", "pg", "vcc", "vcc", "60u", "2u", 6, "x1 side, long l for matching"),
-        res("RSB", "rppd", "pg", "cb", "1u", "25u", "6.6 kohm keeps Vce of xN under 1.5 V at ff, wcs"),
-        res("RSA", "rppd", "ra", "bl", "1u", "25u", "matches the x1 drain to the xN side"),
+        res("RSB1", "rppd", "pg", "sb", "1u", "12.5u", "6.6 kohm in two units keeps Vce of xN under 1.5 V at ff, wcs"),
+        res("RSB2", "rppd", "sb", "cb", "1u", "12.5u"),
+        res("RSA1", "rppd", "ra", "sa", "1u", "12.5u", "matches the x1 drain to the xN side, units interleaved with RSB"),
+        res("RSA2", "rppd", "sa", "bl", "1u", "12.5u"),
     ]
     devices += [npn(f"QA{i + 1}", "bl", "bl", "gnd", "x1 side, two instances" if i == 0 else "") for i in range(2)]
     devices += [npn(f"QB{i + 1}", "cb", "bl", "eb", "xN side, sixteen instances, N = 8" if i == 0 else "") for i in range(16)]
@@ -43,8 +45,8 @@ def ptat_bias():
         mos("MND", "nmos", "nd", "nd", "gnd", "gnd", "10u", "2u", 2, "sink diode"),
         mos("MNC", "nmos", "vcas", "nd", "gnd", "gnd", "40u", "2u", 8, "vcas sink, about 60 uA PTAT"),
         res("RC", "rppd", "vl", "vcas", "1u", "10.5u", "2.8 kohm: vcas 0.20 V under vl at 27 C"),
-        mos("MNS", "nmos", "st", "nd", "gnd", "gnd", "5u", "2u", 1, "holds start-up off when running"),
-        mos("MPS", "pmos", "st", "gnd", "vcc", "vcc", "0.3u", "5u", 1, "weak pull-up, a few uA: st up within 0.1 us"),
+        mos("MNS", "nmos", "st", "nd", "gnd", "gnd", "20u", "2u", 2, "holds start-up off when running: 2 x MND against MPS's few uA at ff_cold"),
+        mos("MPS", "pmos", "st", "gnd", "vcc", "vcc", "0.3u", "10u", 1, "weak pull-up, a few uA: st up within 0.1 us"),
         mos("MNI", "nmos", "pg", "st", "gnd", "gnd", "2u", "1u", 1, "start-up injector, pulls MPI's gate down fast"),
         mos("MNK", "nmos", "vcas", "st", "gnd", "gnd", "2u", "1u", 1, "dead state: vcas low, so Q1 sees under 1.6 V"),
     ]

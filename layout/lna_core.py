@@ -353,7 +353,9 @@ ROWS = [
     # keeps the nmos 20 um from hbt rings
     ("decoupling", [("stage/ccas", 2.0, {}), ("stage/cd", 6.0, {}), ("mirror/cf", 6.0, {}),
                     ("mirror/cc", 6.0, {}), ("mirror/cs", 6.0, {}),
-                    ("bias/rsa", 6.0, {}), ("bias/rsb", 1.0, {}), ("bias/rsh", 4.0, {}),
+                    # the ptat pair interleaved
+                    ("bias/rsa1", 6.0, {}), ("bias/rsb1", 1.0, {}), ("bias/rsa2", 1.0, {}),
+                    ("bias/rsb2", 1.0, {}), ("bias/rsh", 4.0, {}),
                     ("mirror/rbl", 4.0, {}), ("mirror/rhc", 4.0, {}), ("mirror/rib", 4.0, {})]),
     ("nmos", [("bias/mnd", 10.0, {}), ("bias/mnc", 2.0, {}), ("bias/mns", 2.0, {}),
               ("bias/mni", 2.0, {}), ("bias/mnk", 2.0, {}),

@@ -55,6 +55,7 @@ def test_loop_devices_found_by_terminals(build):
     assert netlist.iref_source(circuit)["g"] == "xbias_pg"
     assert netlist.ptat_feedback(circuit)["d"] == "xbias_ra"
     assert len(netlist.input_transistor(circuit)) == 2
+    assert netlist.startup_injector(circuit).pins == {"d": "xbias_pg", "g": "xbias_st", "s": "gnd", "b": "gnd"}
 
 
 def test_flat_and_hierarchical_agree():
@@ -201,3 +202,10 @@ def test_fingers_count_as_their_device():
     mpa = netlist.ptat_feedback(circuit)
     assert len(circuit.parallel(mpa)) == 4
     assert len(netlist.distinct(circuit.find(netlist.PMOS, d="iref"))) == 1
+    assert netlist.startup_injector(circuit)["g"] == "xbias_st"
+
+
+def test_an_open_start_up_injector_is_not_found():
+    text = (CASES / "core_flat.sp").read_text().replace("X18 xbias_pg xbias_st", "X18 start_open xbias_st")
+    with pytest.raises(NetlistError, match="start-up injector"):
+        netlist.startup_injector(Netlist(text).flatten("lna_core"))

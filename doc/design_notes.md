@@ -259,11 +259,19 @@ supply ramp, against 7.38 mA on the schematic (signoff run, startup bench). A lo
 the same deck showed that the cell was not stuck but slow: Q1 was still off at 0.5 us,
 reached 1.0 mA at 1 us and 7.37 mA by 2 us. The start-up injector MNI (0.5/4 um) pulled
 MPI's gate (a 1280/2 um PMOS, several picofarads) down with a few microamps, and the
-extraction adds the wiring of that net. MNI is now 2/1 um and the pull-up MPS on its gate
-0.3/5 um instead of 0.3/20 um, so st rises within 0.1 us. With both, the same deck gave
-6.2 mA at 0.2 us and 7.39 mA at 0.5 us, and the startup bench meets the row at every corner
-on both ramps (3.95 mA at ss_cold to 9.05 mA at ff_hot; startup bench, extracted core, no
-mismatch). The start-up fault still leaves the cell dead, since MNI's drain is then open.
+extraction adds the wiring of that net. MNI is now 2/1 um, and the pull-up MPS on its gate
+0.3/10 um instead of 0.3/20 um. The startup bench then gives 7.35 mA at ss_hot after the
+10 ns ramp (extracted core, no mismatch).
+
+A first try with MPS at 0.3/5 um started as fast but broke the running state at ff_cold:
+the detector MNS (5/2 um) no longer held st low against MPS, st sat at 0.85 V, MNI sank
+current from the mirror's gate, and the bias rose from 1.28 to 1.65 mA with Q1 from 5.40 to
+6.59 mA (whole run, margins bench, extracted core). MNS is now 20/2 um in two fingers,
+twice MND, and MPS 0.3/10 um. The margins bench now also prints the injector's current as
+a share of the current in the mirror's diode, a row of at most 1 %: 15.2 % with the first
+try's sizes at ff_cold, 0 % (1e-16 A) with the present ones (margins bench, ff_cold,
+extracted core). The start-up fault still leaves the cell dead, since MNI's drain is then
+open.
 
 ## The broken PTAT loop stopped at ss_hot on the extracted core
 
