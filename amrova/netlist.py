@@ -374,6 +374,16 @@ def iref_source(circuit):
     return device
 
 
+def string_end(circuit, resistor, net):
+    """The far end of the series string of resistors that starts with resistor at net."""
+    while True:
+        end = other_end(resistor, net)
+        onward = [d for d, p in circuit.on(end) if d.kind != "c" and d is not resistor]
+        if len(onward) != 1 or onward[0].kind not in RESISTORS:
+            return end
+        resistor, net = onward[0], end
+
+
 def startup_injector(circuit):
     """The start-up injector: the NMOS that pulls the mirror's gate to gnd, gated by no mirror node."""
     gate = iref_source(circuit)["g"]
@@ -387,7 +397,7 @@ def startup_injector(circuit):
 def ptat_feedback(circuit):
     """The PMOS of the delta-Vbe cell's x1 side: gated from iref's mirror, feeding the diode side.
 
-    Its drain leads through one resistor to a diode-connected HBT (collector on its base).
+    Its drain leads through a string of resistors to a diode-connected HBT (collector on its base).
     """
     gate = iref_source(circuit)["g"]
     found = []
@@ -398,7 +408,7 @@ def ptat_feedback(circuit):
         loads = [d for d, p in circuit.on(device["d"]) if d.kind != "c" and d not in circuit.parallel(device)]
         if len(loads) != 1 or loads[0].kind not in RESISTORS:
             continue
-        far = other_end(loads[0], device["d"])
+        far = string_end(circuit, loads[0], device["d"])
         if any(d["b"] == d["c"] == far for d in circuit.find(NPN)):
             found.append(device)
     found = distinct(found)

@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, without
-simulation. A second round of cases came from a later reading of the plan. The table keeps
-each fault that held, with the fix that the design carries and the test or run that covers
-it. Where a covering row is not met yet, the pending list says so.
+simulation (cases R1 to R14; G1 came from a later reading of the plan). A second round read
+the built first cut at every corner's operating point, with short runs, together with the
+plan for the layout and the model (cases B1 to B4, L1 to L3 and L5). The table keeps each
+fault that held, with the fix that the design carries and the test or run that covers it.
+Where a covering row is not met yet, the pending list says so.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +44,8 @@ it. Where a covering row is not met yet, the pending list says so.
        minimum-current check still passes.
      - serious
      - The start-up fault is the start-up branch's output left unconnected.
-     - the faults check (not built yet; listed as pending)
+     - the faults check of the IP's configuration (startup row at every corner, extracted
+       core)
    * - R5
      - Q1's base current through the rhigh choke drops 15 to 54 mV that Qref does not see, so
        Q1 runs between 2.6 and 11.2 mA over corners.

@@ -209,3 +209,12 @@ def test_an_open_start_up_injector_is_not_found():
     text = (CASES / "core_flat.sp").read_text().replace("X18 xbias_pg xbias_st", "X18 start_open xbias_st")
     with pytest.raises(NetlistError, match="start-up injector"):
         netlist.startup_injector(Netlist(text).flatten("lna_core"))
+
+
+def test_the_x1_side_is_found_through_a_split_resistor():
+    text = (CASES / "core_flat.sp").read_text().replace(
+        "X7 xbias_ra xbias_bl gnd rppd w=1u l=22u m=1 b=0",
+        "X7 xbias_ra xbias_sa gnd rppd w=1u l=11u m=1 b=0\nX7b xbias_sa xbias_bl gnd rppd w=1u l=11u m=1 b=0")
+    circuit = Netlist(text).flatten("lna_core")
+    assert len(circuit.find("rppd", p="xbias_sa")) == 1
+    assert netlist.ptat_feedback(circuit)["d"] == "xbias_ra"
