@@ -75,9 +75,10 @@ def tian_deck(head, top, core, probe, voltage_ac, current_ac):
     return "\n".join([
         f"* loop gain, Tian's injection (voltage {voltage_ac}, current {current_ac})",
         *head, top, core, *DUT,
-        # more operating-point iterations: the broken PTAT deck of the extracted core stopped
-        # after the default 100 at ss_hot, though started from the unbroken operating point
-        ".options itl1=1000",
+        # the broken PTAT deck of the extracted core found no operating point at ss_hot and at
+        # ss with bcs passives, 125 C, though started from the unbroken operating point: more
+        # iterations, and gmin stepping from the start, which converged in both cases
+        ".options itl1=1000 noopiter",
         ".control", "op",
         "let q1 = i(l.xdut.lstrap)",
         'echo "current q1 $&q1"',

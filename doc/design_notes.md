@@ -107,8 +107,9 @@ picture of the drawn core is made by `make layout-png` from that GDS. DRC, LVS, 
 wiring figures come from `signoff run signoff/lna_core.toml --only drc,lvs,pex` on the drawn
 layout; the strap and LU.b distances are printed by `make layout` from the drawn shapes.
 
-Drawn core: no DRC violation in the kit's decks, LVS match (100 devices, 9 ports), area
-87,807 um2, 2.1 pF of wiring capacitance in all. e1 strap: one TopMetal2 rectangle 5.0 um
+First cut of the drawn core, before the bias rework of the next sections: no DRC violation
+in the kit's decks, LVS match (100 devices, 9 ports), area 87,807 um2, 2.1 pF of wiring
+capacitance in all. The present figures are in the README. e1 strap: one TopMetal2 rectangle 5.0 um
 wide, 61.6 um from the e1 pin to the far edge of the last emitter stack, 7.4 um to the first.
 LU.b: the farthest N+ point of the bias NMOS group is 6.5 um from its substrate tie, and
 over 100 um from every other tie once that tie is removed (the script prints both).
@@ -164,9 +165,9 @@ it), and passes over wiring capacitors when it follows a net. Run: loop bench at
 extracted core (signoff sim), before and after; a test with a fingered copy of the flat test
 core.
 
-On the extracted core the helper loop crosses unity at about 250 MHz instead of 1.26 GHz on
-the schematic, with 100 deg of phase margin instead of 86 deg at tt (loop bench, tt). The
-two runs differ only in the extraction's wiring capacitance (2 pF in all) and its
+On the core as first extracted, the helper loop crossed unity at about 250 MHz instead of
+1.26 GHz on the schematic, with 100 deg of phase margin instead of 86 deg (loop bench, tt).
+The two runs differ only in the extraction's wiring capacitance (2 pF in all) and its
 finger-by-finger devices; which nets move the crossing was not traced.
 
 ## The bias ran out of headroom at 2.25 V
@@ -279,8 +280,13 @@ On the extracted core the loop bench's deck with the PTAT loop broken found no o
 point at ss_hot: gmin and source stepping failed and the transient operating point stopped
 with 'timestep too small', although it starts from the unbroken circuit's node voltages and
 its DC circuit is the unbroken one. The same deck converged with the DC iteration limit
-raised from 100 to 1000 (.options itl1=1000), which the loop decks now set. Run: loop bench
-at ss_hot, extracted core (100.4 deg, -8.95 dB, 0.034 us).
+raised from 100 to 1000 (.options itl1=1000). A later whole run failed the same way at the
+crossing with bcs passives, ss transistors, 2.25 V and 125 C, where the raised limit did not
+help; ngspice's noopiter (gmin stepping from the start) and rshunt=1e12 each converged there,
+and the loop decks now set itl1=1000 with noopiter. Q1's current then agrees within 2e-5
+between the unbroken operating point and the broken decks. Run: loop bench at the five
+corners and that crossing, extracted core (88.2 to 103.6 deg, -8.5 dB at most, 0.085 us at
+most).
 
 ## Run time of the extracted core, and LU.a over long fingers
 
@@ -292,3 +298,12 @@ PMOS group (LU.a in the kit's deck), so a second ntap row lies above the group, 
 vcc through the well. A 1 ms start-up run at tt took 1.9 minutes with 64 fingers, against
 about 5 minutes with 128 with the machine loaded by other runs both times, so the comparison is rough (startup bench, tt, extracted
 core). The core's area fell from 122,660 to 94,372 um2.
+
+## The loop bench lost the PTAT cell's x1 side when RSA was split
+
+RSA and RSB were split into two rppd units each so that the layout can interleave them.
+The next whole run stopped the loop bench at every corner: it finds the x1-side PMOS as the
+one whose drain leads through one resistor to a diode-connected HBT, and the drain now led
+to the first of two units. The search now follows a string of resistors to its far end,
+with a test on a split resistor. Run: loop bench at tt, ff_cold and ss_hot on the extracted
+core (92.5, 93.3 and 96.5 deg).
