@@ -11,12 +11,16 @@ core.
 The emitter inductance is a budget rather than a coil. At 6 mA the input needs about
 100 pH, so the emitter strap and the ground return are a large share of it.
 `scripts/gen_params.py` turns the design inputs in `design/amrova.toml` into one parameter
-file, `spice/amrova_params.sp`, holding Le_target from the resonance equation, L_wire
-(partial inductance of the planned strap and return) and the coil that makes up the rest.
-It fails when L_wire exceeds half of Le_target or the coil falls below the smallest one the
-lumped model covers. The return between the local ground of core and coils and the gnd pin
-is its own inductor in the netlist, so only the current that really flows in it
-degenerates the input.
+file, `spice/amrova_params.sp`, holding Le_target from the resonance equation, L_wire and
+the coil that makes up the rest. The strap's partial inductance is measured from the drawn
+core's TopMetal2 shapes by `scripts/strap_inductance.py` (17.8 pH for a 5 um bar of
+33.3 um from the centre of Q1's emitter vias to the e1 pin). The return from the local
+ground of core and coils to the gnd pin, and the coils' wiring to their pins, lie outside
+the core and stay planned TopMetal2 bars. The generator counts the return at the share of
+the emitter current that flows in it (0.60, from R_L and the Lc coil against the 50 ohm
+port). It fails when L_wire exceeds half of Le_target or the coil falls below the smallest
+one the lumped model covers. With the drawn strap, Le_target is 102.1 pH and the coil
+76.8 pH.
 
 ## Block diagram
 
@@ -37,45 +41,107 @@ degenerates the input.
 | `lna_stage` | xschem leaf, `cells/lna_stage.sch` | rfin lb1 b1 e1 c2 vl rfout vcas vcc gnd |
 | `ptat_bias` | xschem leaf, `cells/ptat_bias.sch` | iref vcas vl vcc gnd |
 | `bias_mirror` | xschem leaf, `cells/bias_mirror.sch` | iref b1 vcc gnd |
-| `lna_core` | SPICE, `spice/lna_core.sp` | rfin lb1 b1 e1 c2 vl rfout vcc gnd |
+| `lna_core` | SPICE `spice/lna_core.sp`, drawn by `layout/lna_core.py` | rfin lb1 b1 e1 c2 vl rfout vcc gnd |
 | `coil` | SPICE, `spice/coil.sp` | a b gnd |
 | `amrova` | SPICE, `spice/amrova.sp` | rfin rfout vcc gnd |
 
 The two bias schematics are typed out by `cells/bias_cells.py` from its device lists; the
-stage schematic is hand-written.
+stage schematic is hand-written. The beta helper's collector is fed from vcc through a
+17 kohm rppd with a diode across it, and a 20 kohm rhigh from iref to gnd keeps the helper
+loop's return ratio positive when hot. The core's schematic netlist,
+`build/cells/lna_core.spice`, is the three leaves flattened under `lna_core` with the
+extraction's net names (x1/n becomes x1_n), without the leaves' estimated wire loads, so
+that a bench probes the same node name on the schematic and on the extracted core.
+
+## Layout
+
+`lna_core`, the stage, the bias and the mirror, is drawn as one flat cell by
+`layout/lna_core.py` (`make layout`, which writes `build/layout/lna_core.gds`). The script
+takes each device, its size and its nets from the leaf netlists, has the kit's KLayout
+PCells draw each device, places them by its own table in rows, and has Magic draw the wires
+and write the GDS. Each pin drops on a Metal2 strap to its net's Metal3 track in the channel
+beside its row, and nets that span channels join on Metal4 trunks at the right-hand edge.
+The RF nets (rfin, lb1, b1, the e1 strap, rfout) are drawn apart on TopMetal1 and TopMetal2.
+
+![lna_core, drawn](doc/lna_core_layout.png)
+
+The picture is made from the GDS by `make layout-png` (`layout/render.py`).
+
+| Item | As drawn |
+|---|---|
+| Area | 99,273 um2 (the analog check's figure; the coils outside it are not counted) |
+| DRC (kit deck) and LVS | no error; match |
+| Q1 and Qref | Q1's four Nx=5 instances in one row, Qref's four Nx=1 instances beside them |
+| Delta-Vbe pair | the two x1 instances at the centres of two rows of eight xN instances |
+| Choke and Qref's base string | one rhigh unit, in one row side by side under Q1 |
+| PTAT rppd pair | two units each, interleaved |
+| e1 strap | TopMetal2, 5 um wide; e1 and gnd pins side by side on the left edge |
+| Substrate ties | the npn13G2 cells' own rings, a tie at the end of the Q1 and Qref row, one under the bias NMOS |
+
+Pins (rfin lb1 b1 e1 c2 vl rfout vcc gnd) and every inner net that a bench probes are
+labelled on metal in the top cell. The configuration `signoff/lna_core.toml` (kind analog,
+corners tt, ss_hot and ff_cold) holds the drawn core to DRC, LVS and its extraction
+(capacitance only), and one row, the whole circuit's transient gain with the extracted
+core. Its planted fault removes the substrate tie beside the bias NMOS; the kit's DRC deck
+and `scripts/kit_rules.py` both catch it. That script, the project's own, measures rule
+LU.b (every point of an N+ area outside a well within 20 um of a substrate tie) and the
+wide-metal spacing rules on the built GDS, and `make kit-rules` runs it in CI. On the drawn
+core the farthest N+ point lies 11.5 um from a tie.
 
 ## Results
 
-All figures are from the schematic (junction areas from the kit's models, estimated wire
-loads), simulated by `signoff run signoff/amrova.toml` on this tree. Nothing is drawn or
-extracted yet. Typical is tt, 2.5 V, 27 C; worst is the worst of the five corners; the
-mismatch rows use 30 fixed-seed samples at tt.
+Every figure below comes from the extracted core (Magic's extraction of the drawn layout,
+capacitance only, with the kit's device models) inside the IP's SPICE top level with its
+coils, simulated by `signoff run signoff/amrova.toml` in `.ci/run` on a clean clone of this
+tree. Typical is tt, 2.5 V, 27 C; worst is the worst of the five corners; the mismatch rows
+use 30 fixed-seed samples at tt. The specification names the schematic for K, Delta, power
+and P1dB; those figures are extracted here too, since the configuration simulates the drawn
+core wherever it has one.
 
 | Figure | Limit | Typical | Worst (corner) |
 |---|---|---|---|
-| Transient gain, -40 dBm at 5.9 GHz | >= 12 dB | 16.80 dB | 15.23 dB (ss_hot) |
-| S21 at 5.9 GHz | >= 12 dB | 16.80 dB | 15.24 dB (ss_hot) |
-| NF at 5.9 GHz, .noise, 290 K source | <= 4.0 dB | 1.47 dB | 2.42 dB (ss_hot) |
-| S11, 5.85 to 5.925 GHz | <= -8 dB | -24.5 dB | -14.2 dB (ff_cold) |
-| S12 at 5.9 GHz | <= -30 dB | -68.4 dB | -66.2 dB (ss_hot) |
-| Rollett K, 0.1 to 20 GHz | > 1 | 19.9 | 9.1 (ff_cold) |
-| abs(Delta), 0.1 to 20 GHz | < 1 | 0.962 | 0.975 (ff_cold) |
-| S21 spread, -40 to 125 C at 2.5 V | <= 2.5 dB | 0.54 dB | |
-| Largest Vce of any HBT, -20 dBm | <= 1.6 V | 1.26 V | 1.47 V (ss_cold) |
-| Supply power, no signal | <= 22 mW | 18.27 mW | |
-| Q1 current after 10 ns and 1 ms ramps | >= 2 mA | 5.86 mA | 3.78 mA (ss_cold) |
-| Helper loop phase margin | >= 45 deg | 84.9 deg | 83.6 deg (ss_cold) |
+| Transient gain, -40 dBm at 5.9 GHz | >= 12 dB | 16.67 dB | 15.21 dB (ss_hot) |
+| S21 at 5.9 GHz | >= 12 dB | 16.67 dB | 15.21 dB (ss_hot) |
+| NF at 5.9 GHz, .noise, 290 K source | <= 4.0 dB | 1.53 dB | 2.51 dB (ss_hot) |
+| S11, 5.85 to 5.925 GHz | <= -8 dB | -25.0 dB | -16.0 dB (ss_cold) |
+| S12 at 5.9 GHz | <= -30 dB | -57.8 dB | -56.6 dB (ss_hot) |
+| Rollett K, 0.1 to 20 GHz | > 1 | 11.0 | 5.8 (ff_cold) |
+| abs(Delta), 0.1 to 20 GHz | < 1 | 0.958 | 0.970 (ff_cold) |
+| S21 spread, -40 to 125 C at 2.5 V | <= 2.5 dB | 0.61 dB | |
+| Largest Vce of any HBT, -20 dBm | <= 1.6 V | 1.21 V | 1.47 V (ff_cold) |
+| Supply power, no signal | <= 22 mW | 18.59 mW | |
+| Q1 current after 10 ns and 1 ms ramps | >= 2 mA | 5.94 mA | 3.93 mA (ss_cold, 1 ms ramp) |
+| Helper loop phase margin | >= 45 deg | 92.5 deg | 88.2 deg (ss_cold) |
 | PTAT loop gain, largest | <= -3 dB | -8.8 dB | -8.5 dB (ff_cold) |
-| S21, 30 mismatch samples | >= 12 dB | | 16.57 dB |
-| S11, 30 mismatch samples | <= -8 dB | | -20.1 dB |
-| NF, 30 mismatch samples | <= 4.0 dB | | 1.49 dB |
-| Q1 current after both ramps, 30 mismatch samples | >= 2 mA | | 5.39 mA |
-| Stretch: NF at tt | <= 3.0 dB | 1.47 dB | |
-| Stretch: input P1dB at tt | >= -20 dBm | -11.8 dBm | |
+| S21, 30 mismatch samples | >= 12 dB | | 16.46 dB (tt sample 20) |
+| S11, 30 mismatch samples | <= -8 dB | | -21.3 dB (tt sample 26) |
+| NF, 30 mismatch samples | <= 4.0 dB | | 1.55 dB (tt sample 13) |
+| Q1 current after both ramps, 30 mismatch samples | >= 2 mA | | 5.50 mA (tt sample 26, 10 ns ramp) |
+| Stretch: NF at tt | <= 3.0 dB | 1.53 dB | |
+| Stretch: input P1dB at tt | >= -20 dBm | -11.9 dBm | |
 | Model against transistors, S21 | <= 0.5 dB | not built | |
 
 NF is a small-signal figure from ngspice's .noise, with the bench's source and load
 resistors noiseless and the source referred to 290 K at every temperature.
+
+The project's own rows, in the same configuration and run, read each corner's operating
+point and the helper loop's recovery from a kick:
+
+| Figure | Limit | Typical | Worst (corner) |
+|---|---|---|---|
+| Smallest MOS saturation margin, current sources | >= 0.1 V | 0.576 V | 0.197 V (ss_hot) |
+| Largest HBT base-collector forward voltage | <= 0.3 V | 0.000 V | 0.114 V (ss_hot) |
+| Start-up injector current, share of the mirror diode's | <= 1 % | 0.000 % | 0.000 % (tt) |
+| Helper loop settling after a 20 uA, 2 us kick | <= 1 us | 0.038 us | 0.085 us (ss_cold) |
+
+The crossings of supply, temperature and process that the five corners leave out were run
+once on the schematic before the core was drawn; `doc/crossings.md` has the table, and the
+one case that needed a mend stays in CI as `signoff/crossings.toml`.
+
+The IP's configuration also plants the start-up fault: the injector's drain is left open in
+the bias's device list, which reaches the schematic and, through the netlists, the drawn
+core, so LVS still matches; the faults check shows that the startup row then fails on the
+extracted core.
 
 What is not met or not built stands in `signoff/pending`, which CI prints.
 
@@ -84,13 +150,16 @@ What is not met or not built stands in `signoff/pending`, which CI prints.
 On a fresh machine, from the project's root:
 
 ```
-make sim     # project venv if missing, netlists, each bench once at tt, and the results table
-make check   # what CI runs: build, pytest, then signoff run on every configuration
+make sim        # project venv if missing, netlists, layout, each bench once at tt, and the results tables
+make layout     # the drawn core, build/layout/lna_core.gds
+make kit-rules  # LU.b and the wide-metal spacing rules on that GDS
+make check      # what CI runs: build, pytest, kit rules, then signoff run on every configuration
 ```
 
 `make check` needs `signoff`, the project's sign-off command, on the PATH, with ngspice 45,
-xschem, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11. Only a last line of
-SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is
-on the pending list. CI is `.ci/run`, which calls `make check` and passes with an empty HOME.
-A whole CI run took 312 s on 8 cores (pytest, then `signoff run` with its start-up fault),
-measured on a clean clone of this tree.
+xschem, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11. Only a last
+line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing
+item is on the pending list. CI is `.ci/run`, which calls `make check` and passes with an
+empty HOME. A whole CI run took 1798 s (about 30 minutes) on 8 cores, measured on a
+clean clone of this tree; the IP's configuration took 1290 s of it in its spec check and
+248 s in its fault check.
