@@ -67,4 +67,5 @@ ff_wcs_cold_high.
 
 Since the core was drawn, `signoff/crossings.toml` lists the drawn core, so CI runs that
 crossing's loop rows on the extracted core. The table above was not run again on the
-extracted core.
+extracted core, nor after the later changes to the start-up branch (MNI, MPS, MNS), MPI's
+fingers and the split PTAT resistors; only the kept loop case was.
