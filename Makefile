@@ -5,7 +5,7 @@ LEAVES := lna_stage ptat_bias bias_mirror
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 PYTHON_BASE ?= python3.11
 
-.PHONY: all netlist params setup sim check test clean kit-rules layout layout-png
+.PHONY: all netlist params setup sim check test clean kit-rules layout layout-png crossings
 
 all: netlist layout params
 
@@ -81,6 +81,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: test kit-rules
 	@echo "pending (signoff/pending):"; cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# the four crossings, outside CI
+crossings: setup all
+	signoff run signoff/crossings/all.toml --only spec
 
 BENCHES := tran sp noise spread p1db startup loop margins
 

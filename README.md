@@ -135,8 +135,9 @@ point and the helper loop's recovery from a kick:
 | Helper loop settling after a 20 uA, 2 us kick | <= 1 us | 0.038 us | 0.085 us (ss_cold) |
 
 The crossings of supply, temperature and process that the five corners leave out were run
-once on the schematic before the core was drawn; `doc/crossings.md` has the table, and the
-one case that needed a mend stays in CI as `signoff/crossings.toml`.
+on the schematic before the core was drawn and again on the extracted core (`make
+crossings`, outside CI); `doc/crossings.md` has both tables, and the one case that needed a
+mend stays in CI as `signoff/crossings.toml`.
 
 The IP's configuration also plants the start-up fault: the injector's drain is left open in
 the bias's device list, which reaches the schematic and, through the netlists, the drawn
@@ -153,6 +154,7 @@ On a fresh machine, from the project's root:
 make sim        # project venv if missing, netlists, layout, each bench once at tt, and the results tables
 make layout     # the drawn core, build/layout/lna_core.gds
 make kit-rules  # LU.b and the wide-metal spacing rules on that GDS
+make crossings  # the four crossings of the specification's ranges, outside CI
 make check      # what CI runs: build, pytest, kit rules, then signoff run on every configuration
 ```
 

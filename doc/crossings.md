@@ -66,6 +66,52 @@ RSB were raised to 6.6 kohm. The largest Vce at the crossings is now 1.480 V, th
 ff_wcs_cold_high.
 
 Since the core was drawn, `signoff/crossings.toml` lists the drawn core, so CI runs that
-crossing's loop rows on the extracted core. The table above was not run again on the
-extracted core, nor after the later changes to the start-up branch (MNI, MPS, MNS), MPI's
-fingers and the split PTAT resistors; only the kept loop case was.
+crossing's loop rows on the extracted core.
+
+## Extracted core
+
+The same benches ran again at the four crossings on the extracted core of the final design,
+after the later changes to the start-up branch (MNI, MPS, MNS), MPI's fingers and the split
+PTAT resistors. Every row holds.
+
+| Crossing | Bench | Figure | Value | Limit |
+|---|---|---|---|---|
+| ss_cold_high | tran | gain, -40 dBm | 16.30 dB | >= 12 dB |
+| ss_cold_high | tran | largest Vce, -20 dBm | 1.479 V | <= 1.6 V |
+| ss_cold_high | startup | Q1 after a 10 ns ramp | 4.29 mA | >= 2 mA |
+| ss_cold_high | loop | helper phase margin | 87.8 deg | >= 45 deg |
+| ss_cold_high | loop | PTAT loop gain, largest | -8.72 dB | <= -3 dB |
+| ss_cold_high | loop | helper settling | 0.060 us | <= 1 us |
+| ss_cold_high | margins | MOS saturation margin | 0.776 V | >= 0.1 V |
+| ss_cold_high | margins | largest HBT Vbc | 0.000 V | <= 0.3 V |
+| ss_cold_high | margins | start-up injector, share of the diode's current | 0.000 % | <= 1 % |
+| ff_hot_low | tran | gain, -40 dBm | 16.82 dB | >= 12 dB |
+| ff_hot_low | tran | largest Vce, -20 dBm | 1.031 V | <= 1.6 V |
+| ff_hot_low | startup | Q1 after a 10 ns ramp | 8.63 mA | >= 2 mA |
+| ff_hot_low | loop | helper phase margin | 96.1 deg | >= 45 deg |
+| ff_hot_low | loop | PTAT loop gain, largest | -8.84 dB | <= -3 dB |
+| ff_hot_low | loop | helper settling | 0.021 us | <= 1 us |
+| ff_hot_low | margins | MOS saturation margin | 0.422 V | >= 0.1 V |
+| ff_hot_low | margins | largest HBT Vbc | 0.000 V | <= 0.3 V |
+| ff_hot_low | margins | start-up injector, share of the diode's current | 0.000 % | <= 1 % |
+| ss_bcs_hot_low | tran | gain, -40 dBm | 15.35 dB | >= 12 dB |
+| ss_bcs_hot_low | tran | largest Vce, -20 dBm | 1.126 V | <= 1.6 V |
+| ss_bcs_hot_low | startup | Q1 after a 10 ns ramp | 8.68 mA | >= 2 mA |
+| ss_bcs_hot_low | loop | helper phase margin | 103.6 deg | >= 45 deg |
+| ss_bcs_hot_low | loop | PTAT loop gain, largest | -8.70 dB | <= -3 dB |
+| ss_bcs_hot_low | loop | helper settling | 0.021 us | <= 1 us |
+| ss_bcs_hot_low | margins | MOS saturation margin | 0.212 V | >= 0.1 V |
+| ss_bcs_hot_low | margins | largest HBT Vbc | 0.088 V | <= 0.3 V |
+| ss_bcs_hot_low | margins | start-up injector, share of the diode's current | 0.000 % | <= 1 % |
+| ff_wcs_cold_high | tran | gain, -40 dBm | 17.82 dB | >= 12 dB |
+| ff_wcs_cold_high | tran | largest Vce, -20 dBm | 1.474 V | <= 1.6 V |
+| ff_wcs_cold_high | startup | Q1 after a 10 ns ramp | 4.69 mA | >= 2 mA |
+| ff_wcs_cold_high | loop | helper phase margin | 84.5 deg | >= 45 deg |
+| ff_wcs_cold_high | loop | PTAT loop gain, largest | -8.84 dB | <= -3 dB |
+| ff_wcs_cold_high | loop | helper settling | 0.041 us | <= 1 us |
+| ff_wcs_cold_high | margins | MOS saturation margin | 0.855 V | >= 0.1 V |
+| ff_wcs_cold_high | margins | largest HBT Vbc | 0.000 V | <= 0.3 V |
+| ff_wcs_cold_high | margins | start-up injector, share of the diode's current | 0.000 % | <= 1 % |
+
+Run: `make crossings` (`signoff run signoff/crossings/all.toml --only spec`, outside CI),
+extracted core, no mismatch.
