@@ -5,6 +5,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import drawing
+
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("kit_rules", ROOT / "scripts" / "kit_rules.py")
 kit_rules = importlib.util.module_from_spec(spec)
@@ -13,15 +15,7 @@ spec.loader.exec_module(kit_rules)
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 
 
-class Drawing:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("lna_core")
-
-    def box(self, layer, left, bottom, right, top):
-        self.top.shapes(self.layout.layer(*layer)).insert(db.DBox(left, bottom, right, top))
-
+class Drawing(drawing.Drawing):
     def n_plus(self, left, bottom, right, top):
         self.box(ACTIV, left, bottom, right, top)
 

@@ -6,6 +6,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import drawing
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 spec = importlib.util.spec_from_file_location("strap_inductance", ROOT / "scripts" / "strap_inductance.py")
@@ -15,15 +17,7 @@ spec.loader.exec_module(strap)
 TOPVIA2, TOPMETAL2, TEXT, PIN = (133, 0), (134, 0), (134, 25), (134, 2)
 
 
-class Drawing:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("lna_core")
-
-    def box(self, layer, left, bottom, right, top):
-        self.top.shapes(self.layout.layer(*layer)).insert(db.DBox(left, bottom, right, top))
-
+class Drawing(drawing.Drawing):
     def cuts(self, centres, y):
         for x in centres:
             self.box(TOPVIA2, x - 0.45, y - 0.45, x + 0.45, y + 0.45)
