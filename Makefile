@@ -5,9 +5,9 @@ LEAVES := lna_stage ptat_bias bias_mirror
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 PYTHON_BASE ?= python3.11
 
-.PHONY: all netlist params setup sim check test clean kit-rules layout layout-png crossings
+.PHONY: all netlist params model setup sim check test clean kit-rules layout layout-png crossings
 
-all: netlist layout params
+all: netlist layout params model
 
 # leaf netlists from the xschem sources
 # xschem comments out its top cell's .subckt and .ends lines, so they are restored here.
@@ -29,6 +29,13 @@ build/cells/%.spice: cells/%.sch Makefile
 	rm -f $(@D)/$*.raw.spice
 	grep -q '^\.subckt $* ' $@
 	! grep -n 'IS MISSING' $@
+
+# the behavioural model, compiled for ngspice
+model: build/model/amrova_lna.osdi
+
+build/model/amrova_lna.osdi: model/amrova_lna.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # the drawn core: kit PCells placed and wired by one script, written by Magic
 KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout

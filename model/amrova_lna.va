@@ -1,0 +1,78 @@
+// Amrova: behavioural model of the LNA at 5.9 GHz, a unilateral two-port (rfin, rfout)
+//
+// Input, one series loop from rfin to ground:
+//   Z_in  = r_in + j w l_in + 1 / (j w c_in)
+//   l_e   = le_l + l_strap + l_return           emitter coil, strap and ground return
+//   l_in  = lb_l + l_e
+//   r_in  = r_x + (g1 / c_in) l_e               Re(Z_in) = gm L_e / C_be plus the losses r_x
+//   v     = voltage across c_in                 Q1's base-emitter drive
+//   series noise voltage, density s_v (V^2/Hz): F = 1 + s_v / (4 k T0 R_s) from a 50 ohm source
+//
+// Transconductance, out of the collector node c:
+//   i_c   = g1 v + g3 v^3                       IIP3 at the base: sqrt(4/3 |g1 / g3|)
+//
+// Output, the collector tank at c, coupled to rfout through c_o:
+//   Y_c   = 1 / r_out + j w c_out + 1 / (lc_rs + j w lc_l)
+//   Z_out = 1 / (j w c_o) + 1 / Y_c
+//
+// The coils (lb_l, le_l, l_strap, l_return, lc_l, lc_rs) come from the circuit's parameter
+// file; r_x, c_in, g1, r_out, c_out, c_o and s_v are characterised from the core at each
+// corner, and g3 from the schematic's compression sweep at typical. Only the resistors and
+// reactances named above are in the model: it has no noise but s_v.
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module amrova_lna(rfin, rfout, gnd);
+    inout rfin, rfout, gnd;
+    electrical rfin, rfout, gnd;
+    electrical b, c;
+
+    branch (rfin, b) input_loop;
+    branch (b, gnd) input_cap;
+    branch (c, gnd) collector;
+    branch (c, rfout) coupling;
+    branch (c, gnd) coil_lc;
+
+    // coils, from the parameter file
+    parameter real lb_l = 2.3e-9 from (0:inf);
+    parameter real le_l = 77e-12 from [0:inf);
+    parameter real l_strap = 18e-12 from [0:inf);
+    parameter real l_return = 13e-12 from [0:inf);
+    parameter real lc_l = 3e-9 from (0:inf);
+    parameter real lc_rs = 4.0 from [0:inf);
+
+    // characterised at each corner
+    parameter real r_x = 5.0;
+    parameter real c_in = 0.5e-12 from (0:inf);
+    parameter real g1 = 0.2;
+    parameter real g3 = 0.0;
+    parameter real r_out = 100.0 from (0:inf);
+    parameter real c_out = 0.0;
+    parameter real c_o = 2e-12 from (0:inf);
+    parameter real s_v = 0.0 from [0:inf);
+
+    real l_e, l_in, r_in, v;
+
+    analog begin
+        l_e = le_l + l_strap + l_return;
+        l_in = lb_l + l_e;
+        r_in = r_x + g1 / c_in * l_e;
+
+        // input loop
+        V(input_loop) <+ r_in * I(input_loop) + l_in * ddt(I(input_loop));
+        V(input_loop) <+ white_noise(s_v, "input");
+        I(input_cap) <+ c_in * ddt(V(input_cap));
+        v = V(input_cap);
+
+        // transconductance
+        I(collector) <+ g1 * v + g3 * v * v * v;
+
+        // collector tank
+        I(collector) <+ V(collector) / r_out + c_out * ddt(V(collector));
+        V(coil_lc) <+ lc_rs * I(coil_lc) + lc_l * ddt(I(coil_lc));
+
+        // output coupling
+        I(coupling) <+ c_o * ddt(V(coupling));
+    end
+endmodule
