@@ -5,7 +5,7 @@ LEAVES := lna_stage ptat_bias bias_mirror
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 PYTHON_BASE ?= python3.11
 
-.PHONY: all netlist params model setup sim check test clean kit-rules layout layout-png crossings
+.PHONY: all netlist params model setup sim check test clean kit-rules layout layout-png crossings cubic
 
 all: netlist layout params model
 
@@ -36,6 +36,14 @@ model: build/model/amrova_lna.osdi
 build/model/amrova_lna.osdi: model/amrova_lna.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
+
+# the model's cubic term, from the schematic's compression sweep at typical; the file is
+# committed, so this runs only when the stage changes
+cubic: setup all
+	signoff sim signoff/amrova.toml p1db --corner tt --schematic --samples 0
+	signoff sim signoff/amrova.toml sp --corner tt --schematic --samples 0
+	.venv/bin/python model/fit_cubic.py build/signoff/amrova.sim.p1db/spec/p1db/tt \
+		build/signoff/amrova.sim.sp/spec/sp/tt/sp_band.raw model/amrova_lna_cubic.toml
 
 # the drawn core: kit PCells placed and wired by one script, written by Magic
 KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout

@@ -14,11 +14,15 @@ BOLTZMANN = 1.380649e-23
 
 # coil values that the model reads from the circuit's parameter file
 COILS = ("lb_l", "le_l", "l_strap", "l_return", "lc_l", "lc_rs")
-CHARACTERISED = ("r_x", "c_in", "g1", "r_out", "c_out", "c_o", "s_v")
+CHARACTERISED = ("r_in", "c_in", "g1", "r_out", "c_out", "c_o", "s_v", "s_i")
 
 # search range of the output coupling capacitance
 C_O_RANGE_F = (0.05e-12, 50e-12)
 C_O_GRID = 401
+
+# the cubic is the small-signal limit: points past 0.3 dB of compression carry the fifth
+# order term too, and a fit to 1 dB reads a3 about a quarter low
+COMPRESSION_FIT_DB = 0.3
 
 _PARAM = re.compile(r"^\s*\.param\s+(.*)$", re.I)
 _ASSIGN = re.compile(r"(\w+)\s*=\s*(\S+)")
@@ -66,13 +70,9 @@ def l_input(p):
     return p["lb_l"] + l_emitter(p)
 
 
-def r_input(p):
-    return p["r_x"] + p["g1"] / p["c_in"] * l_emitter(p)
-
-
 def z_in(p, f):
     w = 2 * np.pi * np.asarray(f, dtype=float)
-    return r_input(p) + 1j * w * l_input(p) + 1 / (1j * w * p["c_in"])
+    return p["r_in"] + 1j * w * l_input(p) + 1 / (1j * w * p["c_in"])
 
 
 def y_coil(p, f):
@@ -121,20 +121,19 @@ def _impedance(s, z0=names.Z0_OHM):
     return z0 * (1 + s) / (1 - s)
 
 
-def fit_output(f, zout, p, f0=names.F0_HZ):
-    """r_out, c_out and c_o: exact at f0, c_o chosen so that the tank is a plain R and C over the band."""
-    k0 = _at(f, f0)
-    w = 2 * np.pi * f
+def fit_output(f, zout, p):
+    """r_out, c_out and c_o that make Z_out a plain tank behind c_o over the sweep, least squares."""
     if f.size < 3:
         raise MeasureError("the output fit needs at least 3 frequencies")
+    w = 2 * np.pi * f
 
     def tank(c_o):
         y_tank = 1 / (zout - 1 / (1j * w * c_o)) - y_coil(p, f)
-        g, c = y_tank[k0].real, y_tank[k0].imag / w[k0]
+        g, c = np.mean(y_tank.real), np.sum(w * y_tank.imag) / np.sum(w * w)
         miss = np.sum(np.abs(y_tank - (g + 1j * w * c)) ** 2) if g > 0 else np.inf
         return miss, g, c
 
-    # a coarse grid, then two finer ones around the best point
+    # a coarse grid, then finer ones around the best point
     grid = np.geomspace(*C_O_RANGE_F, C_O_GRID)
     for _ in range(3):
         misses = np.array([tank(c_o)[0] for c_o in grid])
@@ -149,52 +148,89 @@ def fit_output(f, zout, p, f0=names.F0_HZ):
     return {"r_out": 1 / g, "c_out": c, "c_o": c_o}
 
 
-def characterise(f, s, nf_db, coil_values, f0=names.F0_HZ, z0=names.Z0_OHM, t0=names.T0_K):
-    """The model's parameters from the two-port's S-matrix (s[k, i, j] at f) and its NF at f0.
+def fit_input(f, zin, p):
+    """r_in and c_in that, with the coils' l_in, make Z_in a series loop over the sweep, least squares."""
+    w = 2 * np.pi * f
+    # Im(Z_in) = w l_in - 1 / (w c_in)
+    inverse = np.sum((w * l_input(p) - zin.imag) / w) / np.sum(1 / w**2)
+    r_in = float(np.mean(zin.real))
+    if inverse <= 0 or r_in <= 0:
+        raise MeasureError(f"the coils cannot resonate the input (Z_in {np.mean(zin):.4g} ohm, l_in {l_input(p):.4g} H)")
+    return r_in, 1 / inverse
 
-    The model meets the two-port's S11, S22 and |S21| at f0 exactly; the coils set the slopes.
-    """
+
+def _checked(f, s):
     f = np.asarray(f, dtype=float)
     s = np.asarray(s, dtype=complex)
-    if s.shape != (f.size, 2, 2) or not np.all(np.isfinite(s)) or not np.all(np.isfinite(f)):
-        raise MeasureError("the S-matrix is not a finite 2x2 per frequency")
-    if np.any(np.diff(f) <= 0):
-        raise MeasureError("frequencies not strictly increasing")
-    if not math.isfinite(nf_db) or nf_db < 0:
-        raise MeasureError(f"noise figure {nf_db} dB is not usable")
-    k0 = _at(f, f0)
-    w0 = 2 * np.pi * f0
+    if f.ndim != 1 or f.size < 1 or s.shape != (f.size, 2, 2):
+        raise MeasureError("the S-matrix is not a 2x2 per frequency")
+    if not np.all(np.isfinite(s)) or not np.all(np.isfinite(f)):
+        raise MeasureError("the S-matrix holds a NaN or infinite value")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasureError("frequencies not positive and strictly increasing")
+    return f, s
+
+
+def input_network(f, s, coil_values, z0=names.Z0_OHM):
+    """The input loop alone (r_in and c_in), from S11."""
+    f, s = _checked(f, s)
     p = dict(coil_values)
-
-    # input loop: c_in resonates l_in with what is left of Im(Z_in)
-    zin = _impedance(s[k0, 0, 0], z0)
-    slack = w0 * l_input(p) - zin.imag
-    if slack <= 0 or zin.real <= 0:
-        raise MeasureError(f"the coils cannot resonate the input (Z_in {zin:.4g} ohm, w l_in {w0 * l_input(p):.4g} ohm)")
-    p["c_in"] = 1 / (w0 * slack)
-
-    # output tank
-    p.update(fit_output(f, _impedance(s[:, 1, 1], z0), p, f0))
-
-    # g1 from |S21| at f0 through the fitted networks
-    p["g1"], p["r_x"] = 1.0, 0.0
-    unit = abs(s_matrix(dict(p, r_x=zin.real - l_emitter(p) / p["c_in"]), f0, z0)[0, 1, 0])
-    p["g1"] = abs(s[k0, 1, 0]) / unit
-    p["r_x"] = zin.real - p["g1"] / p["c_in"] * l_emitter(p)
-
-    # series noise voltage that gives the NF from a noiseless model
-    p["s_v"] = 4 * BOLTZMANN * t0 * z0 * (10 ** (nf_db / 10) - 1)
+    p["r_in"], p["c_in"] = fit_input(f, _impedance(s[:, 0, 0], z0), p)
     return p
 
 
-def nf_from_sv(s_v, z0=names.Z0_OHM, t0=names.T0_K):
-    return 10 * math.log10(1 + s_v / (4 * BOLTZMANN * t0 * z0))
+def characterise(f, s, noise, coil_values, f0=names.F0_HZ, z0=names.Z0_OHM):
+    """The model's parameters from the two-port's S-matrix (s[k, i, j] at f) and its noise.
+
+    noise: {source resistance: NF in dB at f0} at two source resistances. The small-signal
+    parameters are least-squares fits over the whole sweep, so the model's S21 at f0 is a
+    test of its equations, not a copy of the point it was fitted to.
+    """
+    f, s = _checked(f, s)
+    if f.size < 3:
+        raise MeasureError("the characterisation needs at least 3 frequencies")
+    _at(f, f0)
+    if not np.all(np.abs(s[:, 1, 0]) > 10 * np.abs(s[:, 0, 1])):
+        raise MeasureError("S21 is not above S12 by 20 dB: the ports are swapped or the two-port does not amplify")
+    p = dict(coil_values)
+    p["r_in"], p["c_in"] = fit_input(f, _impedance(s[:, 0, 0], z0), p)
+    p.update(fit_output(f, _impedance(s[:, 1, 1], z0), p))
+
+    # g1 from |S21| through the fitted networks, least squares in dB
+    p["g1"] = 1.0
+    unit = np.abs(s_matrix(p, f, z0)[:, 1, 0])
+    p["g1"] = float(np.exp(np.mean(np.log(np.abs(s[:, 1, 0]) / unit))))
+
+    p.update(noise_sources(noise))
+    return p
+
+
+def noise_sources(noise, t0=names.T0_K):
+    """s_v and s_i (uncorrelated) that give the NF at each of two source resistances."""
+    if len(noise) != 2:
+        raise MeasureError(f"need the NF at two source resistances, got {len(noise)}")
+    (r1, nf1), (r2, nf2) = sorted(noise.items())
+    if not (0 < r1 < r2) or not all(math.isfinite(x) and x >= 0 for x in (nf1, nf2)):
+        raise MeasureError(f"noise figures {noise} are not usable")
+    # (F - 1) 4 k T0 R_s = s_v + s_i R_s^2 at each source resistance
+    e1 = (10 ** (nf1 / 10) - 1) * 4 * BOLTZMANN * t0 * r1
+    e2 = (10 ** (nf2 / 10) - 1) * 4 * BOLTZMANN * t0 * r2
+    s_i = (e2 - e1) / (r2**2 - r1**2)
+    s_v = e1 - s_i * r1**2
+    if s_v < 0 or s_i < 0:
+        raise MeasureError(f"the noise figures need a negative source (s_v {s_v:.3g}, s_i {s_i:.3g}): they are correlated")
+    return {"s_v": s_v, "s_i": s_i}
+
+
+def nf_db(p, rs=names.Z0_OHM, t0=names.T0_K):
+    """The model's NF from a source rs."""
+    return 10 * math.log10(1 + (p["s_v"] + p["s_i"] * rs**2) / (4 * BOLTZMANN * t0 * rs))
 
 
 # cubic term
 
-def compression_fit(points, rs=names.Z0_OHM):
-    """a3/a1 (1/V^2, source EMF) from (pin_dbm, gain_db) points below 1 dB of compression.
+def compression_fit(points, limit_db=COMPRESSION_FIT_DB, rs=names.Z0_OHM):
+    """a3/a1 (1/V^2, source EMF) from (pin_dbm, gain_db) points up to limit_db of compression.
 
     The fundamental's gain is a1 + 3/4 a3 A^2 + c A^4 in the EMF amplitude A; the A^4 term
     takes up what is not cubic when there are points enough.
@@ -207,10 +243,10 @@ def compression_fit(points, rs=names.Z0_OHM):
     pts = pts[np.argsort(pts[:, 0])]
     if np.any(np.diff(pts[:, 0]) <= 0):
         raise MeasureError("repeated input power in the compression sweep")
-    keep = pts[:, 1] > pts[0, 1] - 1.0
+    keep = pts[:, 1] >= pts[0, 1] - limit_db
     pts = pts[: int(np.argmin(keep)) if not keep.all() else len(pts)]
     if len(pts) < 3:
-        raise MeasureError("fewer than 3 points before 1 dB of compression")
+        raise MeasureError(f"fewer than 3 points within {limit_db} dB of compression")
     amplitude2 = 8 * rs * 1e-3 * 10 ** (pts[:, 0] / 10)
     gain = 10 ** (pts[:, 1] / 20)
     order = 3 if len(pts) >= 5 else 2

@@ -6,7 +6,6 @@ simulation (cases R1 to R14; G1 came from a later reading of the plan). A second
 the built first cut at every corner's operating point, with short runs, together with the
 plan for the layout and the model (cases B1 to B4, L1 to L3 and L5). The table keeps each
 fault that held, with the fix that the design carries and the test or run that covers it.
-Where a covering row is not met yet, the pending list says so.
 
 .. list-table::
    :header-rows: 1
@@ -178,5 +177,7 @@ Where a covering row is not met yet, the pending list says so.
        would not catch it.
      - minor
      - The circuit fault that the model must see types the Le coil at least 17 pH off the
-       parameter file.
-     - not built yet: the model, its row model_s21 and this fault are on the pending list
+       parameter file. As built it types the whole emitter target (102.1 pH) in place of the
+       coil's 76.8 pH, 25.3 pH off.
+     - row model_s21 and fault le_coil_off (0.76 dB against 0.002 dB without it, model
+       bench at tt on the extracted core)

@@ -4,9 +4,13 @@
 //   Z_in  = r_in + j w l_in + 1 / (j w c_in)
 //   l_e   = le_l + l_strap + l_return           emitter coil, strap and ground return
 //   l_in  = lb_l + l_e
-//   r_in  = r_x + (g1 / c_in) l_e               Re(Z_in) = gm L_e / C_be plus the losses r_x
-//   v     = voltage across c_in                 Q1's base-emitter drive
-//   series noise voltage, density s_v (V^2/Hz): F = 1 + s_v / (4 k T0 R_s) from a 50 ohm source
+//   r_in                                        Re(Z_in): in the circuit gm L_e / C_be plus
+//                                               the coils' and the devices' losses
+//   c_in                                        Q1's base-emitter capacitance in series with
+//                                               the DC block, as the input loop sees it
+//   v     = voltage across c_in                 the model's base-emitter drive
+//   noise: a series voltage (density s_v, V^2/Hz) and a shunt current at rfin (s_i, A^2/Hz),
+//   uncorrelated: F = 1 + (s_v + s_i R_s^2) / (4 k T0 R_s) from a source R_s
 //
 // Transconductance, out of the collector node c:
 //   i_c   = g1 v + g3 v^3                       IIP3 at the base: sqrt(4/3 |g1 / g3|)
@@ -16,9 +20,9 @@
 //   Z_out = 1 / (j w c_o) + 1 / Y_c
 //
 // The coils (lb_l, le_l, l_strap, l_return, lc_l, lc_rs) come from the circuit's parameter
-// file; r_x, c_in, g1, r_out, c_out, c_o and s_v are characterised from the core at each
+// file; r_in, c_in, g1, r_out, c_out, c_o, s_v and s_i are characterised from the core at each
 // corner, and g3 from the schematic's compression sweep at typical. Only the resistors and
-// reactances named above are in the model: it has no noise but s_v.
+// reactances named above are in the model: it has no noise but s_v and s_i.
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -43,7 +47,7 @@ module amrova_lna(rfin, rfout, gnd);
     parameter real lc_rs = 4.0 from [0:inf);
 
     // characterised at each corner
-    parameter real r_x = 5.0;
+    parameter real r_in = 50.0 from (0:inf);
     parameter real c_in = 0.5e-12 from (0:inf);
     parameter real g1 = 0.2;
     parameter real g3 = 0.0;
@@ -51,17 +55,18 @@ module amrova_lna(rfin, rfout, gnd);
     parameter real c_out = 0.0;
     parameter real c_o = 2e-12 from (0:inf);
     parameter real s_v = 0.0 from [0:inf);
+    parameter real s_i = 0.0 from [0:inf);
 
-    real l_e, l_in, r_in, v;
+    real l_e, l_in, v;
 
     analog begin
         l_e = le_l + l_strap + l_return;
         l_in = lb_l + l_e;
-        r_in = r_x + g1 / c_in * l_e;
 
         // input loop
         V(input_loop) <+ r_in * I(input_loop) + l_in * ddt(I(input_loop));
-        V(input_loop) <+ white_noise(s_v, "input");
+        V(input_loop) <+ white_noise(s_v, "input voltage");
+        I(rfin, gnd) <+ white_noise(s_i, "input current");
         I(input_cap) <+ c_in * ddt(V(input_cap));
         v = V(input_cap);
 
