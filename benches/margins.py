@@ -23,7 +23,10 @@ def deck(top, circuit, sources, hbts, injector, diode):
              'echo "current q1 $&q1"',
              'echo "current supply $&supply"']
 
+    # the supply split: R_D's PTAT drop to vl, and vcas under vl
     volt = circuit.voltage
+    lines += [f"let drop = v(vcc) - {volt('vl')}", f"let under = {volt('vl')} - {volt('vcas')}",
+              'echo "split rd $&drop"', 'echo "split vcas $&under"']
     for n, device in enumerate(sources):
         element = circuit.element(device)
         lines += [f"let vds{n} = abs({volt(device['d'])} - {volt(device['s'])})",
@@ -62,10 +65,10 @@ def main():
     diode = circuit.parallel(circuit.one("mirror diode", netlist.PMOS, d=gate, g=gate, s="vcc"))
     log = run(deck(top, circuit, sources, hbts, injector, diode), folder / "margins", "margins")
 
-    currents = values(log, "current")
+    currents, split = values(log, "current"), values(log, "split")
     mos, vbc = values(log, "mos"), values(log, "hbt")
     injected, mirrored = values(log, "injector"), values(log, "diode")
-    if set(currents) != {"q1", "supply"} or len(mos) != len(sources) or len(vbc) != len(hbts) \
+    if set(currents) != {"q1", "supply"} or set(split) != {"rd", "vcas"} or len(mos) != len(sources) or len(vbc) != len(hbts) \
             or len(injected) != len(injector) or len(mirrored) != len(diode):
         raise MeasureError("the operating point printed fewer values than the devices found")
     if not currents["q1"][0] > ALIVE_A:
@@ -76,6 +79,8 @@ def main():
     for name, (value, vce) in sorted(vbc.items(), key=lambda item: -item[1][0])[:6]:
         print(f"margins: {name} Vbc {value:.4f} V, Vce {vce:.4f} V", file=sys.stderr)
     print(f"margins: helper {helper} Vbc {vbc[helper][0]:.4f} V, Vce {vbc[helper][1]:.4f} V", file=sys.stderr)
+    print(f"margins: supply split: R_D drops {split['rd'][0]:.4f} V to vl, vcas {split['vcas'][0]:.4f} V under vl",
+          file=sys.stderr)
     highest = max(vbc, key=lambda name: vbc[name][1])
     print(f"margins: highest Vce {highest} {vbc[highest][1]:.4f} V (no signal)", file=sys.stderr)
     worst_mos, margin = bias.worst_margin(mos)
