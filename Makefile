@@ -5,7 +5,8 @@ LEAVES := lna_stage ptat_bias bias_mirror
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 PYTHON_BASE ?= python3.11
 
-.PHONY: all netlist params model setup sim check test clean kit-rules layout layout-png crossings
+.PHONY: all netlist params model setup sim check test clean kit-rules layout layout-png crossings \
+	datasheet-runs plots
 
 all: netlist layout params model
 
@@ -99,3 +100,20 @@ BENCHES := tran sp noise spread p1db startup loop margins
 sim: setup all
 	@for bench in $(BENCHES); do signoff sim signoff/amrova.toml $$bench --corner tt --samples 0 || exit 1; done
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/amrova.sim.$$bench/spec/table.md; done
+
+# the datasheet's curves, outside CI: each run in its own folder under build/datasheet,
+# named BENCH-CORNER; the command bench and the plots import this tree's amrova
+DATASHEET := signoff/datasheet/sweeps.toml
+DATASHEET_RUNS := build/datasheet
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+datasheet-runs: setup all
+	@for corner in $(CORNERS); do for bench in sp nf_sweep; do \
+	  PYTHONPATH=. signoff sim $(DATASHEET) $$bench --corner $$corner --out $(DATASHEET_RUNS)/$$bench-$$corner || exit 1; \
+	done; done
+	PYTHONPATH=. signoff sim $(DATASHEET) le_error --corner tt --out $(DATASHEET_RUNS)/le_error-tt
+	PYTHONPATH=. signoff sim $(DATASHEET) p1db --corner tt --schematic --out $(DATASHEET_RUNS)/p1db-tt-schematic
+	PYTHONPATH=. signoff sim $(DATASHEET) p1db --corner tt --out $(DATASHEET_RUNS)/p1db-tt
+
+plots:
+	PYTHONPATH=. .venv/bin/python scripts/plots.py $(DATASHEET_RUNS) doc

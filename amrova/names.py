@@ -13,6 +13,8 @@ FREQ = "frequency"
 
 NOISE_RAW = "noise.raw"
 INOISE = "inoise_spectrum"
+NF_SWEEP_RAW = "nf_sweep.raw"
+NF_SWEEP_MIN_POINTS = 10
 
 TRAN_RAW = "tran.raw"
 TIME = "time"
@@ -35,3 +37,7 @@ SPREAD_SP_RAW = "spread_sp_{t}.raw"
 SPREAD_OP_RAW = "spread_op_{t}.raw"
 VBE_Q1 = "vbe_q1"
 SPREAD_MIN_VBE_STEP_V = 1e-3
+
+LE_ERROR_CSV = "le_error.csv"
+LE_ERRORS_PCT = (-40, -30, -20, -10, 0, 10, 20, 30, 40)
+S11_LIMIT_DB = -8.0

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from amrova import names
 from amrova.errors import MeasureError
-from amrova.noise import nf_db
+from amrova.noise import nf_db, nf_minimum, nf_spectrum
 from amrova.p1db import ip1db_dbm, sweep_points
 from amrova.sp import sp_figures
 from amrova.spread import spread_figures
@@ -20,6 +20,12 @@ def _sp(folder):
 
 def _noise(folder):
     return {"nf_db": nf_db(folder / names.NOISE_RAW)}
+
+
+def _nf_sweep(folder):
+    path = folder / names.NF_SWEEP_RAW
+    f_min, nf_min = nf_minimum(*nf_spectrum(path))
+    return {"nf_db": nf_db(path), "nf_min_db": nf_min, "nf_min_ghz": f_min / 1e9}
 
 
 def _tran(folder):
@@ -40,7 +46,7 @@ def _spread(folder):
     return figures
 
 
-BENCHES = {"sp": _sp, "noise": _noise, "tran": _tran, "p1db": _p1db, "spread": _spread}
+BENCHES = {"sp": _sp, "noise": _noise, "nf_sweep": _nf_sweep, "tran": _tran, "p1db": _p1db, "spread": _spread}
 
 
 def figures(bench, folder):

@@ -307,3 +307,12 @@ one whose drain leads through one resistor to a diode-connected HBT, and the dra
 to the first of two units. The search now follows a string of resistors to its far end,
 with a test on a split resistor. Run: loop bench at tt, ff_cold and ss_hot on the extracted
 core (92.5, 93.3 and 96.5 deg).
+
+## The Le error sweep counted the whole ground return
+
+The first run of the Le error sweep put the emitter inductance with its wiring at 107.1 pH
+for the nominal coil, 5 pH above the 102.1 pH target. It added the strap and the whole
+ground return to the coil, while only the return's share (0.60 at tt, as the parameter
+generator computes it) lies in the emitter loop. The bench now takes the wiring as the
+target less the nominal coil, as the generator does. Run: le_error at tt on the extracted
+core; S11, S21 and NF were not affected.
