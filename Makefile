@@ -5,7 +5,7 @@ LEAVES := lna_stage ptat_bias bias_mirror
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 PYTHON_BASE ?= python3.11
 
-.PHONY: all netlist params model setup sim check test clean kit-rules layout layout-png crossings cubic
+.PHONY: all netlist params model setup sim check test clean kit-rules layout layout-png crossings cubic iip3
 
 all: netlist layout params model
 
@@ -44,6 +44,13 @@ cubic: setup all
 	signoff sim signoff/amrova.toml sp --corner tt --schematic --samples 0
 	.venv/bin/python model/fit_cubic.py build/signoff/amrova.sim.p1db/spec/p1db/tt \
 		build/signoff/amrova.sim.sp/spec/sp/tt/sp_band.raw model/amrova_lna_cubic.toml
+
+# two tones on the model at typical, outside CI; the record is written even when a check fails
+MODEL_PARAMS := build/signoff/amrova.sim.model/spec/model/tt/model_params.toml
+
+iip3: setup all
+	signoff sim signoff/amrova.toml model --corner tt --samples 0
+	.venv/bin/python scripts/iip3.py $(MODEL_PARAMS) doc/iip3.md
 
 # the drawn core: kit PCells placed and wired by one script, written by Magic
 KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout

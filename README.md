@@ -155,6 +155,7 @@ make sim        # project venv if missing, netlists, layout, each bench once at 
 make layout     # the drawn core, build/layout/lna_core.gds
 make kit-rules  # LU.b and the wide-metal spacing rules on that GDS
 make crossings  # the four crossings of the specification's ranges, outside CI
+make iip3       # two tones on the behavioural model at tt, recorded in doc/iip3.md, outside CI
 make check      # what CI runs: build, pytest, kit rules, then signoff run on every configuration
 ```
 

@@ -307,3 +307,16 @@ one whose drain leads through one resistor to a diode-connected HBT, and the dra
 to the first of two units. The search now follows a string of resistors to its far end,
 with a test on a split resistor. Run: loop bench at tt, ff_cold and ss_hot on the extracted
 core (92.5, 93.3 and 96.5 deg).
+
+## The two-tone IM3 moved when the time tolerance was tightened
+
+The first two-tone runs on the behavioural model, at -40 dBm a tone with a 2.5 ps step, gave
+an IM3 of -98.87 dBm at 5.895 GHz against -98.77 dBm from the cubic in closed form. Tightening
+reltol from 1e-3 to 1e-6 to lower a numerical floor made it worse, -100.08 dBm: ngspice's
+truncation-error control then cut 93,607 of the 114,832 steps in the window, and a step that
+follows the waveform turns integration and resampling errors into products on the IM3 bins.
+A run with g3 = 0 showed that the fixed step itself adds nothing there (-225 dBm). The IM3
+converges as the step falls with reltol left at 1e-3: -98.80 dBm at 1.25 ps, -98.78 dBm at
+0.625 ps. The sweep now runs a fixed 1.25 ps step with reltol 1e-3, fails a run whose step
+is not constant through the window, and runs g3 = 0 once at the lowest power to show the
+floor (hand runs of the model with the typical test parameters, run folder build/iip3).
