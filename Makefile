@@ -109,7 +109,7 @@ check: test kit-rules
 crossings: setup all
 	signoff run signoff/crossings/all.toml --only spec
 
-BENCHES := tran sp noise spread p1db startup loop margins
+BENCHES := tran sp noise spread p1db startup loop margins model
 
 # the typical benches and the results table
 sim: setup all

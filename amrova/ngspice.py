@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from amrova.errors import MeasureError
@@ -50,3 +51,20 @@ def values(log, key):
             except ValueError:
                 raise MeasureError(f"garbled line in the log: {line}") from None
     return out
+
+
+def bench_folder():
+    """A command bench's run folder, once signoff has set the corner's header and netlist."""
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(key):
+            raise MeasureError(f"{key} is not set")
+    return Path(os.environ["SIGNOFF_DIR"]).resolve()
+
+
+def bench_main(name, main):
+    """Runs a command bench; a measurement error is printed and ends it with status 1."""
+    try:
+        main()
+    except MeasureError as exc:
+        print(f"{name}: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from amrova import names, netlist
 from amrova.errors import MeasureError
-from amrova.ngspice import run
+from amrova.ngspice import bench_folder, bench_main, run
 from amrova.noise import nf_db
 from amrova.sp import db_at, load_sparams
 
@@ -35,10 +35,7 @@ def deck(top, name):
 
 
 def main():
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(key):
-            raise MeasureError(f"{key} is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder = bench_folder()
     top = netlist.ip_text(ROOT / "spice" / "amrova.sp", netlist.Netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
     out = {}
     for name, (scale, noisy) in CASES.items():
@@ -55,8 +52,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as exc:
-        print(f"coil_q: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("coil_q", main)

@@ -6,7 +6,7 @@ from pathlib import Path
 from amrova import le_error, names, netlist
 from amrova.errors import MeasureError
 from amrova.model import read_params
-from amrova.ngspice import run, values
+from amrova.ngspice import bench_folder, bench_main, run, values
 from amrova.noise import nf_db
 from amrova.sp import db_at, load_sparams, max_db_over
 
@@ -87,10 +87,7 @@ def coil_values(log, errors, nominal):
 
 
 def main():
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(key):
-            raise MeasureError(f"{key} is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder = bench_folder()
     params = read_params(PARAMS)
     # the wiring as the parameter generator counts it: the strap and the return's share
     wire = params["le_target"] - params["l_coil"]
@@ -131,8 +128,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as exc:
-        print(f"le_error: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("le_error", main)

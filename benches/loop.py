@@ -6,7 +6,7 @@ import numpy as np
 
 from amrova import bias, netlist
 from amrova.errors import MeasureError
-from amrova.ngspice import run, values
+from amrova.ngspice import bench_folder, bench_main, run, values
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = "lna_core"
@@ -133,10 +133,7 @@ def return_ratio(folder, head, top, circuit, device, pin, start):
 
 
 def main():
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(key):
-            raise MeasureError(f"{key} is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder = bench_folder()
     folder.mkdir(parents=True, exist_ok=True)
     given = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     head = header(folder)
@@ -190,8 +187,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as exc:
-        print(f"loop: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("loop", main)

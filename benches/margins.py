@@ -4,7 +4,7 @@ from pathlib import Path
 
 from amrova import bias, netlist
 from amrova.errors import MeasureError
-from amrova.ngspice import run, values
+from amrova.ngspice import bench_folder, bench_main, run, values
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = "lna_core"
@@ -47,10 +47,7 @@ def deck(top, circuit, sources, hbts, injector, diode):
 
 
 def main():
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(key):
-            raise MeasureError(f"{key} is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder = bench_folder()
     given = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     top = netlist.ip_text(ROOT / "spice" / "amrova.sp", netlist.Netlist(given))
     circuit = netlist.Netlist(top, given, "\n".join(DUT)).flatten(CORE, ("xdut", "xcore"))
@@ -100,8 +97,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as exc:
-        print(f"margins: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("margins", main)

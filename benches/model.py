@@ -6,7 +6,7 @@ import numpy as np
 
 from amrova import model, names, netlist
 from amrova.errors import MeasureError
-from amrova.ngspice import run
+from amrova.ngspice import bench_folder, bench_main, run
 from amrova.noise import nf_db
 from amrova.sp import db, load_sparams
 
@@ -87,12 +87,9 @@ def band_error(f, s_model, s_circuit, band=names.BAND_HZ):
 
 
 def main():
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(key):
-            raise MeasureError(f"{key} is not set")
     if not OSDI.exists():
         raise MeasureError(f"{OSDI} is missing: make model")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder = bench_folder()
     coil_values = model.coils(model.read_params(PARAMS))
     g3_per_g1 = model.read_toml(CUBIC, ["g3_per_g1"])["g3_per_g1"]
     top = netlist.ip_text(ROOT / "spice" / "amrova.sp", netlist.Netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
@@ -122,8 +119,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as exc:
-        print(f"model: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("model", main)

@@ -88,6 +88,24 @@ LU.b (every point of an N+ area outside a well within 20 um of a substrate tie) 
 wide-metal spacing rules on the built GDS, and `make kit-rules` runs it in CI. On the drawn
 core the farthest N+ point lies 11.5 um from a tie.
 
+## Behavioural model
+
+`model/amrova_lna.va` is a two-port written as its equations and compiled by OpenVAF
+(`make model`, into `build/model/amrova_lna.osdi`). Its input is a series loop r_in, l_in
+and c_in, whose inductance is the Lb and Le coils with the strap and the return from
+`spice/amrova_params.sp`; a transconductance i = g1 v + g3 v^3 on the voltage across c_in
+drives the collector tank, r_out and c_out beside the Lc coil from the same file, which
+couples to rfout through c_o; a series noise voltage and a shunt noise current stand for
+the input-referred noise. The `model` bench (`benches/model.py`) characterises the drawn
+core in the coils of the parameter file at each corner (S-parameters from 5.5 to 6.3 GHz,
+least squares, and NF at 50 and 100 ohm), writes the model's parameters in its run folder,
+runs the model and the IP's own top level, and prints s21_err_db, the difference of their
+S21 at 5.9 GHz, with both noise figures beside it. A coil instance typed off the parameter
+file therefore shows up in that row, which is what the planted fault `le_coil_off` checks.
+The cubic term is the schematic's, from its compression sweep at tt (`make cubic` writes
+`model/amrova_lna_cubic.toml`), held as a share of g1. `make iip3` runs two tones on the
+model at tt and records the result in `doc/iip3.md`.
+
 ## Results
 
 Every figure below comes from the extracted core (Magic's extraction of the drawn layout,
@@ -155,11 +173,14 @@ make sim        # project venv if missing, netlists, layout, each bench once at 
 make layout     # the drawn core, build/layout/lna_core.gds
 make kit-rules  # LU.b and the wide-metal spacing rules on that GDS
 make crossings  # the four crossings of the specification's ranges, outside CI
+make cubic      # the model's cubic term from the schematic's compression sweep at tt
 make iip3       # two tones on the behavioural model at tt, recorded in doc/iip3.md, outside CI
+make datasheet-runs  # the datasheet's sweeps on the extracted core, outside CI
+make plots      # the datasheet's plots from those runs
 make check      # what CI runs: build, pytest, kit rules, then signoff run on every configuration
 ```
 
-`make check` needs `signoff`, the project's sign-off command, on the PATH, with ngspice 45,
+`make check` needs `signoff`, the project's sign-off command, on the PATH, with ngspice 45, OpenVAF,
 xschem, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11. Only a last
 line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing
 item is on the pending list. CI is `.ci/run`, which calls `make check` and passes with an
