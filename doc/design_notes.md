@@ -329,3 +329,33 @@ converges as the step falls with reltol left at 1e-3: -98.80 dBm at 1.25 ps, -98
 0.625 ps. The sweep now runs a fixed 1.25 ps step with reltol 1e-3, fails a run whose step
 is not constant through the window, and runs g3 = 0 once at the lowest power to show the
 floor (hand runs of the model with the typical test parameters, run folder build/iip3).
+
+## The model's fit at one frequency made its row a copy
+
+The first characterisation met the core's S11, S22 and |S21| exactly at 5.9 GHz, so
+s21_err_db read 0.0000 dB at tt by construction and tested nothing of the model's
+equations. Every small-signal parameter is now a least-squares fit over 5.5 to 6.3 GHz
+(33 points), and the row reads the model against the IP's own top level at 5.9 GHz:
+0.002 dB at tt, 0.005 dB at ff_cold, and 0.012 dB at most over the band. Run: model bench at
+the five corners, extracted core.
+
+## A negative base resistance in the model
+
+The model first split the input's real part as r_x + (g1 / c_in) Le, as the resonance
+equation does. With the model's effective g1 and c_in (c_in is Q1's base-emitter
+capacitance in series with the DC block, as the loop sees it) the remainder r_x read -5.0 ohm
+at ff_cold and 8.3 ohm at ss_hot, which is no physical resistance. The model now takes
+r_in, the input's real part, as one characterised value, and its header states what the
+circuit makes it of. The hand sum from the design inputs (36.1 ohm from gm Le / C_be and
+10.2 ohm of losses, 46.3 ohm) agrees with the fitted r_in at tt (45.4 ohm). Run: model
+bench at the five corners, extracted core.
+
+## The cubic fitted up to 1 dB of compression read low
+
+A fit of a1 + 3/4 a3 A^2 (+ A^4) to every point of the schematic's compression sweep
+before 1 dB of compression gave a3/a1 = -8.5 per V^2 of source EMF; fits over fewer points
+rose towards -12.5 as the highest point fell (-11.6 up to -20 dBm). The compression past
+about 0.3 dB carries higher orders that the A^4 term does not take up, while the cubic is a
+small-signal coefficient. The fit now keeps the points within 0.3 dB of compression (8
+points, -40 to -20 dBm), and `make cubic` gives g3 / g1 = -13.97 per V^2 at the voltage
+across c_in. Run: p1db and sp at tt on the schematic.
