@@ -179,5 +179,5 @@ fault that held, with the fix that the design carries and the test or run that c
      - The circuit fault that the model must see types the Le coil at least 17 pH off the
        parameter file. As built it types the whole emitter target (102.1 pH) in place of the
        coil's 76.8 pH, 25.3 pH off.
-     - row model_s21 and fault le_coil_off (0.76 dB against 0.002 dB without it, model
-       bench at tt on the extracted core)
+     - row model_s21 and fault le_coil_off (0.61 to 0.90 dB over the five corners against
+       0.005 dB at most without it, extracted core)

@@ -14,6 +14,9 @@ from amrova.tran import last_periods, max_over, tran_figures
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 HBTS = {"vce_q1": "Q1 (input)", "vce_q2": "Q2 (cascode)", "vce_xn": "xN (PTAT cell)",
         "vce_qref": "Qref (mirror)", "vce_helper": "helper"}
+# the configuration simulates the drawn core's extraction wherever the cell has a layout
+SOURCE = "extracted"
+SOURCES = {"model_s21": "model against extracted"}
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)$")
 
 
@@ -34,6 +37,7 @@ def table_rows(folder):
 
 
 def values(folder):
+    """{row: {where: value}}, rows in the order of the run's table."""
     path = folder / "spec" / "values.csv"
     if not path.exists():
         raise MeasureError(f"{path} is missing")
@@ -41,7 +45,25 @@ def values(folder):
     with path.open() as handle:
         for record in csv.DictReader(handle):
             out.setdefault(record["row"], {})[record["where"]] = float(record["value"])
+            if record["netlist"] != "configured":
+                raise MeasureError(f"{path}: row {record['row']} ran on the {record['netlist']} netlist")
     return out
+
+
+def row_table(folder, figures):
+    rows = table_rows(folder)
+    if len(rows) != len(figures):
+        raise MeasureError(f"the table has {len(rows)} rows and values.csv {len(figures)}")
+    lines = ["| Row | Name | Limit | Typical | Worst | Where | Source |", "|---|---|---|---|---|---|---|"]
+    for row, (name, where) in zip(rows, figures.items()):
+        unit = f" {row['unit']}" if row["unit"] else ""
+        typical = [value for place, value in where.items() if place.split()[0] == "tt" and "sample" not in place]
+        pick = min if row["limit"].startswith("at least") else max
+        typical = f"{pick(typical):.4g}{unit}" if typical else ""
+        about = row["about"].replace("|", "\\|")
+        lines.append(f"| {about} | {name} | {row['limit']}{unit} | {typical} | {row['worst']}{unit} |"
+                     f" {row['where']} | {SOURCES.get(name, SOURCE)} |")
+    return "\n".join(lines)
 
 
 def printed(log):
@@ -108,13 +130,7 @@ def main(argv=None):
     try:
         figures = values(args.run)
         print("## rows\n")
-        for row in table_rows(args.run):
-            unit = f" {row['unit']}" if row["unit"] else ""
-            print(f"| {row['about']} | {row['limit']}{unit} | {row['worst']}{unit} | {row['where']} | {row['status']} |")
-        print("\n## values at tt\n")
-        for row, where in figures.items():
-            if "tt" in where:
-                print(f"{row}: {where['tt']:.4g}")
+        print(row_table(args.run, figures))
         print("\n## Vce with -20 dBm at the input\n")
         print(vce_table(args.run))
         print("\n## supply split, operating point\n")

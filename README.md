@@ -110,11 +110,13 @@ model at tt and records the result in `doc/iip3.md`.
 
 Every figure below comes from the extracted core (Magic's extraction of the drawn layout,
 capacitance only, with the kit's device models) inside the IP's SPICE top level with its
-coils, simulated by `signoff run signoff/amrova.toml` in `.ci/run` on a clean clone of this
-tree. Typical is tt, 2.5 V, 27 C; worst is the worst of the five corners; the mismatch rows
-use 30 fixed-seed samples at tt. The specification names the schematic for K, Delta, power
-and P1dB; those figures are extracted here too, since the configuration simulates the drawn
-core wherever it has one.
+coils, simulated by `signoff run signoff/amrova.toml` on a clean clone of this tree at
+commit 162d39f. Typical is tt, 2.5 V, 27 C; worst is the worst of the five corners; the
+mismatch rows use 30 fixed-seed samples at tt. The specification names the schematic for K,
+Delta, power and P1dB; those figures are extracted here too, since the configuration
+simulates the drawn core wherever it has one. The datasheet, `doc/datasheet.md`, has the
+same rows with the figure of merit, the supply split, the coils' share of NF, the Le error
+sweep, linearity and the plots.
 
 | Figure | Limit | Typical | Worst (corner) |
 |---|---|---|---|
@@ -122,7 +124,7 @@ core wherever it has one.
 | S21 at 5.9 GHz | >= 12 dB | 16.67 dB | 15.21 dB (ss_hot) |
 | NF at 5.9 GHz, .noise, 290 K source | <= 4.0 dB | 1.53 dB | 2.51 dB (ss_hot) |
 | S11, 5.85 to 5.925 GHz | <= -8 dB | -25.0 dB | -16.0 dB (ss_cold) |
-| S12 at 5.9 GHz | <= -30 dB | -57.8 dB | -56.6 dB (ss_hot) |
+| S12 at 5.9 GHz | <= -30 dB | -57.9 dB | -56.6 dB (ss_hot) |
 | Rollett K, 0.1 to 20 GHz | > 1 | 11.0 | 5.8 (ff_cold) |
 | abs(Delta), 0.1 to 20 GHz | < 1 | 0.958 | 0.970 (ff_cold) |
 | S21 spread, -40 to 125 C at 2.5 V | <= 2.5 dB | 0.61 dB | |
@@ -131,16 +133,18 @@ core wherever it has one.
 | Q1 current after 10 ns and 1 ms ramps | >= 2 mA | 5.94 mA | 3.93 mA (ss_cold, 1 ms ramp) |
 | Helper loop phase margin | >= 45 deg | 92.5 deg | 88.2 deg (ss_cold) |
 | PTAT loop gain, largest | <= -3 dB | -8.8 dB | -8.5 dB (ff_cold) |
-| S21, 30 mismatch samples | >= 12 dB | | 16.46 dB (tt sample 20) |
+| S21, 30 mismatch samples | >= 12 dB | | 16.47 dB (tt sample 20) |
 | S11, 30 mismatch samples | <= -8 dB | | -21.3 dB (tt sample 26) |
 | NF, 30 mismatch samples | <= 4.0 dB | | 1.55 dB (tt sample 13) |
 | Q1 current after both ramps, 30 mismatch samples | >= 2 mA | | 5.50 mA (tt sample 26, 10 ns ramp) |
 | Stretch: NF at tt | <= 3.0 dB | 1.53 dB | |
 | Stretch: input P1dB at tt | >= -20 dBm | -11.9 dBm | |
-| Model against transistors, S21 | <= 0.5 dB | not built | |
+| Model against transistors, S21 at 5.9 GHz | <= 0.5 dB | 0.002 dB | 0.005 dB (ff_cold) |
 
 NF is a small-signal figure from ngspice's .noise, with the bench's source and load
-resistors noiseless and the source referred to 290 K at every temperature.
+resistors noiseless and the source referred to 290 K at every temperature. On the
+schematic at tt the input P1dB is -11.98 dBm, and the model's two-tone IIP3 at tt is
+-5.94 dBm (`doc/iip3.md`).
 
 The project's own rows, in the same configuration and run, read each corner's operating
 point and the helper loop's recovery from a kick:
@@ -157,10 +161,14 @@ on the schematic before the core was drawn and again on the extracted core (`mak
 crossings`, outside CI); `doc/crossings.md` has both tables, and the one case that needed a
 mend stays in CI as `signoff/crossings.toml`.
 
-The IP's configuration also plants the start-up fault: the injector's drain is left open in
-the bias's device list, which reaches the schematic and, through the netlists, the drawn
-core, so LVS still matches; the faults check shows that the startup row then fails on the
-extracted core.
+The IP's configuration plants two circuit faults. The start-up fault leaves the injector's
+drain open in the bias's device list, which reaches the schematic and, through the
+netlists, the drawn core, so LVS still matches; the startup row must then fail on the
+extracted core. The model's fault types the Le coil's instance in `spice/amrova.sp` with
+the whole emitter target (102.1 pH) in place of the coil's 76.8 pH, so the IP no longer
+matches the parameter file that the model reads; model_s21 must then fail (0.61 to 0.90 dB
+over the five corners).
+The layout fault is in `signoff/lna_core.toml`.
 
 What is not met or not built stands in `signoff/pending`, which CI prints.
 

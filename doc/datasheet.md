@@ -1,0 +1,304 @@
+# Amrova datasheet
+
+Amrova is a 5.9 GHz low-noise amplifier for the receiver of an automotive V2X radio (ITS
+band, 5.855 to 5.925 GHz), delivered as a hard block on IHP SG13G2. It is an npn13G2
+cascode with inductive emitter degeneration, matched to 50 ohm at both ports, biased by a
+delta-Vbe PTAT cell with a start-up branch and a beta-helper mirror that feeds the input
+base through an rhigh choke. The three coils are lumped spiral models with Q = 10 at
+5.9 GHz and sit outside the drawn core, each against its own pins.
+
+Every figure below names the run that made it and says whether it comes from the extracted
+core (Magic's extraction of the drawn layout, capacitance only, inside the IP's SPICE top
+level with its coils), the schematic, or the behavioural model. The runs are listed at the
+end.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| rfin | input | RF input, 50 ohm, DC blocked inside the core |
+| rfout | output | RF output, 50 ohm, DC blocked inside the core |
+| vcc | supply | 2.25 to 2.75 V |
+| gnd | ground | ground and substrate; the input's ground return |
+
+The drawn core `lna_core` has the pins rfin, lb1, b1, e1, c2, vl, rfout, vcc and gnd. The
+coils meet it at lb1 and b1 (Lb), e1 and gnd (Le, through the emitter strap) and vl and c2
+(Lc).
+
+## Block diagram
+
+```
+ vcc ──┬──────────────────────┬──────────── R_D ── vl ──┬── C_D ── local gnd
+       │                      │                         ├── Lc ‖ R_L ──┐
+  ptat_bias ── iref ──> bias_mirror                     │              c2 ── Cout ── rfout
+  (delta-Vbe, start-up,  (Qref = Q1/5, helper,          │              │
+   vcas below vl) ──vcas─┐ bleed, R1 ─ C_F ─ R2) ──┐    │             Q2 ── vcas (C_cas)
+                         │                         │    │              │
+ rfin ── Cin ── lb1 ── Lb ── b1 ───────────────────┴───────────────── Q1
+                                                                       e1 ── strap ── Le ── local gnd
+                                                   local gnd ── return ── gnd pin
+```
+
+## Operating range
+
+| Parameter | Range |
+|---|---|
+| Supply vcc | 2.25 to 2.75 V |
+| Temperature | -40 to 125 C |
+| Band | 5.855 to 5.925 GHz (rows hold from 5.85 to 5.925 GHz) |
+| Source and load | 50 ohm |
+| Input power | up to -20 dBm, the level at which the 1.6 V collector-emitter limit is shown |
+
+The five corners are tt (2.5 V, 27 C), ss_cold (2.25 V, -40 C), ss_hot (2.25 V, 125 C),
+ff_cold (2.75 V, -40 C) and ff_hot (2.75 V, 125 C). The kit's passives and HBTs move with
+the process (slow transistors with worst-case passives, fast with best-case).
+
+## Performance
+
+Every row of the specification, with the project's own rows after it, from one whole run of
+`signoff run signoff/amrova.toml` on a clean clone of this tree (run A in the list at the
+end). The configuration simulates the drawn core's extraction wherever the core has a
+layout, so the rows that the specification names for the schematic (K, Delta, power and
+P1dB) are extracted figures here too; P1dB on the schematic is given under Linearity.
+Typical is tt (2.5 V, 27 C); worst is the worst of the five corners, or of the 30
+fixed-seed mismatch samples at tt for the mismatch rows, which have no typical of their own.
+The table was typed out by `scripts/datasheet_tables.py` from the run's folder.
+
+| Row | Name | Limit | Typical | Worst | Where | Source |
+|---|---|---|---|---|---|---|
+| Whole circuit, bias included: transient gain of a 5.9 GHz tone at -40 dBm, 50 ohm source and load, typical | function_typical | at least 12 dB | 16.67 dB | 16.669 dB | tt | extracted |
+| Whole circuit, bias included: transient gain of a 5.9 GHz tone at -40 dBm, 50 ohm source and load, every corner | function | at least 12 dB | 16.67 dB | 15.208 dB | ss_hot | extracted |
+| Largest collector-emitter voltage of any HBT, with a -20 dBm tone at the input (signal swing included) | vce_max | at most 1.6 V | 1.209 V | 1.473 V | ff_cold pin_dbm=-20 | extracted |
+| S21 at 5.9 GHz (extracted, every corner) | s21 | at least 12 dB | 16.67 dB | 15.214 dB | ss_hot | extracted |
+| Noise figure at 5.9 GHz from .noise, source referred to 290 K (extracted, every corner) | nf | at most 4 dB | 1.525 dB | 2.5078 dB | ss_hot | extracted |
+| Largest S11 from 5.85 to 5.925 GHz (extracted, every corner) | s11 | at most -8 dB | -25.03 dB | -16.016 dB | ss_cold | extracted |
+| S12 at 5.9 GHz (extracted, every corner) | s12 | at most -30 dB | -57.85 dB | -56.577 dB | ss_hot | extracted |
+| S21 at 5.9 GHz, largest minus smallest from -40 to 125 C at 2.5 V (typical process, extracted) | s21_spread | at most 2.5 dB | 0.6149 dB | 0.61485 dB | tt | extracted |
+| Smallest Rollett K from 0.1 to 20 GHz (every corner; must stay above 1) | rollett_k | at least 1 | 11.02 | 5.7941 | ff_cold | extracted |
+| Largest \|Delta\| of the S-matrix from 0.1 to 20 GHz (every corner; must stay below 1) | delta | at most 1 | 0.9577 | 0.97007 | ff_cold | extracted |
+| Supply power with no signal, from a transient, typical, 2.5 V, 27 C | power | at most 22 mW | 18.59 mW | 18.593 mW | tt | extracted |
+| Stretch: noise figure at 5.9 GHz at typical | nf_stretch | at most 3 dB | 1.525 dB | 1.525 dB | tt | extracted |
+| Stretch: input 1-dB compression point at 5.9 GHz, typical | ip1db_stretch | at least -20 dBm | -11.92 dBm | -11.916 dBm | tt | extracted |
+| Input-stage collector current after a 10 ns and a 1 ms supply ramp from 0 V (the dead bias gives Q1 no base current, so none) | startup | at least 2 mA | 5.943 mA | 3.9309 mA | ss_cold tramp=0.001 | extracted |
+| Phase margin of the beta-helper mirror loop, loaded by the rhigh choke and the input stage | helper_loop_pm | at least 45 deg | 92.46 deg | 88.24 deg | ss_cold | extracted |
+| Largest magnitude of the PTAT cell's positive-feedback loop gain, 1 Hz to 100 GHz | ptat_loop_gain | at most -3 dB | -8.78 dB | -8.5 dB | ff_cold | extracted |
+| S21 at 5.9 GHz in each of 30 mismatch samples, typical | s21_mismatch | at least 12 dB |  | 16.465 dB | tt sample 20 | extracted |
+| Largest in-band S11 in each of 30 mismatch samples, typical | s11_mismatch | at most -8 dB |  | -21.252 dB | tt sample 26 | extracted |
+| Noise figure at 5.9 GHz in each of 30 mismatch samples, typical | nf_mismatch | at most 4 dB |  | 1.5465 dB | tt sample 13 | extracted |
+| Start-up after both ramps in each of 30 mismatch samples, typical | startup_mismatch | at least 2 mA |  | 5.4953 mA | tt tramp=1e-08 sample 26 | extracted |
+| Verilog-A model against the transistor circuit: \|S21 difference\| at 5.9 GHz, every corner | model_s21 | at most 0.5 dB | 0.0024 dB | 0.0052 dB | ff_cold | model against extracted |
+| Smallest saturation margin \|Vds\| - Vdsat of the bias's MOS current sources (mirror outputs), operating point | mos_margin | at least 0.1 V | 0.5758 V | 0.1968 V | ss_hot | extracted |
+| Largest base-collector forward voltage of any HBT at the operating point | vbc_max | at most 0.3 V | 0 V | 0.114 V | ss_hot | extracted |
+| Current of the start-up injector once running, as a share of the current in the PTAT mirror's diode | startup_off | at most 1 % | 0 % | 0 % | tt | extracted |
+| Time after a 20 uA, 2 us kick into iref until Q1's current stays within 0.1 % of its operating value | helper_settle | at most 1 us | 0.038 us | 0.085 us | ss_cold | extracted |
+
+NF is a small-signal figure from ngspice's .noise analysis. The bench's source and load
+resistors are noiseless and the source is referred to 290 K at every temperature. ngspice
+has no periodic noise analysis, so no large-signal or mixing noise is included.
+
+## Figure of merit
+
+The figure of merit of the reference on spiral inductors (RF Circuit Design Aspects of
+Spiral Inductors on Silicon, Section III) is G / ((F - 1) P), with the gain G and the noise
+factor F as linear power ratios and the supply power P in mW. That section reports a 5.8 GHz
+SiGe LNA of this topology with a simulated figure of merit of 0.75 per mW with Q = 8 coils
+and 1.2 per mW with Q = 40. The value calculated and measured for the fabricated part (Q = 10
+coils) is not readable in the copy at hand, so it is not quoted here.
+
+From run A (S21 from the sp bench, NF from the noise bench, and P the supply power with no
+signal from the tran bench at each corner):
+
+| Corner | S21 (dB) | NF (dB) | P (mW) | G / ((F - 1) P) (1/mW) |
+|---|---|---|---|---|
+| tt | 16.67 | 1.53 | 18.59 | 5.94 |
+| ss_cold | 15.97 | 1.18 | 11.21 | 11.26 |
+| ss_hot | 15.21 | 2.51 | 20.59 | 2.06 |
+| ff_cold | 17.86 | 1.01 | 18.29 | 12.81 |
+| ff_hot | 16.99 | 2.12 | 30.88 | 2.57 |
+
+At typical the figure of merit is 5.94 per mW, and at the worst corner (ss_hot, where NF is
+highest) 2.06 per mW, against the published 0.75 (Q = 8) and 1.2 (Q = 40) per mW. Note that
+the published part is a 0.5 um SiGe process, so the comparison shows the process as much
+as the design.
+
+The same circuit with the coils' series resistance cut to a quarter (Q about 40) reads
+S21 17.18 dB and NF 1.18 dB at tt, a figure of merit of 8.98 per mW, 1.51 times
+its value with Q = 10 (the published part gained 1.6 times between Q = 8 and Q = 40). Run B, coil_q bench at
+tt, extracted core.
+
+## Supply split and HBT breakdown
+
+The npn13G2's BVceo is 1.4 to 1.6 V (the model card sets vce_max = 1.6 V), while the
+supply reaches 2.75 V and BVcbo is 3.8 to 4.8 V. No single HBT can stand across the supply,
+so the cascode splits it, and each device is held below 1.6 V with its signal swing. The
+stage runs from vl, which lies below vcc by the PTAT bias current's drop across R_D (rppd,
+decoupled by C_D). That drop grows with temperature, from about 0.3 V at -40 C to 0.52 V at
+125 C, as the Vbe that the stage needs falls. The PTAT cell sets the cascode base vcas 0.1
+to 0.26 V below vl. Q2's collector sits near vl, because the Lc coil carries its DC, and its
+emitter one Vbe below vcas, so Q2 holds vl - vcas + Vbe, about 1.05 V at every corner. Q1
+takes the rest: vcc less R_D's drop, less vl - vcas, less Q2's Vbe. Q1's collector-emitter
+voltage is therefore largest at 2.75 V and -40 C, where R_D drops least. The bias HBTs (the
+PTAT cell's xN side, Qref and the beta helper) have their own branches below vcc, held
+under 1.6 V by series rppd and level shifts.
+
+At the operating point with no signal (run A, margins bench, which reads the nodes of the
+extracted core):
+
+| Corner | vcc - vl, R_D's drop (V) | vl - vcas (V) |
+|---|---|---|
+| tt | 0.379 | 0.140 |
+| ss_cold | 0.273 | 0.105 |
+| ss_hot | 0.518 | 0.258 |
+| ff_cold | 0.309 | 0.096 |
+| ff_hot | 0.528 | 0.190 |
+
+With a -20 dBm tone at 5.9 GHz at the input, the largest collector-emitter voltage of each
+HBT over the last 20 periods is:
+
+| Corner | Q1 (input) | Q2 (cascode) | xN (PTAT cell) | Qref (mirror) | helper |
+|---|---|---|---|---|---|
+| tt | 1.167 | 1.052 | 1.026 | 1.209 | 0.963 |
+| ss_cold | 1.010 | 1.038 | 0.854 | 1.429 | 0.819 |
+| ss_hot | 0.727 | 1.107 | 0.561 | 1.093 | 0.573 |
+| ff_cold | 1.473 | 1.060 | 1.448 | 1.374 | 1.346 |
+| ff_hot | 1.295 | 1.042 | 1.133 | 0.853 | 1.331 |
+
+The largest is 1.473 V (Q1 at ff_cold), under the 1.6 V limit; the largest of a bias HBT is
+1.448 V (xN at ff_cold). Run A, tran bench at each corner with pin_dbm = -20, extracted
+core.
+
+## Coil Q and the emitter degeneration
+
+At 5.9 GHz the input loop (Cin, Lb, Q1's base-emitter capacitance and the emitter
+inductance Le) resonates, and its real part is
+
+    Re(Zin) = gm Le / C_be + R(Lb) + R(Le) + rb + re
+
+With the design inputs (gm 0.203 S at 6 mA, C_be 0.574 pF with the added MIM, Le 102.1 pH
+with the strap and the return's share) the first term is 36.1 ohm, and the losses add
+10.2 ohm (Lb's 5.04 ohm and Le's 0.28 ohm at Q = 10, rb + re about 4.85 ohm), 46.3 ohm in
+all. The model bench's fit of the extracted core at tt in run A reads 45.4 ohm (r_in). Le moves
+Re(Zin) by gm / C_be, 0.35 ohm per pH.
+
+The Q = 10 coils cost gain and noise in two ways. Their series resistance is in the input
+loop ahead of Q1, so it adds its thermal noise directly, and it takes part of the 50 ohm
+that the match needs, so less of it can come from gm Le / C_be. With the coils' resistors
+made noiseless and nothing else changed, NF at tt falls from 1.525 dB to
+1.145 dB, so the coils' loss costs 0.38 dB of the 1.525 dB. Run B, coil_q bench at tt,
+extracted core.
+
+Le is a budget rather than a coil. At 6 mA the input needs about 100 pH, so the emitter
+strap (17.8 pH, measured from the drawn TopMetal2 shapes) and the ground return's share
+(7.5 pH of a 12.6 pH planned bar) are a quarter of it, and the Le coil is the remaining
+76.8 pH. The published part lost its match because its emitter inductance came out at
+0.23 nH instead of 0.37 nH, 38 % short. The sweep below scales the Le coil alone from
+-60 % to +40 % with the strap and return unchanged. S11 stays at or below -8 dB over the
+whole sweep, the published error (-38 % of the whole emitter inductance, about -50 % of
+this coil) included.
+
+| Coil error (%) | Coil (pH) | Le with wiring (pH) | Largest S11 in band (dB) | S21 (dB) | NF (dB) |
+|---|---|---|---|---|---|
+| -60 | 30.7 | 56.0 | -12.65 | 18.23 | 1.508 |
+| -50 | 38.4 | 63.7 | -14.10 | 17.95 | 1.510 |
+| -40 | 46.1 | 71.4 | -15.71 | 17.68 | 1.513 |
+| -30 | 53.8 | 79.1 | -17.54 | 17.42 | 1.516 |
+| -20 | 61.5 | 86.7 | -19.65 | 17.16 | 1.519 |
+| -10 | 69.1 | 94.4 | -22.14 | 16.92 | 1.522 |
+| 0 | 76.8 | 102.1 | -25.03 | 16.67 | 1.525 |
+| +10 | 84.5 | 109.8 | -27.77 | 16.44 | 1.528 |
+| +20 | 92.2 | 117.5 | -28.30 | 16.21 | 1.532 |
+| +30 | 99.9 | 125.2 | -26.24 | 15.98 | 1.535 |
+| +40 | 107.5 | 132.8 | -23.77 | 15.77 | 1.539 |
+
+Run B, le_error bench at tt, extracted core.
+
+![S11, S21 and NF against the Le coil's error](le_error.png)
+
+## Linearity
+
+| Figure | Value | Source |
+|---|---|---|
+| Input 1-dB compression, tt | -11.98 dBm | schematic (p1db at tt, --schematic) |
+| Input 1-dB compression, tt | -11.92 dBm | extracted core (p1db at tt) |
+| Two-tone IIP3, tt, 5.9 and 5.905 GHz | -5.94 dBm | behavioural model (make iip3) |
+
+The model's cubic term comes from the schematic's compression sweep at tt, fitted over the
+points within 0.3 dB of compression (`make cubic`, which writes
+`model/amrova_lna_cubic.toml`). The compression is softer than a pure cubic's, so the IIP3
+lies 6 dB above the P1dB rather than the 9.6 dB of a pure cubic. The two-tone record with
+its slopes and its comparison with sqrt(4/3 |g1/g3|) is in `doc/iip3.md`: the IM3 slope is
+3.000, and the extrapolated intercept is 0.10 dB from the closed form.
+
+![Gain compression at tt](compression.png)
+
+## Behavioural model
+
+`model/amrova_lna.va` is a unilateral two-port compiled by OpenVAF. Its input is the series
+loop r_in, l_in and c_in, where l_in is the sum of the Lb coil, the Le coil, the strap and
+the return from the circuit's parameter file. A transconductance i = g1 v + g3 v^3 acts on
+the voltage v across c_in and drives the collector tank (r_out, c_out and the Lc coil from
+the same file), which couples to rfout through c_o. A series noise voltage and a shunt noise
+current at rfin, uncorrelated, give the noise figure. The `model` bench characterises the
+drawn core in the parameter file's coils at each corner, by least squares over 5.5 to
+6.3 GHz and from the NF at 50 and 100 ohm, runs the model, and compares it with the IP's own
+top level.
+
+From run A, every corner, extracted core against the model; "over the band" is the largest
+difference from 5.85 to 5.925 GHz:
+
+| Corner | S21, circuit (dB) | S21, model (dB) | s21_err_db | over the band (dB) | NF, circuit (dB) | NF, model (dB) |
+|---|---|---|---|---|---|---|
+| tt | 16.674 | 16.677 | 0.002 | 0.011 | 1.525 | 1.525 |
+| ss_cold | 15.969 | 15.969 | 0.001 | 0.011 | 1.184 | 1.184 |
+| ss_hot | 15.214 | 15.213 | 0.001 | 0.012 | 2.508 | 2.508 |
+| ff_cold | 17.861 | 17.866 | 0.005 | 0.009 | 1.006 | 1.006 |
+| ff_hot | 16.986 | 16.989 | 0.004 | 0.011 | 2.119 | 2.119 |
+
+Because the core is characterised in the coils of the parameter file while the IP's top
+level instantiates its own, a coil typed off that file shows up here. The planted fault that types the Le coil with
+the whole 102.1 pH target moves the circuit's S21 away from the model's by 0.61 to 0.90 dB
+over the five corners (run A, faults check), so model_s21 fails at every corner.
+
+## Area
+
+The drawn core measures 99,273 um2 (the analog configuration's area check on
+`build/layout/lna_core.gds`). The coils lie outside it. Their outer squares, from the coil
+generator's geometry, are about 27,400 um2 (Lb, 165.6 um), 37,600 um2 (Lc, 194.0 um) and
+1,900 um2 (Le, 43.6 um), some 67,000 um2 in all, an estimate that leaves out the keep-out
+space around each spiral and the wiring to the core's pins.
+
+![lna_core, drawn](lna_core_layout.png)
+
+## Plots
+
+S-parameters at the five corners, extracted core:
+
+![S-parameters at the five corners](s_params.png)
+
+S21 peaks near 4.2 GHz, about 1.1 dB above its value at 5.9 GHz at tt. The input loop's Q
+is about 1 (its series reactance over the 100 ohm of source and match), so the drive across
+C_be falls as 1/f through the band and the gain peak lies below the input's resonance. S22
+is lowest near 5 GHz.
+
+Noise figure against frequency, extracted core:
+
+![NF against frequency](nf.png)
+
+NF is lowest below the band (1.42 dB near 4.3 GHz at tt), as the input's resonance with the
+source is broad. Run B, nf_sweep bench at the five corners, extracted core (.noise from 1 to 12 GHz).
+
+## Runs
+
+All runs were made on 2026-12-25 with ngspice 45 (one thread), the IHP SG13G2 kit's models
+and fixed seeds.
+
+| Run | Command | Tree | What it gives |
+|---|---|---|---|
+| A | `signoff run signoff/amrova.toml`, after `make setup all`, on a clean clone | commit 162d39f | every row, the supply split, the Vce table, the figure of merit, the model's agreement (extracted core) |
+| B | `make datasheet-runs`, then `make plots` | commit 6674a3e; le_error and coil_q again at da48ba8, after a change to the benches' shared start and exit code only | the plots, the Le error table, coil Q, P1dB (schematic and extracted) |
+| C | `make cubic` (p1db and sp at tt, --schematic) | commit e15a2e1 | the model's cubic term, `model/amrova_lna_cubic.toml` |
+| D | `make iip3` | commit d43b7a6 | the two-tone IIP3 on the model, `doc/iip3.md` |
+
+Between these commits only documents, the datasheet's own benches and scripts, and the
+merge of the two-tone code changed; the circuit, the coils, the parameter file and the
+layout are the same in all four.
