@@ -294,11 +294,12 @@ and fixed seeds.
 
 | Run | Command | Tree | What it gives |
 |---|---|---|---|
-| A | `signoff run signoff/amrova.toml`, after `make setup all`, on a clean clone | commit 162d39f | every row, the supply split, the Vce table, the figure of merit, the model's agreement (extracted core) |
-| B | `make datasheet-runs`, then `make plots` | commit 6674a3e; le_error and coil_q again at da48ba8, after a change to the benches' shared start and exit code only | the plots, the Le error table, coil Q, P1dB (schematic and extracted) |
-| C | `make cubic` (p1db and sp at tt, --schematic) | commit e15a2e1 | the model's cubic term, `model/amrova_lna_cubic.toml` |
-| D | `make iip3` | commit d43b7a6 | the two-tone IIP3 on the model, `doc/iip3.md` |
+| A | `signoff run signoff/amrova.toml`, after `make setup all`, on a clean clone | commit 162d39f | every row, the supply split, the Vce table, the figure of merit, the model's agreement, the faults (extracted core) |
+| B | `make datasheet-runs`, then `make plots` | commit 74574bb | the plots, the Le error table, coil Q, NF against frequency, P1dB (schematic and extracted) |
+| C | `make cubic` (p1db and sp at tt, --schematic) | commit 74574bb | the model's cubic term, `model/amrova_lna_cubic.toml` |
+| D | `make iip3` | commit 74574bb | the two-tone IIP3 on the model, `doc/iip3.md` |
 
-Between these commits only documents, the datasheet's own benches and scripts, and the
-merge of the two-tone code changed; the circuit, the coils, the parameter file and the
-layout are the same in all four.
+Runs B, C and D wrote the committed plots, cubic file and IIP3 record again, unchanged. Between
+162d39f and 74574bb only documents, the datasheet's own benches and scripts, the two-tone
+code and the benches' shared start and exit code changed; the circuit, the coils, the
+parameter file, the model and the layout are the same.
