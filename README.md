@@ -192,7 +192,7 @@ make check      # what CI runs: build, pytest, kit rules, then signoff run on ev
 xschem, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11. Only a last
 line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing
 item is on the pending list. CI is `.ci/run`, which calls `make check` and passes with an
-empty HOME. A whole CI run took 1798 s and, on a later commit, 2138 s (30 to 36 minutes)
-on 8 cores, measured on clean clones of this tree; the IP's configuration took 1290 and
-1521 s of it in its spec check and 248 and 289 s in its fault check. The results table
-comes from the first of the two runs.
+empty HOME. A whole CI run with the model bench and its fault took 2162 s (36 minutes) on 8
+cores, measured on a clean clone of this tree at commit 1c695bf; the IP's configuration took
+1478 s of it in its spec check and 348 s in its fault check, and all three configurations
+ended in SIGNOFF PASS.
