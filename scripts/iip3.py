@@ -6,7 +6,6 @@ import math
 import os
 import re
 import shlex
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from amrova import iip3, model, names  # noqa: E402
 from amrova.errors import MeasureError  # noqa: E402
-from amrova.ngspice import ERROR  # noqa: E402
+from amrova.ngspice import run  # noqa: E402
 from amrova.raw import read_raw  # noqa: E402
 from amrova.spectrum import phasors  # noqa: E402
 
@@ -82,14 +81,7 @@ def simulate(p, pin_dbm, folder, name):
     """Runs one deck; returns (time, emf, rfout) or raises MeasureError."""
     raw = folder / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    (folder / f"{name}.sp").write_text(deck(p, pin_dbm, raw.name))
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, PDK="ihp-sg13g2"))
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    found = ERROR.search(log)
-    if done.returncode or found:
-        raise MeasureError(f"ngspice failed on {name}.sp ({found[0].strip() if found else done.returncode})")
+    run(deck(p, pin_dbm, raw.name), folder, name)
     data = read_raw(raw)
     return data.real("time"), data.real(VECTORS[0]), data.real(VECTORS[1])
 
@@ -308,7 +300,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
     for stale in folder.glob("*.raw"):
         stale.unlink()
 
