@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/cells/%.spice)
 PYTHON_BASE ?= python3.11
 
 .PHONY: all netlist params model setup sim check test clean kit-rules layout layout-png crossings cubic \
-	iip3 datasheet-runs plots
+	iip3 datasheet-runs plots extract
 
 all: netlist layout params model
 
@@ -95,7 +95,13 @@ build/layout/strap.toml: $(LAYOUT) scripts/strap_inductance.py scripts/gds_file.
 kit-rules: .venv/.done $(LAYOUT)
 	.venv/bin/python scripts/kit_rules.py build/layout/lna_core.gds
 
-test: setup all
+# the drawn core as Magic extracts it, for the tests that read the extracted netlist
+extract: build/extracted/lna_core.spice
+
+build/extracted/lna_core.spice: $(LAYOUT) build/cells/lna_core.spice signoff/lna_core.toml
+	signoff extract signoff/lna_core.toml lna_core
+
+test: setup all extract
 	.venv/bin/python -m pytest -q tests
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -25,7 +25,7 @@ KIT_PINS = {
 PRIMITIVE_PINS = {"r": ("p", "m"), "c": ("p", "m"), "l": ("p", "m"), "v": ("p", "m"), "i": ("p", "m"),
                   "d": ("a", "k"), "e": ("p", "m", "cp", "cm"), "g": ("p", "m", "cp", "cm"),
                   "f": ("p", "m"), "h": ("p", "m"), "m": ("d", "g", "s", "b")}
-RAILS = ("vcc", "gnd")
+RAILS = ("vcc", "vss")
 TOKEN = re.compile(r"\{[^}]*\}|'[^']*'|\"[^\"]*\"|[^\s]+")
 IGNORED_DOTS = {".include", ".lib", ".param", ".option", ".options", ".global", ".temp", ".model",
                 ".end", ".ic", ".nodeset", ".save", ".func", ".csparam", ".tran", ".op", ".ac",
@@ -359,10 +359,10 @@ def current_sources(circuit):
 
 
 def helper(circuit):
-    """The beta helper: the HBT whose base is iref and whose emitter is not on gnd."""
-    found = [d for d in circuit.find(NPN, b="iref") if d["e"] != "gnd"]
+    """The beta helper: the HBT whose base is iref and whose emitter is not on vss."""
+    found = [d for d in circuit.find(NPN, b="iref") if d["e"] != "vss"]
     if len(found) != 1:
-        raise NetlistError(f"helper: {len(found)} HBTs with base on iref and emitter off gnd, not one")
+        raise NetlistError(f"helper: {len(found)} HBTs with base on iref and emitter off vss, not one")
     return found[0]
 
 
@@ -385,12 +385,12 @@ def string_end(circuit, resistor, net):
 
 
 def startup_injector(circuit):
-    """The start-up injector: the NMOS that pulls the mirror's gate to gnd, gated by no mirror node."""
+    """The start-up injector: the NMOS that pulls the mirror's gate to vss, gated by no mirror node."""
     gate = iref_source(circuit)["g"]
     mirrors = diode_gates(circuit)
-    found = distinct([d for d in circuit.find(NMOS, d=gate, s="gnd") if d["g"] not in mirrors])
+    found = distinct([d for d in circuit.find(NMOS, d=gate, s="vss") if d["g"] not in mirrors])
     if len(found) != 1:
-        raise NetlistError(f"start-up injector: {len(found)} NMOS from {gate} to gnd, not one")
+        raise NetlistError(f"start-up injector: {len(found)} NMOS from {gate} to vss, not one")
     return found[0]
 
 

@@ -22,13 +22,13 @@ SOURCES_OHM = (50, 100)
 
 # the model's own view of the IP: the drawn core in the coils of the parameter file, wired
 # as the model's equations have them; the transistor reference is the IP's top level itself
-VIEW = """.subckt amrova_view rfin rfout vcc gnd
+VIEW = """.subckt amrova_view rfin rfout vcc vss
 xcore rfin lb1 b1 e1 c2 vl rfout vcc gl lna_core
 xlb lb1 b1 gl coil l={lb_l} rs={lb_rs} cs={lb_cs} cox={lb_cox} rsub={lb_rsub}
 xlc vl c2 gl coil l={lc_l} rs={lc_rs} cs={lc_cs} cox={lc_cox} rsub={lc_rsub}
 xle e1c gl gl coil l={le_l} rs={le_rs} cs={le_cs} cox={le_cox} rsub={le_rsub}
 lstrap e1 e1c {l_strap}
-lreturn gl gnd {l_return}
+lreturn gl vss {l_return}
 .ends amrova_view
 """
 

@@ -11,7 +11,7 @@ UNIT = ("1u", "1.4u")    # rhigh unit segment of the choke and of Qref's base st
 
 
 def npn(name, c, b, e, note=""):
-    return dict(name=name, kind="npn", pins=dict(C=c, B=b, E=e, S="gnd"), size=dict(Nx=1), note=note)
+    return dict(name=name, kind="npn", pins=dict(C=c, B=b, E=e, S="vss"), size=dict(Nx=1), note=note)
 
 
 def res(name, model, p, m, w, l, note=""):
@@ -35,30 +35,30 @@ def ptat_bias():
         res("RSA1", "rppd", "ra", "sa", "1u", "12.5u", "matches the x1 drain to the xN side, units interleaved with RSB"),
         res("RSA2", "rppd", "sa", "bl", "1u", "12.5u"),
     ]
-    devices += [npn(f"QA{i + 1}", "bl", "bl", "gnd", "x1 side, two instances" if i == 0 else "") for i in range(2)]
+    devices += [npn(f"QA{i + 1}", "bl", "bl", "vss", "x1 side, two instances" if i == 0 else "") for i in range(2)]
     devices += [npn(f"QB{i + 1}", "cb", "bl", "eb", "xN side, sixteen instances, N = 8" if i == 0 else "") for i in range(16)]
     devices += [
-        res("RSH", "rhigh", "bl", "gnd", "0.5u", "67u", "200 kohm: leakage cannot start the cell"),
-        res("RE", "rppd", "eb", "gnd", "2u", "6.68u", "I = Vt ln 8 / RE, 60 uA at 27 C"),
+        res("RSH", "rhigh", "bl", "vss", "0.5u", "67u", "200 kohm: leakage cannot start the cell"),
+        res("RE", "rppd", "eb", "vss", "2u", "6.68u", "I = Vt ln 8 / RE, 60 uA at 27 C"),
         mos("MPI", "pmos", "iref", "pg", "vcc", "vcc", "1280u", "2u", 64, "1.27 mA for Qref and RIB; Vdsat 0.35 V at ss_hot"),
         mos("MPN", "pmos", "nd", "pg", "vcc", "vcc", "10u", "2u", 1, "feeds the sink diode"),
-        mos("MND", "nmos", "nd", "nd", "gnd", "gnd", "10u", "2u", 2, "sink diode"),
-        mos("MNC", "nmos", "vcas", "nd", "gnd", "gnd", "40u", "2u", 8, "vcas sink, about 60 uA PTAT"),
+        mos("MND", "nmos", "nd", "nd", "vss", "vss", "10u", "2u", 2, "sink diode"),
+        mos("MNC", "nmos", "vcas", "nd", "vss", "vss", "40u", "2u", 8, "vcas sink, about 60 uA PTAT"),
         res("RC", "rppd", "vl", "vcas", "1u", "10.5u", "2.8 kohm: vcas 0.20 V under vl at 27 C"),
-        mos("MNS", "nmos", "st", "nd", "gnd", "gnd", "20u", "2u", 2, "holds start-up off when running: 2 x MND against MPS's few uA at ff_cold"),
-        mos("MPS", "pmos", "st", "gnd", "vcc", "vcc", "0.3u", "10u", 1, "weak pull-up, a few uA: st up within 0.1 us"),
-        mos("MNI", "nmos", "pg", "st", "gnd", "gnd", "2u", "1u", 1, "start-up injector, pulls MPI's gate down fast"),
-        mos("MNK", "nmos", "vcas", "st", "gnd", "gnd", "2u", "1u", 1, "dead state: vcas low, so Q1 sees under 1.6 V"),
+        mos("MNS", "nmos", "st", "nd", "vss", "vss", "20u", "2u", 2, "holds start-up off when running: 2 x MND against MPS's few uA at ff_cold"),
+        mos("MPS", "pmos", "st", "vss", "vcc", "vcc", "0.3u", "10u", 1, "weak pull-up, a few uA: st up within 0.1 us"),
+        mos("MNI", "nmos", "pg", "st", "vss", "vss", "2u", "1u", 1, "start-up injector, pulls MPI's gate down fast"),
+        mos("MNK", "nmos", "vcas", "st", "vss", "vss", "2u", "1u", 1, "dead state: vcas low, so Q1 sees under 1.6 V"),
     ]
-    return "ptat_bias", ["iref", "vcas", "vl", "vcc", "gnd"], devices
+    return "ptat_bias", ["iref", "vcas", "vl", "vcc", "vss"], devices
 
 
 def bias_mirror():
     devices = [
-        cap("CC", "iref", "gnd", "25.8u", "25.8u", "1 pF helper loop compensation"),
+        cap("CC", "iref", "vss", "25.8u", "25.8u", "1 pF helper loop compensation"),
         res("RLS", "rppd", "iref", "qc", "4u", "5.5u", "375 ohm level shift: Vce of Qref under 1.5 V"),
     ]
-    devices += [npn(f"QR{i + 1}", "qc", "qb", "gnd", "Qref, four instances, Q1 / 5" if i == 0 else "") for i in range(4)]
+    devices += [npn(f"QR{i + 1}", "qc", "qb", "vss", "Qref, four instances, Q1 / 5" if i == 0 else "") for i in range(4)]
     string = MIRROR_RATIO * CHOKE_UNITS
     for i in range(string):
         start = "he" if i == 0 else f"rb{i}"
@@ -69,15 +69,15 @@ def bias_mirror():
         npn("QH", "hc", "iref", "he", "beta helper"),
         res("RHC", "rppd", "vcc", "hc", "1u", "63.5u", "17 kohm feeds the helper collector when cold"),
         npn("QD", "vcc", "vcc", "hc", "clamps the drop to a Vbe when hot"),
-        res("RBL", "rhigh", "he", "gnd", "1u", "20u", "28 kohm bleed: Q1's base path when dead"),
+        res("RBL", "rhigh", "he", "vss", "1u", "20u", "28 kohm bleed: Q1's base path when dead"),
     ]
     for i in range(CHOKE_UNITS):
         start = "he" if i == 0 else ("cf" if i == CHOKE_R1_UNITS else f"ch{i}")
         end = "b1" if i == CHOKE_UNITS - 1 else ("cf" if i == CHOKE_R1_UNITS - 1 else f"ch{i + 1}")
         devices.append(res(f"RK{i + 1}", "rhigh", start, end, *UNIT, "choke: R1 one unit, R2 three" if i == 0 else ""))
-    devices.append(cap("CF", "cf", "gnd", "40u", "40u", "RF bypass outside the helper loop"))
-    devices.append(res("RIB", "rhigh", "iref", "gnd", "0.5u", "7.4u", "20 kohm outweighs Qref's thermal gout when hot"))
-    return "bias_mirror", ["iref", "b1", "vcc", "gnd"], devices
+    devices.append(cap("CF", "cf", "vss", "40u", "40u", "RF bypass outside the helper loop"))
+    devices.append(res("RIB", "rhigh", "iref", "vss", "0.5u", "7.4u", "20 kohm outweighs Qref's thermal gout when hot"))
+    return "bias_mirror", ["iref", "b1", "vcc", "vss"], devices
 
 
 PINS = {"npn": dict(C=(20, -30), B=(-20, 0), E=(20, 30), S=(20, 0)),
@@ -94,7 +94,7 @@ def attributes(device):
     if kind == "npn":
         return f"name={device['name']} model=npn13G2 spiceprefix=X Nx={size['Nx']}"
     if kind in ("rppd", "rhigh"):
-        return f"name={device['name']} w={size['w']} l={size['l']} model={kind} body=gnd spiceprefix=X b=0 m=1"
+        return f"name={device['name']} w={size['w']} l={size['l']} model={kind} body=vss spiceprefix=X b=0 m=1"
     if kind == "cap":
         return f"name={device['name']} model=cap_cmim w={size['w']} l={size['l']} m=1 spiceprefix=X"
     return f"name={device['name']} l={size['l']} w={size['w']} ng={size['ng']} m=1 model=sg13_hv_{kind} spiceprefix=X"

@@ -24,7 +24,7 @@ C {iopin.sym} -400 -400 0 0 {name=p6 lab=vl}
 C {iopin.sym} -400 -360 0 0 {name=p7 lab=rfout}
 C {iopin.sym} -400 -320 0 0 {name=p8 lab=vcas}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=vcc}
-C {iopin.sym} -400 -240 0 0 {name=p10 lab=gnd}
+C {iopin.sym} -400 -240 0 0 {name=p10 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1a
 model=npn13G2
 spiceprefix=X
@@ -33,7 +33,7 @@ Nx=5
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=c1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 150 0 0 0 {name=Q1b
 model=npn13G2
 spiceprefix=X
@@ -42,7 +42,7 @@ Nx=5
 C {lab_pin.sym} 170 -30 0 0 {name=l5 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 130 0 0 0 {name=l6 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 170 30 0 0 {name=l7 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 170 0 0 0 {name=l8 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 170 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q1c
 model=npn13G2
 spiceprefix=X
@@ -51,7 +51,7 @@ Nx=5
 C {lab_pin.sym} 320 -30 0 0 {name=l9 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 280 0 0 0 {name=l10 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 320 30 0 0 {name=l11 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 320 0 0 0 {name=l12 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 320 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 450 0 0 0 {name=Q1d
 model=npn13G2
 spiceprefix=X
@@ -60,7 +60,7 @@ Nx=5
 C {lab_pin.sym} 470 -30 0 0 {name=l13 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 430 0 0 0 {name=l14 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 470 30 0 0 {name=l15 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 470 0 0 0 {name=l16 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 470 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 -200 0 0 {name=Q2a
 model=npn13G2
 spiceprefix=X
@@ -69,7 +69,7 @@ Nx=5
 C {lab_pin.sym} 20 -230 0 0 {name=l17 sig_type=std_logic lab=c2}
 C {lab_pin.sym} -20 -200 0 0 {name=l18 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 20 -170 0 0 {name=l19 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 20 -200 0 0 {name=l20 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 20 -200 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 150 -200 0 0 {name=Q2b
 model=npn13G2
 spiceprefix=X
@@ -78,7 +78,7 @@ Nx=5
 C {lab_pin.sym} 170 -230 0 0 {name=l21 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 130 -200 0 0 {name=l22 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 170 -170 0 0 {name=l23 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 170 -200 0 0 {name=l24 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 170 -200 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=Cin
 model=cap_cmim
 w=50.0e-6
@@ -114,12 +114,12 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 900 -30 0 0 {name=l31 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 900 30 0 0 {name=l32 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 900 30 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 600 -250 0 0 {name=RL
 w=10.0e-6
 l=2.8e-6
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -130,7 +130,7 @@ C {sg13g2_pr/rppd.sym} 700 -250 0 0 {name=RD
 w=20.0e-6
 l=4.6e-6
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -145,40 +145,40 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 800 -280 0 0 {name=l37 sig_type=std_logic lab=vl}
-C {lab_pin.sym} 800 -220 0 0 {name=l38 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 800 -220 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {capa.sym} 0 250 0 0 {name=Cwire_b1
 m=1
 value=5f
 }
 C {lab_pin.sym} 0 220 0 0 {name=l39 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 0 280 0 0 {name=l40 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 0 280 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {capa.sym} 100 250 0 0 {name=Cwire_e1
 m=1
 value=5f
 }
 C {lab_pin.sym} 100 220 0 0 {name=l41 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 100 280 0 0 {name=l42 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 100 280 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {capa.sym} 200 250 0 0 {name=Cwire_c1
 m=1
 value=3f
 }
 C {lab_pin.sym} 200 220 0 0 {name=l43 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 200 280 0 0 {name=l44 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 200 280 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {capa.sym} 300 250 0 0 {name=Cwire_c2
 m=1
 value=5f
 }
 C {lab_pin.sym} 300 220 0 0 {name=l45 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 300 280 0 0 {name=l46 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 300 280 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 1200 400 0 0 {name=RBC
 w=0.5e-6
 l=36.8e-6
 model=rhigh
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
 }
 C {lab_pin.sym} 1200 370 0 0 {name=l47 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 1200 430 0 0 {name=l48 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1200 430 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {r_bc: 100 kohm bleed, c1 cannot float up to vcas in the dead state} 1140 470 0 0 0.2 0.2 {}

@@ -10,7 +10,7 @@ C {iopin.sym} -400 0 0 0 {name=p1 lab=iref}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vcas}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=vl}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=vcc}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=gnd}
+C {iopin.sym} -400 160 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPB l=2u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=pg}
@@ -23,119 +23,119 @@ C {lab_pin.sym} 280 0 0 1 {name=l6 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vcc}
 T {x1 side, long l for matching} 240 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RSB1 w=1u l=12.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RSB1 w=1u l=12.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 600 30 0 0 {name=l10 sig_type=std_logic lab=sb}
 T {6.6 kohm in two units keeps Vce of xN under 1.5 V at ff, wcs} 540 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RSB2 w=1u l=12.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RSB2 w=1u l=12.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l11 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 900 30 0 0 {name=l12 sig_type=std_logic lab=cb}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RSA1 w=1u l=12.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RSA1 w=1u l=12.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l13 sig_type=std_logic lab=ra}
 C {lab_pin.sym} 1200 30 0 0 {name=l14 sig_type=std_logic lab=sa}
 T {matches the x1 drain to the xN side, units interleaved with RSB} 1140 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RSA2 w=1u l=12.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RSA2 w=1u l=12.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l15 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 1500 30 0 0 {name=l16 sig_type=std_logic lab=bl}
 C {sg13g2_pr/npn13G2.sym} 1800 0 0 0 {name=QA1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1820 -30 0 0 {name=l17 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 1780 0 0 1 {name=l18 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 1820 30 0 0 {name=l19 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1820 0 0 0 {name=l20 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1820 30 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 0 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {x1 side, two instances} 1740 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 2100 0 0 0 {name=QA2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2120 -30 0 0 {name=l21 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 2080 0 0 1 {name=l22 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 2120 30 0 0 {name=l23 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 2120 0 0 0 {name=l24 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2120 30 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 0 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 260 0 0 {name=QB1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 230 0 0 {name=l25 sig_type=std_logic lab=cb}
 C {lab_pin.sym} -20 260 0 1 {name=l26 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 20 290 0 0 {name=l27 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 20 260 0 0 {name=l28 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 20 260 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {xN side, sixteen instances, N = 8} -60 320 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 300 260 0 0 {name=QB2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 320 230 0 0 {name=l29 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 280 260 0 1 {name=l30 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 320 290 0 0 {name=l31 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 320 260 0 0 {name=l32 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 320 260 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 600 260 0 0 {name=QB3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 230 0 0 {name=l33 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 580 260 0 1 {name=l34 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 620 290 0 0 {name=l35 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 620 260 0 0 {name=l36 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 620 260 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 900 260 0 0 {name=QB4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 920 230 0 0 {name=l37 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 880 260 0 1 {name=l38 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 920 290 0 0 {name=l39 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 920 260 0 0 {name=l40 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 920 260 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1200 260 0 0 {name=QB5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1220 230 0 0 {name=l41 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 1180 260 0 1 {name=l42 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 1220 290 0 0 {name=l43 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 1220 260 0 0 {name=l44 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1220 260 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1500 260 0 0 {name=QB6 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1520 230 0 0 {name=l45 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 1480 260 0 1 {name=l46 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 1520 290 0 0 {name=l47 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 1520 260 0 0 {name=l48 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1520 260 0 0 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1800 260 0 0 {name=QB7 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1820 230 0 0 {name=l49 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 1780 260 0 1 {name=l50 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 1820 290 0 0 {name=l51 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 1820 260 0 0 {name=l52 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1820 260 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2100 260 0 0 {name=QB8 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2120 230 0 0 {name=l53 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 2080 260 0 1 {name=l54 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 2120 290 0 0 {name=l55 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 2120 260 0 0 {name=l56 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2120 260 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 520 0 0 {name=QB9 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 490 0 0 {name=l57 sig_type=std_logic lab=cb}
 C {lab_pin.sym} -20 520 0 1 {name=l58 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 20 550 0 0 {name=l59 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 20 520 0 0 {name=l60 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 20 520 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 300 520 0 0 {name=QB10 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 320 490 0 0 {name=l61 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 280 520 0 1 {name=l62 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 320 550 0 0 {name=l63 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 320 520 0 0 {name=l64 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 320 520 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 600 520 0 0 {name=QB11 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 490 0 0 {name=l65 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 580 520 0 1 {name=l66 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 620 550 0 0 {name=l67 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 620 520 0 0 {name=l68 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 620 520 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 900 520 0 0 {name=QB12 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 920 490 0 0 {name=l69 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 880 520 0 1 {name=l70 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 920 550 0 0 {name=l71 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 920 520 0 0 {name=l72 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 920 520 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1200 520 0 0 {name=QB13 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1220 490 0 0 {name=l73 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 1180 520 0 1 {name=l74 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 1220 550 0 0 {name=l75 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 1220 520 0 0 {name=l76 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1220 520 0 0 {name=l76 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1500 520 0 0 {name=QB14 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1520 490 0 0 {name=l77 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 1480 520 0 1 {name=l78 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 1520 550 0 0 {name=l79 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 1520 520 0 0 {name=l80 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1520 520 0 0 {name=l80 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1800 520 0 0 {name=QB15 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1820 490 0 0 {name=l81 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 1780 520 0 1 {name=l82 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 1820 550 0 0 {name=l83 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 1820 520 0 0 {name=l84 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1820 520 0 0 {name=l84 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2100 520 0 0 {name=QB16 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2120 490 0 0 {name=l85 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 2080 520 0 1 {name=l86 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 2120 550 0 0 {name=l87 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 2120 520 0 0 {name=l88 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 0 780 0 0 {name=RSH w=0.5u l=67u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2120 520 0 0 {name=l88 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 0 780 0 0 {name=RSH w=0.5u l=67u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 750 0 0 {name=l89 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 0 810 0 0 {name=l90 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 0 810 0 0 {name=l90 sig_type=std_logic lab=vss}
 T {200 kohm: leakage cannot start the cell} -60 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 300 780 0 0 {name=RE w=2u l=6.68u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 780 0 0 {name=RE w=2u l=6.68u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 750 0 0 {name=l91 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 300 810 0 0 {name=l92 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 300 810 0 0 {name=l92 sig_type=std_logic lab=vss}
 T {I = Vt ln 8 / RE, 60 uA at 27 C} 240 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 780 0 0 {name=MPI l=2u w=1280u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 810 0 0 {name=l93 sig_type=std_logic lab=iref}
@@ -152,40 +152,40 @@ T {feeds the sink diode} 840 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 780 0 0 {name=MND l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 750 0 0 {name=l101 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1180 780 0 1 {name=l102 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 1220 810 0 0 {name=l103 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1220 780 0 0 {name=l104 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1220 810 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 780 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {sink diode} 1140 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 780 0 0 {name=MNC l=2u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 750 0 0 {name=l105 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1480 780 0 1 {name=l106 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 1520 810 0 0 {name=l107 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1520 780 0 0 {name=l108 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1520 810 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 780 0 0 {name=l108 sig_type=std_logic lab=vss}
 T {vcas sink, about 60 uA PTAT} 1440 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 780 0 0 {name=RC w=1u l=10.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 780 0 0 {name=RC w=1u l=10.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 750 0 0 {name=l109 sig_type=std_logic lab=vl}
 C {lab_pin.sym} 1800 810 0 0 {name=l110 sig_type=std_logic lab=vcas}
 T {2.8 kohm: vcas 0.20 V under vl at 27 C} 1740 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 780 0 0 {name=MNS l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 750 0 0 {name=l111 sig_type=std_logic lab=st}
 C {lab_pin.sym} 2080 780 0 1 {name=l112 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 2120 810 0 0 {name=l113 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 2120 780 0 0 {name=l114 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2120 810 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 780 0 0 {name=l114 sig_type=std_logic lab=vss}
 T {holds start-up off when running: 2 x MND against MPS's few uA at ff_cold} 2040 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=MPS l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 0 {name=l115 sig_type=std_logic lab=st}
-C {lab_pin.sym} -20 1040 0 1 {name=l116 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -20 1040 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1010 0 0 {name=l117 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 1040 0 0 {name=l118 sig_type=std_logic lab=vcc}
 T {weak pull-up, a few uA: st up within 0.1 us} -60 1100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1040 0 0 {name=MNI l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1010 0 0 {name=l119 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 280 1040 0 1 {name=l120 sig_type=std_logic lab=st}
-C {lab_pin.sym} 320 1070 0 0 {name=l121 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 320 1040 0 0 {name=l122 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 320 1070 0 0 {name=l121 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 1040 0 0 {name=l122 sig_type=std_logic lab=vss}
 T {start-up injector, pulls MPI's gate down fast} 240 1100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1040 0 0 {name=MNK l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1010 0 0 {name=l123 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 580 1040 0 1 {name=l124 sig_type=std_logic lab=st}
-C {lab_pin.sym} 620 1070 0 0 {name=l125 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 620 1040 0 0 {name=l126 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 620 1070 0 0 {name=l125 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1040 0 0 {name=l126 sig_type=std_logic lab=vss}
 T {dead state: vcas low, so Q1 sees under 1.6 V} 540 1100 0 0 0.15 0.15 {}

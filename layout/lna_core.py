@@ -8,7 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "build", "layout")
 CELLS = os.path.join(ROOT, "build", "cells")
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
-PORTS = "rfin lb1 b1 e1 c2 vl rfout vcc gnd".split()
+PORTS = "rfin lb1 b1 e1 c2 vl rfout vcc vss".split()
 # nets probed by benches
 PROBED = ["xstage/c1", "xbias/cb", "xbias/eb", "xmirror/qc", "xmirror/hc", "xmirror/he", "iref"]
 GRID = 0.005
@@ -147,8 +147,8 @@ VIAS = {"via1": ("metal1", "metal2", 0.0), "via2": ("metal2", "metal3", 0.0),
         "via5": ("metal5", "metal6", 0.1), "via6": ("metal6", "metal7", 0.5)}
 PAD = 0.4
 STRAP = 0.4
-WIDE = {"gnd": 2.0, "vcc": 2.0, "vl": 2.0, "c2": 2.0, "xstage/c1": 2.0}
-SUPPLIES = ("gnd", "vcc")
+WIDE = {"vss": 2.0, "vcc": 2.0, "vl": 2.0, "c2": 2.0, "xstage/c1": 2.0}
+SUPPLIES = ("vss", "vcc")
 
 
 def track_width(net):
@@ -311,7 +311,7 @@ def draw_tap(drawing, placed, spec):
     r = placed.shapes["metal1"][0]
     y = (r[1] + r[3]) / 2
     for lx in spec["straps"]:
-        pin_pad(drawing, placed, "gnd" if spec["kind"] == "ptap" else "vcc", lx, y, spec["side"])
+        pin_pad(drawing, placed, "vss" if spec["kind"] == "ptap" else "vcc", lx, y, spec["side"])
 
 
 DRAW = {"npn13G2": draw_npn, "sg13_hv_nmos": draw_mos, "sg13_hv_pmos": draw_mos,
@@ -506,7 +506,7 @@ def route(rows, drawing):
     # crossing straps: lower net below
     orders = {}
     for channel, pins in channel_pins.items():
-        nets = sorted({n for n, *_ in pins}, key=lambda n: (n not in ("gnd", "vcc"), n))
+        nets = sorted({n for n, *_ in pins}, key=lambda n: (n not in ("vss", "vcc"), n))
         below_of = defaultdict(set)
         for na, xa, wa, sa, *_ in pins:
             for nb, xb, wb, sb, *_ in pins:
@@ -574,7 +574,7 @@ def route(rows, drawing):
     for (channel, net) in tracks:
         channels_of[net].append(channel)
     trunk_x, x = {}, right + 3.0
-    for net in sorted(channels_of, key=lambda n: (n not in ("gnd", "vcc"), n)):
+    for net in sorted(channels_of, key=lambda n: (n not in ("vss", "vcc"), n)):
         if len(channels_of[net]) > 1:
             w = trunk_width(net)
             trunk_x[net] = x + w / 2
@@ -672,11 +672,11 @@ def draw_pins(drawing, plan, rows, chip):
     tracks, spans = plan["tracks"], plan["spans"]
     left, bottom, right = chip["left"], chip["bottom"], chip["right"]
     below = [name for name, _ in rows].index("rf")
-    # gnd beside e1
-    plan["pin_tracks"] = {(below, "gnd")}
-    ty = tracks[(below, "gnd")]
-    spans[(below, "gnd")][0] = min(spans[(below, "gnd")][0], left + 1.0)
-    pin_stack(drawing, "gnd", left + 1.5, ty, (left, ty - 1.5, left + 3.0, ty + 1.5))
+    # vss beside e1
+    plan["pin_tracks"] = {(below, "vss")}
+    ty = tracks[(below, "vss")]
+    spans[(below, "vss")][0] = min(spans[(below, "vss")][0], left + 1.0)
+    pin_stack(drawing, "vss", left + 1.5, ty, (left, ty - 1.5, left + 3.0, ty + 1.5))
     # b1 doubled on topmetal2
     ty = tracks[(below, "b1")]
     x0, x1 = [x for x in plan["strap_spans"][(below, "b1")]]

@@ -27,16 +27,16 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module amrova_lna(rfin, rfout, gnd);
-    inout rfin, rfout, gnd;
-    electrical rfin, rfout, gnd;
+module amrova_lna(rfin, rfout, vss);
+    inout rfin, rfout, vss;
+    electrical rfin, rfout, vss;
     electrical b, c;
 
     branch (rfin, b) input_loop;
-    branch (b, gnd) input_cap;
-    branch (c, gnd) collector;
+    branch (b, vss) input_cap;
+    branch (c, vss) collector;
     branch (c, rfout) coupling;
-    branch (c, gnd) coil_lc;
+    branch (c, vss) coil_lc;
 
     // coils, from the parameter file
     parameter real lb_l = 2.3e-9 from (0:inf);
@@ -66,7 +66,7 @@ module amrova_lna(rfin, rfout, gnd);
         // input loop
         V(input_loop) <+ r_in * I(input_loop) + l_in * ddt(I(input_loop));
         V(input_loop) <+ white_noise(s_v, "input voltage");
-        I(rfin, gnd) <+ white_noise(s_i, "input current");
+        I(rfin, vss) <+ white_noise(s_i, "input current");
         I(input_cap) <+ c_in * ddt(V(input_cap));
         v = V(input_cap);
 

@@ -109,7 +109,7 @@ def return_share(r_load, r_coil, r_port):
     """Share of Q1's signal current that leaves through the 50 ohm port and so crosses the return.
 
     The collector current splits between the collector load (R_L beside the Lc tank's parallel
-    resistance at resonance), which closes locally, and the output port, which returns through gnd.
+    resistance at resonance), which closes locally, and the output port, which returns through vss.
     """
     r_collector = 1 / (1 / r_load + 1 / r_coil)
     return r_collector / (r_collector + r_port)

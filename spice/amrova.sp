@@ -3,7 +3,7 @@
 .include amrova_params.sp
 .include lna_core.sp
 
-.subckt amrova rfin rfout vcc gnd
+.subckt amrova rfin rfout vcc vss
 Xcore rfin lb1 b1 e1 c2 vl rfout vcc gl lna_core
 
 * coils outside the core, each against its pins
@@ -12,7 +12,7 @@ Xlc vl c2 gl coil l={lc_l} rs={lc_rs} cs={lc_cs} cox={lc_cox} rsub={lc_rsub}
 Xle e1c gl gl coil l={le_l} rs={le_rs} cs={le_cs} cox={le_cox} rsub={le_rsub}
 
 * emitter strap in series with e1; the return carries every current between the local
-* ground of core and coils and the gnd pin, so it is not lumped into the emitter
+* ground of core and coils and the vss pin, so it is not lumped into the emitter
 Lstrap e1 e1c {l_strap}
-Lreturn gl gnd {l_return}
+Lreturn gl vss {l_return}
 .ends amrova

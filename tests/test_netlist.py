@@ -21,7 +21,7 @@ def test_nets_flatten_as_an_extraction_names_them():
     circuit = hierarchical()
     helper = circuit.one("helper", netlist.NPN, b="iref")
     assert helper.path == ("xmirror", "xqh")
-    assert helper.pins == {"c": "xmirror_hc", "b": "iref", "e": "xmirror_he", "s": "gnd"}
+    assert helper.pins == {"c": "xmirror_hc", "b": "iref", "e": "xmirror_he", "s": "vss"}
     assert circuit.probe("xmirror_he") == "xmirror.he"
     assert circuit.probe("b1") == "b1"
     resistor = circuit.one("split line", "rppd", p="xbias_ra")
@@ -29,13 +29,13 @@ def test_nets_flatten_as_an_extraction_names_them():
 
 
 def test_probes_follow_the_deck():
-    deck = (CASES / "core_hier.sp").read_text() + ".subckt top a b vcc gnd\nxcore a b c2 vl vcc gnd lna_core\n.ends\n"
+    deck = (CASES / "core_hier.sp").read_text() + ".subckt top a b vcc vss\nxcore a b c2 vl vcc vss lna_core\n.ends\n"
     circuit = Netlist(deck, "xdut in out vdd 0 top").flatten("lna_core", ("xdut", "xcore"))
     assert circuit.probe("b1") == "in"
     assert circuit.probe("e1") == "out"
     assert circuit.probe("vl") == "xdut.vl"
-    assert circuit.probe("gnd") == "0"
-    assert circuit.voltage("gnd") == "0"
+    assert circuit.probe("vss") == "0"
+    assert circuit.voltage("vss") == "0"
     assert circuit.probe("xmirror_he") == "xdut.xcore.xmirror.he"
     mpi = netlist.iref_source(circuit)
     assert circuit.element(mpi) == "@n.xdut.xcore.xbias.xmpi.nsg13_hv_pmos"
@@ -51,11 +51,11 @@ def test_current_sources_are_the_mirror_outputs(build):
 @pytest.mark.parametrize("build", [hierarchical, flat])
 def test_loop_devices_found_by_terminals(build):
     circuit = build()
-    assert netlist.helper(circuit).pins == {"c": "xmirror_hc", "b": "iref", "e": "xmirror_he", "s": "gnd"}
+    assert netlist.helper(circuit).pins == {"c": "xmirror_hc", "b": "iref", "e": "xmirror_he", "s": "vss"}
     assert netlist.iref_source(circuit)["g"] == "xbias_pg"
     assert netlist.ptat_feedback(circuit)["d"] == "xbias_ra"
     assert len(netlist.input_transistor(circuit)) == 2
-    assert netlist.startup_injector(circuit).pins == {"d": "xbias_pg", "g": "xbias_st", "s": "gnd", "b": "gnd"}
+    assert netlist.startup_injector(circuit).pins == {"d": "xbias_pg", "g": "xbias_st", "s": "vss", "b": "vss"}
 
 
 def test_flat_and_hierarchical_agree():
@@ -89,7 +89,7 @@ def test_a_missing_helper_fails():
 
 def test_two_helpers_fail():
     text = (CASES / "core_flat.sp").read_text().replace(
-        ".ends", "X99 xmirror_hc iref xmirror_he2 gnd npn13G2 Nx=1\n.ends", 1)
+        ".ends", "X99 xmirror_hc iref xmirror_he2 vss npn13G2 Nx=1\n.ends", 1)
     with pytest.raises(NetlistError, match="2 HBTs"):
         netlist.helper(Netlist(text).flatten("lna_core"))
 
@@ -187,7 +187,7 @@ def fingered():
                 ends = (drain, source) if k % 2 == 0 else (source, drain)
                 lines.append(f"{name}f{k} {ends[0]} {gate} {ends[1]} {body} {model} w=5u l=2u ng=1 m=1")
         elif words[:1] == [".ends"]:
-            lines += ["Cw1 gnd xbias_ra 10f", "Cw2 iref xbias_ra 38f", line]
+            lines += ["Cw1 vss xbias_ra 10f", "Cw2 iref xbias_ra 38f", line]
         else:
             lines.append(line)
     return Netlist("\n".join(lines)).flatten("lna_core")
@@ -213,8 +213,8 @@ def test_an_open_start_up_injector_is_not_found():
 
 def test_the_x1_side_is_found_through_a_split_resistor():
     text = (CASES / "core_flat.sp").read_text().replace(
-        "X7 xbias_ra xbias_bl gnd rppd w=1u l=22u m=1 b=0",
-        "X7 xbias_ra xbias_sa gnd rppd w=1u l=11u m=1 b=0\nX7b xbias_sa xbias_bl gnd rppd w=1u l=11u m=1 b=0")
+        "X7 xbias_ra xbias_bl vss rppd w=1u l=22u m=1 b=0",
+        "X7 xbias_ra xbias_sa vss rppd w=1u l=11u m=1 b=0\nX7b xbias_sa xbias_bl vss rppd w=1u l=11u m=1 b=0")
     circuit = Netlist(text).flatten("lna_core")
     assert len(circuit.find("rppd", p="xbias_sa")) == 1
     assert netlist.ptat_feedback(circuit)["d"] == "xbias_ra"

@@ -359,3 +359,27 @@ about 0.3 dB carries higher orders that the A^4 term does not take up, while the
 small-signal coefficient. The fit now keeps the points within 0.3 dB of compression (8
 points, -40 to -20 dBm), and `make cubic` gives g3 / g1 = -13.97 per V^2 at the voltage
 across c_in. Run: p1db and sp at tt on the schematic.
+
+## A ground port named gnd was node 0
+
+ngspice treats a node named gnd as global ground wherever it stands, a subcircuit's port
+included. This deck shows it:
+
+```
+.subckt load a gnd
+R1 a gnd 1k
+.ends
+V1 in 0 1
+X1 in floating load
+Rhold floating 0 1e12
+```
+
+R1 carries 1 mA to node 0 and `floating` reads 0 V, though the instance ties the port to a
+node held by 1 Tohm. Every leaf, the core and the coils had a gnd port, so the core's ground
+was node 0 itself: the return inductor carried the Le coil's current alone and no bench could
+place a package under the die. The IP's ground net is now vss in every leaf, SPICE level,
+layout label and configuration. Benches keep node 0 as their own ground and tie the IP's vss
+pin to it, directly or through the package they model. `tests/test_ground.py` fails if any
+schematic netlist or the extracted core names a node gnd or 0, and runs the deck above.
+With the real return in place, S12 at tt rose from -57.8 to -44.8 dB and S21 moved from
+16.67 to 16.80 dB (sp bench, extracted core, before the pads were added).
