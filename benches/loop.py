@@ -77,8 +77,10 @@ def tian_deck(head, top, core, probe, voltage_ac, current_ac):
         *head, top, core, *DUT,
         # the broken PTAT deck of the extracted core found no operating point at ss_hot and at
         # ss with bcs passives, 125 C, though started from the unbroken operating point: more
-        # iterations, and gmin stepping from the start, which converged in both cases
-        ".options itl1=1000 noopiter",
+        # iterations, and gmin stepping from the start, which converged in both cases. With the
+        # ground on vss the netlist's order changed and the same deck failed at tt until every
+        # node got 1 Tohm to ground (rshunt), 1e-12 S against the loop's microsiemens
+        ".options itl1=1000 noopiter rshunt=1e12",
         ".control", "op",
         "let q1 = i(l.xdut.lstrap)",
         'echo "current q1 $&q1"',
