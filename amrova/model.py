@@ -14,6 +14,8 @@ BOLTZMANN = 1.380649e-23
 
 # coil values that the model reads from the circuit's parameter file
 COILS = ("lb_l", "le_l", "l_strap", "l_return", "lc_l", "lc_rs")
+# each RF pad's shunt, from the same file: plate and diodes, and the DC-level resistor
+PADS = ("c_pad", "g_pad")
 CHARACTERISED = ("r_in", "c_in", "g1", "r_out", "c_out", "c_o", "s_v", "s_i")
 
 # search range of the output coupling capacitance
@@ -62,6 +64,16 @@ def coils(params):
     return out
 
 
+def pads(params):
+    """The model's pad values out of a parameter file's values."""
+    missing = [name for name in ("pad_c_total", "pad_r") if name not in params]
+    if missing:
+        raise MeasureError(f"the parameter file has no {', '.join(missing)}")
+    if params["pad_c_total"] < 0 or params["pad_r"] <= 0:
+        raise MeasureError(f"pad values out of range: {params['pad_c_total']} F, {params['pad_r']} ohm")
+    return {"c_pad": params["pad_c_total"], "g_pad": 1 / params["pad_r"]}
+
+
 def l_emitter(p):
     return p["le_l"] + p["l_strap"] + p["l_return"]
 
@@ -91,18 +103,40 @@ def z_out(p, f):
 
 
 def drive(p, f, z0=names.Z0_OHM):
-    """v across c_in per volt of source EMF, through z0."""
+    """v across c_in per volt of source EMF, through z0 and the input pad's shunt."""
     w = 2 * np.pi * np.asarray(f, dtype=float)
-    return 1 / ((z0 + z_in(p, f)) * 1j * w * p["c_in"])
+    y_pad = p.get("g_pad", 0.0) + 1j * w * p.get("c_pad", 0.0)
+    z_source = z0 / (1 + z0 * y_pad)
+    return 1 / ((1 + z0 * y_pad) * (z_source + z_in(p, f)) * 1j * w * p["c_in"])
+
+
+def bare(p):
+    return dict(p, c_pad=0.0, g_pad=0.0)
+
+
+def with_pads(s, p, f, z0=names.Z0_OHM):
+    """The S-matrix s with each port shunted by the pad's g_pad + j w c_pad (none where p has none)."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    y_pad = p.get("g_pad", 0.0) + 1j * w * p.get("c_pad", 0.0)
+    one = np.eye(2)
+    y = np.linalg.solve(z0 * (one + s), one - s)
+    y[:, 0, 0] += y_pad
+    y[:, 1, 1] += y_pad
+    return np.linalg.solve(one + z0 * y, one - z0 * y)
 
 
 def s_matrix(p, f, z0=names.Z0_OHM):
-    """The model's small-signal S-matrix, s[k, i-1, j-1] = S_ij (S12 = 0)."""
+    """The model's small-signal S-matrix with its pads, s[k, i-1, j-1] = S_ij (S12 = 0)."""
+    return with_pads(core_s_matrix(p, f, z0), p, f, z0)
+
+
+def core_s_matrix(p, f, z0=names.Z0_OHM):
+    """The small-signal S-matrix without the pads."""
     f = np.atleast_1d(np.asarray(f, dtype=float))
     w = 2 * np.pi * f
     zin, zout = z_in(p, f), z_out(p, f)
     z_co = 1 / (1j * w * p["c_o"])
-    v_c = -p["g1"] * drive(p, f, z0) / (y_collector(p, f) + 1 / (z_co + z0))
+    v_c = -p["g1"] * drive(bare(p), f, z0) / (y_collector(p, f) + 1 / (z_co + z0))
     s = np.zeros((f.size, 2, 2), dtype=complex)
     s[:, 0, 0] = (zin - z0) / (zin + z0)
     s[:, 1, 1] = (zout - z0) / (zout + z0)
@@ -180,7 +214,7 @@ def input_network(f, s, coil_values, z0=names.Z0_OHM):
 
 
 def characterise(f, s, noise, coil_values, f0=names.F0_HZ, z0=names.Z0_OHM):
-    """The model's parameters from the two-port's S-matrix (s[k, i, j] at f) and its noise.
+    """The model's parameters from the core's two-port, without pads (s[k, i, j] at f), and its noise.
 
     noise: {source resistance: NF in dB at f0} at two source resistances. The small-signal
     parameters are least-squares fits over the whole sweep, so the model's S21 at f0 is a
@@ -198,7 +232,7 @@ def characterise(f, s, noise, coil_values, f0=names.F0_HZ, z0=names.Z0_OHM):
 
     # g1 from |S21| through the fitted networks, least squares in dB
     p["g1"] = 1.0
-    unit = np.abs(s_matrix(p, f, z0)[:, 1, 0])
+    unit = np.abs(core_s_matrix(p, f, z0)[:, 1, 0])
     p["g1"] = float(np.exp(np.mean(np.log(np.abs(s[:, 1, 0]) / unit))))
 
     p.update(noise_sources(noise))
@@ -223,7 +257,7 @@ def noise_sources(noise, t0=names.T0_K):
 
 
 def nf_db(p, rs=names.Z0_OHM, t0=names.T0_K):
-    """The model's NF from a source rs."""
+    """The NF of the model's core, without the pads, from a source rs."""
     return 10 * math.log10(1 + (p["s_v"] + p["s_i"] * rs**2) / (4 * BOLTZMANN * t0 * rs))
 
 

@@ -21,7 +21,8 @@ NOISE = "noise v(rfout) vsrc lin 3 5.89G 5.91G"
 SOURCES_OHM = (50, 100)
 
 # the model's own view of the IP: the drawn core in the coils of the parameter file, wired
-# as the model's equations have them; the transistor reference is the IP's top level itself
+# as the model's equations have them, without the pads that the model adds from the same
+# file; the transistor reference is the IP's top level itself
 VIEW = """.subckt amrova_view rfin rfout vcc vss
 xcore rfin lb1 b1 e1 c2 vl rfout vcc gl lna_core
 xlb lb1 b1 gl coil l={lb_l} rs={lb_rs} cs={lb_cs} cox={lb_cox} rsub={lb_rsub}
@@ -56,7 +57,7 @@ def circuit_decks(top, subckt, name):
 
 
 def model_card(p):
-    keys = model.COILS + model.CHARACTERISED + ("g3",)
+    keys = model.COILS + model.PADS + model.CHARACTERISED + ("g3",)
     return ".model amrova_lna_model amrova_lna\n" + "\n".join(f"+ {key}={p[key]:.9e}" for key in keys)
 
 
@@ -90,7 +91,8 @@ def main():
     if not OSDI.exists():
         raise MeasureError(f"{OSDI} is missing: make model")
     folder = bench_folder()
-    coil_values = model.coils(model.read_params(PARAMS))
+    params = model.read_params(PARAMS)
+    coil_values = model.coils(params)
     g3_per_g1 = model.read_toml(CUBIC, ["g3_per_g1"])["g3_per_g1"]
     top = netlist.ip_text(ROOT / "spice" / "amrova.sp", netlist.Netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
 
@@ -98,6 +100,7 @@ def main():
     f, s_view, nf_view = simulate(circuit_decks(top, "amrova_view", "view"), folder, "view")
     f_ip, s_ip, nf_ip = simulate(circuit_decks(top, "amrova", "circuit"), folder, "circuit")
     p = model.characterise(f, s_view, nf_view, coil_values)
+    p.update(model.pads(params))
     p["g3"] = g3_per_g1 * p["g1"]
     (folder / "model_params.toml").write_text("".join(f"{key} = {value:.9e}\n" for key, value in p.items()))
     for key in model.CHARACTERISED + ("g3",):

@@ -19,10 +19,14 @@
 //   Y_c   = 1 / r_out + j w c_out + 1 / (lc_rs + j w lc_l)
 //   Z_out = 1 / (j w c_o) + 1 / Y_c
 //
+// Pads, one at rfin and one at rfout, each a shunt to vss:
+//   Y_pad = g_pad + j w c_pad                    plate and ESD diodes, and the DC-level
+//                                                resistor with its thermal noise
+//
 // The coils (lb_l, le_l, l_strap, l_return, lc_l, lc_rs) come from the circuit's parameter
-// file; r_in, c_in, g1, r_out, c_out, c_o, s_v and s_i are characterised from the core at each
+// file, and so do the pads (c_pad, g_pad; zero, the bare core, unless given); r_in, c_in, g1, r_out, c_out, c_o, s_v and s_i are characterised from the core at each
 // corner, and g3 from the schematic's compression sweep at typical. Only the resistors and
-// reactances named above are in the model: it has no noise but s_v and s_i.
+// reactances named above are in the model: it has no noise but s_v, s_i and the pads' g_pad.
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -45,6 +49,8 @@ module amrova_lna(rfin, rfout, vss);
     parameter real l_return = 13e-12 from [0:inf);
     parameter real lc_l = 3e-9 from (0:inf);
     parameter real lc_rs = 4.0 from [0:inf);
+    parameter real c_pad = 0.0 from [0:inf);
+    parameter real g_pad = 0.0 from [0:inf);
 
     // characterised at each corner
     parameter real r_in = 50.0 from (0:inf);
@@ -79,5 +85,11 @@ module amrova_lna(rfin, rfout, vss);
 
         // output coupling
         I(coupling) <+ c_o * ddt(V(coupling));
+
+        // pads
+        I(rfin, vss) <+ g_pad * V(rfin, vss) + c_pad * ddt(V(rfin, vss));
+        I(rfin, vss) <+ white_noise(4 * `P_K * $temperature * g_pad, "input pad");
+        I(rfout, vss) <+ g_pad * V(rfout, vss) + c_pad * ddt(V(rfout, vss));
+        I(rfout, vss) <+ white_noise(4 * `P_K * $temperature * g_pad, "output pad");
     end
 endmodule

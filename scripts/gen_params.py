@@ -18,6 +18,15 @@ G_SUB_S_PER_UM2 = 1.0e-7
 SMALLEST_COIL_PH = 20.0
 TC_TOPMETAL2 = 3.8e-3
 
+# kit ESD diodes (diodevdd_2kv, diodevss_2kv): junction area in its unit, cj0 per unit, vj, m
+DIODE_VDD = {"area": 35.0, "cj0": 8.716e-16, "vj": 0.6621, "m": 0.3294}
+DIODE_VSS = {"area": 35.0, "cj0": 9.42e-16, "vj": 0.6684, "m": 0.3012}
+
+# kit rhigh: sheet, width loss and each end's resistance times width
+RHIGH_SHEET_OHM = 1360.0
+RHIGH_DW_UM = 0.04
+RHIGH_END_OHM_UM = 80.0
+
 
 class BudgetError(Exception):
     pass
@@ -81,17 +90,47 @@ def coil_values(l_henry, turns, width_um, space_um, f_hz, q_target):
     return {"l": l_henry, "rs": (low + high) / 2, "cs": cs, "cox": cox, "rsub": rsub, "d_out_um": d_out, "d_in_um": d_in}
 
 
-def le_target(match, lb_henry):
-    """Le from Re(Zin) = gm Le / C_be + w Le / Q + R(Lb) + rb + re = R_target at resonance.
+def le_target(match, lb_henry, r_core=None):
+    """Le from Re(Zin) = gm Le / C_be + w Le / Q + R(Lb) + rb + re = R_core at resonance.
 
     With Lb + Le resonating C_be alone, gm / C_be is the gm w^2 (Lb + Le) of the usual form.
     """
     w = 2 * math.pi * match["f0_ghz"] * 1e9
     q = match["q_coil"]
-    rest = match["r_target_ohm"] - w * lb_henry / q - match["rb_re_ohm"]
+    r_core = match["r_target_ohm"] if r_core is None else r_core
+    rest = r_core - w * lb_henry / q - match["rb_re_ohm"]
     if rest <= 0:
         raise BudgetError("the losses of Lb and Q1 alone exceed the input's target resistance")
     return rest / (match["gm_s"] / (match["cbe_pF"] * 1e-12) + w / q)
+
+
+def plate_capacitance(side_um, height_um, thickness_um):
+    """Square plate over the substrate: the parallel plate plus Sakurai's edge term on its perimeter."""
+    eps = EPS0 * EPS_OX
+    plate = eps * (side_um * 1e-6) ** 2 / (height_um * 1e-6)
+    edge_per_m = eps * 2.80 / 2 * (thickness_um / height_um) ** 0.222
+    return plate + edge_per_m * 4 * side_um * 1e-6
+
+
+def junction_capacitance(diode, reverse_v):
+    return diode["area"] * diode["cj0"] / (1 + reverse_v / diode["vj"]) ** diode["m"]
+
+
+def pad_values(pad, vdd):
+    """One RF pad at 0 V DC: the plate, diodevdd reverse biased by the supply, diodevss at zero."""
+    c_plate = plate_capacitance(pad["side_um"], T_OX_UM, pad["thickness_um"])
+    c_total = c_plate + junction_capacitance(DIODE_VDD, vdd) + junction_capacitance(DIODE_VSS, 0.0)
+    width = pad["rdc_width_um"]
+    squares = (pad["rdc_ohm"] - 2 * RHIGH_END_OHM_UM / width) / RHIGH_SHEET_OHM
+    if squares <= 0:
+        raise BudgetError(f"an rhigh {width} um wide cannot be as low as {pad['rdc_ohm']} ohm")
+    return {"c_plate": c_plate, "c": c_total, "r": pad["rdc_ohm"], "rdc_l_um": squares * (width - RHIGH_DW_UM),
+            "rdc_w_um": width}
+
+
+def core_impedance(r_target, f_hz, c_shunt):
+    """Z that the core must show so that it, beside the pad's capacitance, is r_target."""
+    return 1 / (1 / r_target - 1j * 2 * math.pi * f_hz * c_shunt)
 
 
 def coil_admittance(f_hz, l, rs, cs, cox, rsub):
@@ -131,8 +170,10 @@ def budget(design, strap_table=None):
     f_hz = match["f0_ghz"] * 1e9
     q = match["q_coil"]
     coils = design["coil"]
-    lb = coils["lb"]["l_nh"] * 1e-9
-    target = le_target(match, lb)
+    pad = pad_values(design["pad"], design["pad"]["vdd_v"])
+    z_core = core_impedance(match["r_target_ohm"], f_hz, pad["c"])
+    lb = coils["lb"]["l_nh"] * 1e-9 + z_core.imag / (2 * math.pi * f_hz)
+    target = le_target(match, lb, z_core.real)
 
     # perpendicular bars have no mutual partial inductance
     bars = strap_bars(strap_table) if strap_table is not None else [design["strap"]]
@@ -152,9 +193,10 @@ def budget(design, strap_table=None):
     if coil * 1e12 < SMALLEST_COIL_PH:
         raise BudgetError(f"L_coil {coil * 1e12:.1f} pH is below the smallest coil the lumped model covers ({SMALLEST_COIL_PH} pH)")
     values = {"le_target": target, "l_strap": strap, "l_return": ground, "l_wire": wire, "l_coil": coil,
-              "r_load": r_load, "r_lc": r_lc, "r_port": design["load"]["port_ohm"], "return_share": share, "strap_bars": bars}
+              "r_load": r_load, "r_lc": r_lc, "r_port": design["load"]["port_ohm"], "return_share": share, "strap_bars": bars,
+              "pad": pad, "z_core": z_core}
     for name, entry in coils.items():
-        l = coil if name == "le" else entry["l_nh"] * 1e-9
+        l = coil if name == "le" else lb if name == "lb" else entry["l_nh"] * 1e-9
         values[name] = coil_values(l, entry["turns"], entry["width_um"], entry["space_um"], f_hz, q)
     return values
 
@@ -165,7 +207,12 @@ def parameter_text(values, source, strap_source):
              f"* return share {values['return_share']:.4f}: R_L {values['r_load']:.2f} ohm beside Lc's "
              f"{values['r_lc']:.1f} ohm against the {values['r_port']:g} ohm port",
              f".param le_target={values['le_target']:.6e} l_strap={values['l_strap']:.6e} "
-             f"l_return={values['l_return']:.6e} l_wire={values['l_wire']:.6e} l_coil={values['l_coil']:.6e}"]
+             f"l_return={values['l_return']:.6e} l_wire={values['l_wire']:.6e} l_coil={values['l_coil']:.6e}",
+             f"* pad: plate {values['pad']['c_plate'] * 1e15:.1f} fF, with both diodes {values['pad']['c'] * 1e15:.1f} fF; "
+             f"the core matches to {values['z_core'].real:.2f} {values['z_core'].imag:+.2f}j ohm",
+             f".param pad_c={values['pad']['c_plate']:.6e} pad_c_total={values['pad']['c']:.6e} "
+             f"pad_r={values['pad']['r']:.6e} pad_rdc_w={values['pad']['rdc_w_um'] * 1e-6:.6e} "
+             f"pad_rdc_l={values['pad']['rdc_l_um'] * 1e-6:.6e}"]
     for name in ("lb", "lc", "le"):
         coil = values[name]
         lines.append(f"* {name}: square spiral {coil['d_out_um']:.1f} um outside, {coil['d_in_um']:.1f} um inside")
@@ -197,6 +244,8 @@ def main(argv=None):
     print(f"strap: {strap_source}", file=sys.stderr)
     for key in ("le_target", "l_strap", "l_return", "l_coil"):
         print(f"{key} = {values[key] * 1e12:.2f} pH", file=sys.stderr)
+    print(f"pad = {values['pad']['c'] * 1e15:.1f} fF, lb = {values['lb']['l'] * 1e9:.4f} nH, "
+          f"z_core = {values['z_core'].real:.2f} {values['z_core'].imag:+.2f}j ohm", file=sys.stderr)
     print(f"r_load = {values['r_load']:.2f} ohm, r_lc = {values['r_lc']:.1f} ohm, return_share = {values['return_share']:.4f}",
           file=sys.stderr)
     return 0

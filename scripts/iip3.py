@@ -20,7 +20,7 @@ from amrova.ngspice import run  # noqa: E402
 from amrova.raw import read_raw  # noqa: E402
 from amrova.spectrum import phasors  # noqa: E402
 
-KEYS = model.COILS + model.CHARACTERISED + ("g3",)
+KEYS = model.COILS + model.PADS + model.CHARACTERISED + ("g3",)
 OSDI = ROOT / "build/model/amrova_lna.osdi"
 FOLDER = ROOT / "build/iip3"
 

@@ -1,7 +1,8 @@
-* the IP: the core, its three coils and the emitter and ground wiring
+* the IP: the core, its three coils, the emitter and ground wiring, and the RF pads
 .include coil.sp
 .include amrova_params.sp
 .include lna_core.sp
+.include rf_pad.sp
 
 .subckt amrova rfin rfout vcc vss
 Xcore rfin lb1 b1 e1 c2 vl rfout vcc gl lna_core
@@ -15,4 +16,8 @@ Xle e1c gl gl coil l={le_l} rs={le_rs} cs={le_cs} cox={le_cox} rsub={le_rsub}
 * ground of core and coils and the vss pin, so it is not lumped into the emitter
 Lstrap e1 e1c {l_strap}
 Lreturn gl vss {l_return}
+
+* pads, outside the drawn core
+Xpad_in rfin vcc vss rf_pad
+Xpad_out rfout vcc vss rf_pad
 .ends amrova

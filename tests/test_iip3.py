@@ -13,7 +13,7 @@ ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 OSDI = ROOT / "build" / "model" / "amrova_lna.osdi"
 TYPICAL = CASES / "model_params_tt.toml"
-KEYS = model.COILS + model.CHARACTERISED + ("g3",)
+KEYS = model.COILS + model.PADS + model.CHARACTERISED + ("g3",)
 RS = 50.0
 
 
@@ -130,14 +130,19 @@ def test_worst_of_nothing_fails():
 
 def test_formula_of_the_typical_case():
     p = model.read_toml(TYPICAL, KEYS)
-    # by hand: sqrt(4/3 0.1223/0.75) = 0.46629 V at c_in, 0.95763 V of it per volt of EMF
+    # by hand: sqrt(4/3 0.1223/0.75) = 0.46629 V at c_in
     w = 2 * math.pi * 5.9e9
     l_in = p["lb_l"] + p["le_l"] + p["l_strap"] + p["l_return"]
-    z = RS + p["r_in"] + 1j * w * l_in + 1 / (1j * w * p["c_in"])
-    emf = math.sqrt(4 / 3 * 0.1223 / 0.75) * abs(z * 1j * w * p["c_in"])
+    z = p["r_in"] + 1j * w * l_in + 1 / (1j * w * p["c_in"])
+
+    # the source and the input pad as one Thevenin source
+    y_pad = p["g_pad"] + 1j * w * p["c_pad"]
+    z_source = RS / (1 + RS * y_pad)
+    emf = math.sqrt(4 / 3 * 0.1223 / 0.75) * abs((1 + RS * y_pad) * (z_source + z) * 1j * w * p["c_in"])
     assert iip3.formula_dbm(p) == pytest.approx(10 * math.log10(emf**2 / (8 * RS) / 1e-3), abs=1e-9)
-    assert iip3.formula_dbm(p) == pytest.approx(-2.27, abs=0.01)
-    assert iip3.formula_dbm(dict(p, g3=-1.5)) == pytest.approx(-2.27 - 3.01, abs=0.01)
+    assert iip3.formula_dbm(p) == pytest.approx(-2.22, abs=0.01)
+    assert iip3.formula_dbm(dict(p, g3=-1.5)) == pytest.approx(-2.22 - 3.01, abs=0.01)
+    assert iip3.formula_dbm(dict(p, c_pad=0.0, g_pad=0.0)) == pytest.approx(-2.27, abs=0.01)
 
 
 @pytest.mark.parametrize("miss", [0.6, -0.6])
@@ -171,7 +176,7 @@ def test_chain_on_the_compiled_model(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     result = tomllib.loads((tmp_path / "run" / "iip3.toml").read_text())
     assert result["failures"] == 0
-    assert result["formula_dbm"] == pytest.approx(-2.27, abs=0.01)
+    assert result["formula_dbm"] == pytest.approx(-2.22, abs=0.01)
     assert result["worst_iip3_dbm"] == pytest.approx(result["formula_dbm"], abs=0.5)
     assert result["worst_iip3_dbm"] == pytest.approx(-2.3, abs=0.1)
     for side in ("lower", "upper"):

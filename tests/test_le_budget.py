@@ -90,9 +90,9 @@ def test_measured_strap_replaces_the_planned_bar():
     planned = gen_params.budget(design())
     measured = gen_params.budget(design(), {"bar": [{"length_um": 25.0, "width_um": 10.0, "thickness_um": 3.0},
                                                     {"length_um": 40.0, "width_um": 10.0, "thickness_um": 3.0}]})
-    assert measured["l_strap"] == pytest.approx(28.93e-12, rel=2e-3)
+    assert measured["l_strap"] == pytest.approx(28.93e-12, rel=2e-3, abs=0)
     assert measured["l_return"] == planned["l_return"]
-    assert measured["l_coil"] == pytest.approx(planned["l_coil"] - (28.93e-12 - 26.85e-12), rel=2e-3)
+    assert measured["l_coil"] == pytest.approx(planned["l_coil"] - (28.93e-12 - 26.85e-12), rel=2e-3, abs=0)
 
 
 def test_long_measured_strap_fails():
@@ -133,3 +133,50 @@ def test_coil_values_hold_q(name):
     values = gen_params.budget(design())[name]
     quality = gen_params.coil_quality(5.9e9, values["l"], values["rs"], values["cs"], values["cox"], values["rsub"])
     assert quality == pytest.approx(10.0, rel=1e-4)
+
+
+def test_plate_of_known_capacitance():
+    # 100 um square, 10 um up in eps_r 4.1: 36.30 fF of plate, and Sakurai's edge term
+    # 1.40 (3/10)^0.222 eps on each of the 400 um of its edge, 15.56 fF
+    eps = 8.854e-12 * 4.1
+    assert gen_params.plate_capacitance(100, 10, 3) == pytest.approx(eps * 1e-8 / 1e-5 + eps * 1.40 * 0.3**0.222 * 4e-4, rel=1e-9, abs=0)
+    assert gen_params.plate_capacitance(100, 10, 3) == pytest.approx(51.86e-15, rel=1e-3, abs=0)
+
+
+def test_junction_capacitance_at_zero_and_reverse_bias():
+    diode = {"area": 10.0, "cj0": 1e-15, "vj": 0.5, "m": 0.5}
+    assert gen_params.junction_capacitance(diode, 0.0) == pytest.approx(10e-15, rel=1e-9, abs=0)
+    assert gen_params.junction_capacitance(diode, 1.5) == pytest.approx(5e-15, rel=1e-9, abs=0)
+
+
+def test_core_and_pad_make_the_target():
+    f = 5.9e9
+    z = gen_params.core_impedance(50.0, f, 88e-15)
+    assert 1 / (1 / z + 2j * math.pi * f * 88e-15) == pytest.approx(50.0, rel=1e-12)
+    assert z.real < 50 and z.imag > 0
+
+
+def test_budget_matches_with_the_pads():
+    values = gen_params.budget(design())
+    pad = values["pad"]
+    assert 60e-15 < pad["c"] < 120e-15
+    assert pad["c_plate"] < pad["c"]
+
+    # Lb grows by what turns the pad's capacitance into the core's series reactance
+    w = 2 * math.pi * 5.9e9
+    added = values["lb"]["l"] - design()["coil"]["lb"]["l_nh"] * 1e-9
+    assert w * added == pytest.approx(values["z_core"].imag, rel=1e-9, abs=0)
+
+    # the Le target solves the resonance equation for the core's real part
+    match = design()["match"]
+    real = (match["gm_s"] * values["le_target"] / (match["cbe_pF"] * 1e-12) + w * (values["lb"]["l"] + values["le_target"]) / match["q_coil"]
+            + match["rb_re_ohm"])
+    assert real == pytest.approx(values["z_core"].real, rel=1e-6)
+
+
+def test_pad_resistor_length():
+    # 10 kohm of rhigh 0.5 um wide: (10000 - 2 x 160) / 1360 squares of 0.46 um
+    pad = gen_params.pad_values({"side_um": 80, "thickness_um": 3, "rdc_ohm": 10000, "rdc_width_um": 0.5}, 2.5)
+    assert pad["rdc_l_um"] == pytest.approx((10000 - 320) / 1360 * 0.46, rel=1e-9, abs=0)
+    with pytest.raises(gen_params.BudgetError):
+        gen_params.pad_values({"side_um": 80, "thickness_um": 3, "rdc_ohm": 200, "rdc_width_um": 0.5}, 2.5)

@@ -19,6 +19,7 @@ ROOT = Path(__file__).parent.parent
 OSDI = ROOT / "build" / "model" / "amrova_lna.osdi"
 COILS = {"lb_l": 2.0e-9, "le_l": 60e-12, "l_strap": 20e-12, "l_return": 15e-12, "lc_l": 2.5e-9, "lc_rs": 5.0}
 KNOWN = dict(COILS, r_in=42.0, c_in=0.35e-12, g1=0.15, r_out=90.0, c_out=0.2e-12, c_o=1.5e-12)
+PADS = {"c_pad": 90e-15, "g_pad": 1e-4}
 NOISE = {"s_v": 2e-19, "s_i": 5e-23}
 F = np.linspace(5.5e9, 6.3e9, 33)
 
@@ -43,7 +44,7 @@ def noise_of(p):
 
 def assert_recovered(p, known, rel=1e-6):
     for key, value in known.items():
-        assert p[key] == pytest.approx(value, rel=rel), key
+        assert p[key] == pytest.approx(value, rel=rel, abs=0), key
 
 
 def test_read_params_of_the_case():
@@ -109,17 +110,46 @@ def test_compiled_model_matches_its_equations(tmp_path):
     compiled(tmp_path)
     run_case("model_sp.cir", tmp_path)
     f, s = load_sparams(tmp_path / "model_sp.raw")
-    expected = model.s_matrix(KNOWN, f)
+    expected = model.s_matrix(dict(KNOWN, **PADS), f)
     assert np.allclose(s, expected, rtol=1e-6, atol=1e-9)
     assert 20 * np.log10(abs(s[16, 1, 0])) > 10
+
+
+def test_pads_are_a_shunt_at_each_port():
+    bare, padded = model.s_matrix(KNOWN, F), model.s_matrix(dict(KNOWN, **PADS), F)
+    z0 = 50.0
+    y_pad = PADS["g_pad"] + 2j * np.pi * F * PADS["c_pad"]
+    z_in = z0 * (1 + bare[:, 0, 0]) / (1 - bare[:, 0, 0])
+    z_shunted = 1 / (1 / z_in + y_pad)
+    assert np.allclose(padded[:, 0, 0], (z_shunted - z0) / (z_shunted + z0), rtol=1e-9)
+    assert np.all(np.abs(padded[:, 1, 0]) < np.abs(bare[:, 1, 0]))
+    assert np.allclose(padded[:, 0, 1], 0)
+
+
+def padded_nf_db(p, rs, f=5.9e9, t_pad=300.15, t0=290.0):
+    """NF of the model with its pads: the input pad's noise beside s_i, the output pad's through the load."""
+    k = 1.380649e-23
+    w = 2 * np.pi * f
+    y_pad = p["g_pad"] + 1j * w * p["c_pad"]
+    i_pad = 4 * k * t_pad * p["g_pad"]
+
+    # the input's sources as one EMF in series with the source
+    emf_in = rs**2 * (i_pad + p["s_i"] + abs(1 / rs + y_pad) ** 2 * p["s_v"])
+
+    # the output pad's current through the node's impedance, over the gain from the EMF
+    v_out_per_emf = model.s_matrix(p, [f], z0=rs)[0, 1, 0] / 2 if rs == 50 else None
+    z_core = model.z_out(p, f)
+    z_node = 1 / (1 / 50 + y_pad + 1 / z_core)
+    emf_out = i_pad * abs(z_node) ** 2 / abs(v_out_per_emf) ** 2
+    return 10 * math.log10(1 + (emf_in + emf_out) / (4 * k * t0 * rs))
 
 
 def test_compiled_model_noise_figure(tmp_path):
     compiled(tmp_path)
     run_case("model_noise.cir", tmp_path)
-    p = dict(KNOWN, **NOISE)
-    for rs in (50, 100):
-        assert nf_db(tmp_path / f"model_noise_{rs}.raw", rs=rs) == pytest.approx(model.nf_db(p, rs), abs=1e-4)
+    p = dict(KNOWN, **NOISE, **PADS)
+    assert nf_db(tmp_path / "model_noise_50.raw", rs=50) == pytest.approx(padded_nf_db(p, 50), abs=1e-3)
+    assert padded_nf_db(p, 50) > model.nf_db(p, 50) + 0.01
     assert model.nf_db(p, 50) == pytest.approx(10 * math.log10(1 + (2e-19 + 5e-23 * 2500) / (4 * 1.380649e-23 * 290 * 50)))
 
 

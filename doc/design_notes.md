@@ -383,3 +383,13 @@ pin to it, directly or through the package they model. `tests/test_ground.py` fa
 schematic netlist or the extracted core names a node gnd or 0, and runs the deck above.
 With the real return in place, S12 at tt rose from -57.8 to -44.8 dB and S21 moved from
 16.67 to 16.80 dB (sp bench, extracted core, before the pads were added).
+
+## Tests of picohenry and femtofarad values compared nothing
+
+Cause: pytest.approx adds an absolute tolerance of 1e-12 to the relative one unless told
+otherwise. A check that a measured strap is 28.93 pH within 0.2 % passed for anything from
+27.9 to 29.9 pH, and the model's recovered c_in, c_out and c_o (fractions of a picofarad)
+were compared with a tolerance larger than themselves.
+
+Fix: every comparison of a value below about 1e-9 in its SI unit gives abs=0, so that only
+the stated relative tolerance applies.
