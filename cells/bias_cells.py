@@ -59,6 +59,8 @@ def bias_mirror():
         res("RLS", "rppd", "iref", "qc", "4u", "5.5u", "375 ohm level shift: Vce of Qref under 1.5 V"),
     ]
     devices += [npn(f"QR{i + 1}", "qc", "qb", "vss", "Qref, four instances, Q1 / 5" if i == 0 else "") for i in range(4)]
+    devices += [npn(f"QDUMMY{i + 1}", "vss", "vss", "vss", "end dummies of Qref's row, held off: every pin on vss" if i == 0 else "")
+                for i in range(2)]
     string = MIRROR_RATIO * CHOKE_UNITS
     for i in range(string):
         start = "he" if i == 0 else f"rb{i}"

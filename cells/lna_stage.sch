@@ -7,6 +7,7 @@ E {}
 T {ports} -440 -660 0 0 0.3 0.3 {}
 T {q1: four nx=5 in parallel, rb + re ~ 5 ohm at bias for noise, four draws for mismatch} -40 80 0 0 0.2 0.2 {}
 T {q2: cascode, two nx=5, about 3 mA each} -40 -130 0 0 0.2 0.2 {}
+T {q1 end dummies: nx=5 at each end of q1's row, held off with every pin on vss; no current, no bias change} -300 210 0 0 0.2 0.2 {}
 T {cin: 3.75 pF dc block, -7 ohm at 5.9 GHz} 560 60 0 0 0.2 0.2 {}
 T {cbe: 0.14 pF on c_pi, trades lb loss against gain} 560 90 0 0 0.2 0.2 {}
 T {cout: 2.4 pF dc block} 560 120 0 0 0.2 0.2 {}
@@ -61,6 +62,24 @@ C {lab_pin.sym} 470 -30 0 0 {name=l13 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 430 0 0 0 {name=l14 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 470 30 0 0 {name=l15 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 470 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} -150 0 0 0 {name=Qdummy1
+model=npn13G2
+spiceprefix=X
+Nx=5
+}
+C {lab_pin.sym} -130 -30 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -170 0 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -130 30 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -130 0 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} -150 150 0 0 {name=Qdummy2
+model=npn13G2
+spiceprefix=X
+Nx=5
+}
+C {lab_pin.sym} -130 120 0 0 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -170 150 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -130 180 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -130 150 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 -200 0 0 {name=Q2a
 model=npn13G2
 spiceprefix=X

@@ -2,6 +2,8 @@ import json
 import math
 import os
 import subprocess
+import sys
+import tomllib
 from collections import defaultdict
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -12,6 +14,9 @@ PORTS = "rfin lb1 b1 e1 c2 vl rfout vcc vss".split()
 # nets probed by benches
 PROBED = ["xstage/c1", "xbias/cb", "xbias/eb", "xmirror/qc", "xmirror/hc", "xmirror/he", "iref"]
 GRID = 0.005
+
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+from strap_paths import parallel, path_inductances
 
 # netlist
 
@@ -191,12 +196,12 @@ class Placed:
         return direction
 
 
-def pin_pad(drawing, placed, net, lx, ly, direction, width=STRAP):
+def pin_pad(drawing, placed, net, lx, ly, direction, width=STRAP, away=None):
     x, y = placed.at(lx, ly)
     height = PAD
     if net in WIDE:
         height = 0.9
-        y += (height - PAD) / 2 * (1 if placed.direction(direction) == "up" else -1)
+        y += (height - PAD) / 2 * (1 if placed.direction(away or direction) == "up" else -1)
     drawing.via("via1", x, y, PAD, height)
     placed.grow(x - PAD / 2, y - height / 2, x + PAD / 2, y + height / 2)
     placed.pads.append((net, [x - PAD / 2, y - height / 2, x + PAD / 2, y + height / 2]))
@@ -218,7 +223,8 @@ def draw_npn(drawing, placed, spec):
         xs_b = [0.0, pitch * (int(nx) - 1) / 2, pitch * (int(nx) - 1)]
         xs_e = [pitch * (k + 1) for k in range(0, int(nx) - 1, 2)]
     for lx in xs_c:
-        pin_pad(drawing, placed, c, lx, collector[1] + 0.05 + PAD / 2, "up")
+        # a tall pad grows off the device even where the wire leaves downwards
+        pin_pad(drawing, placed, c, lx, collector[1] + 0.05 + PAD / 2, spec.get("collector", "up"), away="up")
     for lx in xs_b:
         pin_pad(drawing, placed, b, lx, base[3] - 0.05 - PAD / 2, "down")
     if spec.get("emitter") == "e1":
@@ -321,16 +327,20 @@ DRAW = {"npn13G2": draw_npn, "sg13_hv_nmos": draw_mos, "sg13_hv_pmos": draw_mos,
 # placement table
 # rows from the bottom: device, gap before it (um), options
 
+# every terminal on vss, so the collector drops to the vss track under the row too
+DUMMY = {"emitter": "down", "collector": "down"}
+
 ROWS = [
     # one rhigh unit, under q1 and qref
     ("strings", [("chain:mirror/rb", 2.0, {}), ("chain:mirror/rk", 1.0, {}),
                  ("bias/re", 4.0, {}), ("bias/rc", 4.0, {}), ("mirror/rls", 4.0, {})]),
-    # q1 beside the e1 pin
-    ("rf", [("stage/q1a", 2.0, {"emitter": "e1"}), ("stage/q1b", 0.7, {"emitter": "e1"}),
-            ("stage/q1c", 0.7, {"emitter": "e1"}), ("stage/q1d", 0.7, {"emitter": "e1"}),
+    # q1 and qref between end dummies, not interleaved, so that the e1 taps stay symmetric
+    ("rf", [("stage/qdummy1", 2.0, DUMMY), ("stage/q1a", 0.7, {"emitter": "e1"}),
+            ("stage/q1b", 0.7, {"emitter": "e1"}), ("stage/q1c", 0.7, {"emitter": "e1"}),
+            ("stage/q1d", 0.7, {"emitter": "e1"}), ("stage/qdummy2", 0.7, DUMMY),
             ("stage/cbe", 2.0, {"tabs": {"top": "down", "bottom": "up"}, "dy": -4.75, "special": "cbe"}),
-            ("mirror/qr1", 2.0, {}), ("mirror/qr2", 0.7, {}), ("mirror/qr3", 0.7, {}),
-            ("mirror/qr4", 0.7, {}),
+            ("mirror/qdummy1", 2.0, DUMMY), ("mirror/qr1", 0.7, {}), ("mirror/qr2", 0.7, {}),
+            ("mirror/qr3", 0.7, {}), ("mirror/qr4", 0.7, {}), ("mirror/qdummy2", 0.7, DUMMY),
             ("tap:rf", 2.0, {"kind": "ptap", "w": 4.0, "side": "down", "dy": -2.0})]),
     # q2 over q1
     ("cascode", [("stage/q2a", 20.0, {"emitter": "down"}), ("stage/q2b", 0.7, {"emitter": "down"}),
@@ -630,7 +640,14 @@ def draw_tracks(drawing, plan):
 # e1, pins, labels
 
 
-def draw_e1(rows, drawing, chip_left):
+# fed from its centre: each pair of Q1's stacks shares a bar and a stub to the feed bar, which
+# carries the e1 pin at its middle. The pair bars and the feed bar run parallel and their coupling
+# favours the outer stacks; at 15 um between centre lines the four paths agree within 5 %.
+E1_WIDTH = 5.0
+E1_STUB = 15.0
+
+
+def draw_e1(rows, drawing):
     q1 = [p for _, row in rows for p in row if p.spec.get("emitter") == "e1"]
     cbe = [p for _, row in rows for p in row if p.spec.get("special") == "cbe"][0]
     stacks = []
@@ -646,9 +663,26 @@ def draw_e1(rows, drawing, chip_left):
         drawing.via("via5", xc, yc, inner - 0.2, 1.2)
         drawing.via("via6", xc, yc, x1 - x0, 2.0)
         stacks.append((x0, x1, yc))
+    if len(stacks) != 4:
+        raise SystemExit("the e1 feed is drawn for four Q1 stacks, not %d" % len(stacks))
     ey = stacks[0][2]
-    strap = (chip_left, ey - 2.5, max(s[1] for s in stacks) + 0.5, ey + 2.5)
-    drawing.box("metal7", *strap)
+    centres = [(x0 + x1) / 2 for x0, x1, _ in stacks]
+    middle = (centres[0] + centres[-1]) / 2
+    if abs(centres[1] + centres[2] - 2 * middle) > 0.01:
+        raise SystemExit("Q1's stacks are not symmetric about the e1 feed")
+
+    # pair bars, stubs, feed bar
+    half = E1_WIDTH / 2
+    top = ey + E1_STUB
+    forks = []
+    for first, second in ((stacks[0], stacks[1]), (stacks[2], stacks[3])):
+        drawing.box("metal7", first[0] - 0.5, ey - half, second[1] + 0.5, ey + half)
+        forks.append(snap(((first[0] + first[1]) / 2 + (second[0] + second[1]) / 2) / 2))
+    for fork in forks:
+        drawing.box("metal7", fork - half, ey, fork + half, top)
+    drawing.box("metal7", forks[0] - half, top - half, forks[1] + half, top + half)
+    drawing.labels.append(("e1", "metal7", (middle - 1.0, top - 1.0, middle + 1.0, top + 1.0), True))
+
     # cbe bottom plate
     plate = cbe.shapes["metal5"][0]
     px0, _ = cbe.at(plate[0], 0)
@@ -658,8 +692,14 @@ def draw_e1(rows, drawing, chip_left):
         drawing.box("metal5", near[1] - 1.0, ey - 0.6, px0 + 1.0, ey + 0.6)
     else:
         drawing.box("metal5", px1 - 1.0, ey - 0.6, near[0] + 1.0, ey + 0.6)
-    drawing.labels.append(("e1", "metal7", (chip_left, ey - 2.5, chip_left + 2.0, ey + 2.5), True))
-    return {"strap_um": strap, "stacks": stacks}
+
+    # centre lines from each stack to the pin
+    routes = []
+    for centre in centres:
+        fork = forks[0] if centre < middle else forks[1]
+        routes.append([(True, ey, centre, fork, E1_WIDTH), (False, fork, ey, top, E1_WIDTH),
+                       (True, top, fork, middle, E1_WIDTH)])
+    return {"names": [p.name for p in q1], "routes": routes}
 
 
 def pin_stack(drawing, net, x, y, pad):
@@ -818,7 +858,7 @@ def main():
     plan = route(rows, drawing)
     left = plan["left"] - 4.0
     chip = {"left": left, "bottom": -2.0, "right": plan["gutter_end"] + 4.0}
-    e1 = draw_e1(rows, drawing, left)
+    e1 = draw_e1(rows, drawing)
     draw_pins(drawing, plan, rows, chip)
     draw_tracks(drawing, plan)
     label_probed(drawing, plan)
@@ -829,10 +869,13 @@ def main():
         subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "lna_core.tcl"],
                        cwd=BUILD, check=True, stdout=log, stderr=subprocess.STDOUT,
                        env=dict(os.environ, PDK="ihp-sg13g2"))
-    x0, y0, x1, y1 = e1["strap_um"]
-    first = min(s[0] for s in e1["stacks"])
-    print("e1 strap on TopMetal2: %.2f um wide, %.2f um from the e1 pin to the last emitter stack "
-          "(%.2f um to the first)" % (y1 - y0, x1 - x0, first - x0))
+    thickness = tomllib.loads(open(os.path.join(ROOT, "design", "amrova.toml")).read())["strap"]["thickness_um"]
+    paths = path_inductances(e1["routes"], thickness)
+    for name, path in zip(e1["names"], paths):
+        print("e1 path to %s: %.2f um from the e1 pin to its stack, %.2f pH with all four stacks conducting" % (
+            name, path["length_um"], path["inductance"] * 1e12))
+    print("e1 strap on TopMetal2, %.2f um wide, fed from its centre: the four paths in parallel %.2f pH" % (
+        E1_WIDTH, parallel(paths) * 1e12))
     with_tie = lu_distance(rows)
     print("LU.b, bias NMOS group: farthest N+ point %.2f um from the nearest substrate tie" % with_tie)
     names = [p.name for _, row in rows for p in row]

@@ -165,6 +165,20 @@ def strap_bars(table):
     return bars
 
 
+def equal_paths(table, spread=0.10):
+    """The measured strap's paths from e1 to Q1's emitter stacks, largest against smallest, in length and inductance."""
+    paths = table.get("path")
+    if not paths:
+        raise BudgetError("the strap table holds no path from e1 to Q1's emitter stacks")
+    for key in ("length_um", "inductance_ph"):
+        values = [path.get(key) for path in paths]
+        if not all(isinstance(value, (int, float)) and value > 0 for value in values):
+            raise BudgetError(f"strap path without a positive {key}")
+        if max(values) > (1 + spread) * min(values):
+            raise BudgetError(f"the {len(values)} strap paths from e1 to Q1 differ by {(max(values) / min(values) - 1) * 100:.1f} % "
+                              f"in {key} ({min(values):g} to {max(values):g}), over {spread * 100:g} %")
+
+
 def budget(design, strap_table=None):
     match = design["match"]
     f_hz = match["f0_ghz"] * 1e9
@@ -177,6 +191,8 @@ def budget(design, strap_table=None):
 
     # perpendicular bars have no mutual partial inductance
     bars = strap_bars(strap_table) if strap_table is not None else [design["strap"]]
+    if strap_table is not None:
+        equal_paths(strap_table)
     strap = sum(bar_inductance(bar["length_um"], bar["width_um"], bar["thickness_um"]) for bar in bars)
     ground = bar_inductance(design["return"]["length_um"], design["return"]["width_um"], design["return"]["thickness_um"])
     wire = strap + ground

@@ -11,7 +11,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from gds_file import LayoutError, read_top
-from gen_params import bar_inductance
+from strap_paths import PathError, equivalent_length, parallel, path_inductances
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -125,45 +125,74 @@ def junction(first, second, first_along_x, second_along_x):
     return db.Point(vertical.center().x, horizontal.center().y)
 
 
-def bars(boxes, start, end, dbu):
-    """Straight bars along each rectangle's centre line between the points where the current enters and leaves."""
+def legs(boxes, start, end, dbu):
+    """Straight legs along each rectangle's centre line between the points where the current enters and leaves."""
     along = axes(boxes, start, end)
     points = [start] + [junction(boxes[index], boxes[index + 1], along[index], along[index + 1]) for index in range(len(boxes) - 1)] + [end]
-    segments = []
+    result = []
     for box, along_x, entry, leave in zip(boxes, along, points, points[1:]):
-        length = abs(leave.x - entry.x) if along_x else abs(leave.y - entry.y)
         width = box.height() if along_x else box.width()
-        if length == 0:
+        offset = box.center().y if along_x else box.center().x
+        first, last = (entry.x, leave.x) if along_x else (entry.y, leave.y)
+        if first == last:
             continue
-        if segments and segments[-1]["along_x"] == along_x:
-            if segments[-1]["width"] != width:
-                raise StrapError(f"collinear strap rectangles of unequal width ({segments[-1]['width'] * dbu} and "
+        if result and result[-1][0] == along_x:
+            if result[-1][4] != width:
+                raise StrapError(f"collinear strap rectangles of unequal width ({result[-1][4] * dbu} and "
                                  f"{width * dbu} um) are not reduced to one bar")
-            segments[-1]["length"] += length
+            result[-1][3] = last
         else:
-            segments.append({"along_x": along_x, "length": length, "width": width})
-    if not segments:
+            result.append([along_x, offset, first, last, width])
+    if not result:
         raise StrapError("the pin sits on the cuts' centre, so the strap has no length")
-    if len(segments) > 2:
-        # parallel segments of a longer path couple, and the sum of self terms would be wrong
-        raise StrapError(f"a strap path of {len(segments)} bars is not reduced; only straight and L-shaped straps are")
-    return [{"length_um": segment["length"] * dbu, "width_um": segment["width"] * dbu} for segment in segments]
+    return [(along_x, offset * dbu, first * dbu, last * dbu, width * dbu) for along_x, offset, first, last, width in result]
+
+
+def taps(cuts, dbu):
+    """One tap for each via array, at the centre of its cuts: cuts closer than 2 um are taken as one array."""
+    grown = db.Region(cuts).sized(round(1.0 / dbu))
+    grown.merge()
+    result = []
+    for island in grown.each():
+        inside = [cut for cut in cuts if island.inside(cut.center())]
+        centre = db.Point(round(sum(cut.center().x for cut in inside) / len(inside)),
+                          round(sum(cut.center().y for cut in inside) / len(inside)))
+        result.append((centre, len(inside)))
+    return sorted(result, key=lambda tap: (tap[0].x, tap[0].y))
 
 
 def measure(path, top_name, thickness_um, name="e1"):
     layout, top = read_top(path, top_name)
     boxes, pin, cuts = net_boxes(layout, top, name)
-    centre = db.Point(round(sum(cut.center().x for cut in cuts) / len(cuts)), round(sum(cut.center().y for cut in cuts) / len(cuts)))
-    result = bars(box_path(boxes, centre, pin), centre, pin, layout.dbu)
-    for bar in result:
-        bar["thickness_um"] = thickness_um
-        bar["inductance"] = bar_inductance(bar["length_um"], bar["width_um"], thickness_um)
-    return {"bars": result, "cuts": len(cuts), "inductance": sum(bar["inductance"] for bar in result)}
+    routes, paths = [], []
+    for centre, count in taps(cuts, layout.dbu):
+        route = legs(box_path(boxes, centre, pin), centre, pin, layout.dbu)
+        routes.append(route)
+        paths.append({"tap_um": (centre.x * layout.dbu, centre.y * layout.dbu), "cuts": count,
+                      "bars": [{"length_um": abs(leg[3] - leg[2]), "width_um": leg[4]} for leg in route]})
+    try:
+        for entry, result in zip(paths, path_inductances(routes, thickness_um)):
+            entry.update(result)
+        inductance = parallel(paths)
+        width = routes[0][-1][4]
+        bar = {"length_um": equivalent_length(inductance, width, thickness_um), "width_um": width,
+               "thickness_um": thickness_um, "inductance": inductance}
+    except PathError as error:
+        raise StrapError(str(error)) from error
+    return {"paths": paths, "bars": [bar], "cuts": len(cuts), "inductance": inductance}
 
 
 def strap_text(result, top_name):
-    lines = [f"# e1 strap of {top_name}, measured by scripts/strap_inductance.py; {result['cuts']} TopVia2 cuts",
+    lines = [f"# e1 strap of {top_name}, measured by scripts/strap_inductance.py; {result['cuts']} TopVia2 cuts "
+             f"in {len(result['paths'])} stacks",
+             "# a path's inductance is its tap's voltage over its own current while every tap carries an",
+             "# equal share; l_strap is the paths in parallel, the strap as Q1's one emitter node sees it.",
+             "# The generator sums the bars, so the table holds one bar of the feed's width with that",
+             "# partial inductance.",
              f"l_strap_ph = {result['inductance'] * 1e12:.4f}"]
+    for path in result["paths"]:
+        lines += ["", "[[path]]", f"tap_um = [{path['tap_um'][0]:.3f}, {path['tap_um'][1]:.3f}]",
+                  f"length_um = {path['length_um']:.3f}", f"inductance_ph = {path['inductance'] * 1e12:.4f}"]
     for bar in result["bars"]:
         lines += ["", "[[bar]]", f"length_um = {bar['length_um']:.3f}", f"width_um = {bar['width_um']:.3f}",
                   f"thickness_um = {bar['thickness_um']:.3f}", f"inductance_ph = {bar['inductance'] * 1e12:.4f}"]
@@ -187,9 +216,10 @@ def main(argv=None):
     except LayoutError as error:
         print(f"strap_inductance: {error}", file=sys.stderr)
         return 2
-    for number, bar in enumerate(result["bars"], 1):
-        print(f"bar {number}: length_um = {bar['length_um']:.3f} width_um = {bar['width_um']:.3f} "
-              f"thickness_um = {bar['thickness_um']:.3f} inductance_ph = {bar['inductance'] * 1e12:.3f}")
+    for path in result["paths"]:
+        x, y = path["tap_um"]
+        print(f"path from the stack at ({x:.2f}, {y:.2f}) um: length_um = {path['length_um']:.3f} "
+              f"inductance_ph = {path['inductance'] * 1e12:.3f}")
     print(f"l_strap_ph = {result['inductance'] * 1e12:.3f}")
     if args.output is not None:
         args.output.parent.mkdir(parents=True, exist_ok=True)

@@ -12,6 +12,10 @@ gen_params = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(gen_params)
 
 
+# four equal paths from e1 to Q1's stacks, as a measured strap table holds them
+PATHS = [{"length_um": 37.2, "inductance_ph": 21.9}] * 4
+
+
 def design():
     return tomllib.loads((ROOT / "design" / "amrova.toml").read_text())
 
@@ -89,7 +93,8 @@ def test_return_share_of_the_design():
 def test_measured_strap_replaces_the_planned_bar():
     planned = gen_params.budget(design())
     measured = gen_params.budget(design(), {"bar": [{"length_um": 25.0, "width_um": 10.0, "thickness_um": 3.0},
-                                                    {"length_um": 40.0, "width_um": 10.0, "thickness_um": 3.0}]})
+                                                    {"length_um": 40.0, "width_um": 10.0, "thickness_um": 3.0}],
+                                            "path": PATHS})
     assert measured["l_strap"] == pytest.approx(28.93e-12, rel=2e-3, abs=0)
     assert measured["l_return"] == planned["l_return"]
     assert measured["l_coil"] == pytest.approx(planned["l_coil"] - (28.93e-12 - 26.85e-12), rel=2e-3, abs=0)
@@ -97,7 +102,7 @@ def test_measured_strap_replaces_the_planned_bar():
 
 def test_long_measured_strap_fails():
     with pytest.raises(gen_params.BudgetError, match="exceeds half"):
-        gen_params.budget(design(), {"bar": [{"length_um": 150.0, "width_um": 20.0, "thickness_um": 3.0}]})
+        gen_params.budget(design(), {"bar": [{"length_um": 150.0, "width_um": 20.0, "thickness_um": 3.0}], "path": PATHS})
 
 
 @pytest.mark.parametrize("table", [{}, {"bar": []}, {"bar": [{"length_um": 60.0, "width_um": 20.0}]},
@@ -112,7 +117,8 @@ def test_header_names_the_strap_source(tmp_path):
     assert gen_params.main([str(ROOT / "design" / "amrova.toml"), str(output)]) == 0
     assert "* strap: the planned bar of" in output.read_text()
     table = tmp_path / "strap.toml"
-    table.write_text("[[bar]]\nlength_um = 60.0\nwidth_um = 20.0\nthickness_um = 3.0\n")
+    table.write_text("[[bar]]\nlength_um = 60.0\nwidth_um = 20.0\nthickness_um = 3.0\n"
+                     + "[[path]]\nlength_um = 37.2\ninductance_ph = 21.9\n" * 4)
     assert gen_params.main([str(ROOT / "design" / "amrova.toml"), str(output), "--strap", str(table)]) == 0
     assert "* strap: measured from the drawn core" in output.read_text()
     assert gen_params.main([str(ROOT / "design" / "amrova.toml"), str(output), "--strap", str(tmp_path / "absent.toml")]) == 1
