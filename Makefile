@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/cells/%.spice)
 PYTHON_BASE ?= python3.11
 
 .PHONY: all netlist params model setup sim check test clean kit-rules layout layout-png crossings cubic \
-	iip3 datasheet-runs plots extract
+	iip3 datasheet-runs plots extract ground-sweep
 
 all: netlist layout params model
 
@@ -139,3 +139,8 @@ datasheet-runs: setup all
 
 plots:
 	PYTHONPATH=. .venv/bin/python scripts/plots.py $(DATASHEET_RUNS) doc
+
+# the package benches from 0 to 500 pH of ground at the five corners, outside CI; the runs go
+# to build/ground_sweep and the record to doc/ground_inductance.md
+ground-sweep: setup all
+	OMP_NUM_THREADS=1 .venv/bin/python scripts/ground_sweep.py doc/ground_inductance.md

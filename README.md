@@ -161,6 +161,23 @@ on the schematic before the core was drawn and again on the extracted core (`mak
 crossings`, outside CI); `doc/crossings.md` has both tables, and the one case that needed a
 mend stays in CI as `signoff/crossings.toml`.
 
+The IP in its package has its own configuration, `signoff/package.toml`, which CI runs
+whole. Its two benches join vss to the bench ground through 100 pH and feed vcc through
+1 nH. The worst of the five corners on the extracted core, from `signoff run
+signoff/package.toml` at commit 5a1bb35:
+
+| Figure | Limit | Worst (corner) |
+|---|---|---|
+| S21 at 5.9 GHz | >= 12 dB | 13.64 dB (ss_hot) |
+| Noise figure at 5.9 GHz | <= 4 dB | 2.59 dB (ss_hot) |
+| Largest S11, 5.85 to 5.925 GHz | <= -8 dB | -12.57 dB (ff_cold) |
+| Smallest Rollett K, 0.1 to 20 GHz | > 1 | 1.855 (ss_cold) |
+| Largest \|Delta\|, 0.1 to 20 GHz | < 1 | 0.970 (ff_cold) |
+
+`make ground-sweep` (outside CI) runs both benches from 0 to 500 pH of ground at every
+corner and records the largest ground inductance that keeps every row in
+`doc/ground_inductance.md`.
+
 The IP's configuration plants two circuit faults. The start-up fault leaves the injector's
 drain open in the bias's device list, which reaches the schematic and, through the
 netlists, the drawn core, so LVS still matches; the startup row must then fail on the
@@ -185,6 +202,7 @@ make cubic      # the model's cubic term from the schematic's compression sweep 
 make iip3       # two tones on the behavioural model at tt, recorded in doc/iip3.md, outside CI
 make datasheet-runs  # the datasheet's sweeps on the extracted core, outside CI
 make plots      # the datasheet's plots from those runs
+make ground-sweep  # the package benches over 0 to 500 pH of ground, recorded in doc/ground_inductance.md, outside CI
 make check      # what CI runs: build, pytest, kit rules, then signoff run on every configuration
 ```
 
