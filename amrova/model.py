@@ -14,8 +14,9 @@ BOLTZMANN = 1.380649e-23
 
 # coil values that the model reads from the circuit's parameter file
 COILS = ("lb_l", "le_l", "l_strap", "l_return", "lc_l", "lc_rs")
-# each RF pad's shunt, from the same file: plate and diodes, and the DC-level resistor
-PADS = ("c_pad", "g_pad")
+# each RF pad's shunt, from the same file: the diodes' junctions, the DC-level resistor, and the
+# plate in series with the substrate under it
+PADS = ("c_pad", "g_pad", "c_plate", "r_sub")
 CHARACTERISED = ("r_in", "c_in", "g1", "r_out", "c_out", "c_o", "s_v", "s_i")
 
 # search range of the output coupling capacitance
@@ -66,12 +67,25 @@ def coils(params):
 
 def pads(params):
     """The model's pad values out of a parameter file's values."""
-    missing = [name for name in ("pad_c_total", "pad_r") if name not in params]
+    missing = [name for name in ("pad_cj", "pad_r", "pad_c", "pad_rsub") if name not in params]
     if missing:
         raise MeasureError(f"the parameter file has no {', '.join(missing)}")
-    if params["pad_c_total"] < 0 or params["pad_r"] <= 0:
-        raise MeasureError(f"pad values out of range: {params['pad_c_total']} F, {params['pad_r']} ohm")
-    return {"c_pad": params["pad_c_total"], "g_pad": 1 / params["pad_r"]}
+    if min(params["pad_cj"], params["pad_c"]) < 0 or params["pad_r"] <= 0 or params["pad_rsub"] <= 0:
+        raise MeasureError(f"pad values out of range: {params['pad_cj']} F, {params['pad_c']} F, "
+                           f"{params['pad_r']} ohm, {params['pad_rsub']} ohm")
+    return {"c_pad": params["pad_cj"], "g_pad": 1 / params["pad_r"], "c_plate": params["pad_c"],
+            "r_sub": params["pad_rsub"]}
+
+
+def pad_admittance(p, f):
+    """The pad's shunt to vss: g_pad + j w c_pad + j w c_plate / (1 + j w c_plate r_sub); zero where
+    p has no pad."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    y = p.get("g_pad", 0.0) + 1j * w * p.get("c_pad", 0.0)
+    c_plate = p.get("c_plate", 0.0)
+    if c_plate > 0:
+        y = y + 1j * w * c_plate / (1 + 1j * w * c_plate * p["r_sub"])
+    return y
 
 
 def l_emitter(p):
@@ -105,19 +119,18 @@ def z_out(p, f):
 def drive(p, f, z0=names.Z0_OHM):
     """v across c_in per volt of source EMF, through z0 and the input pad's shunt."""
     w = 2 * np.pi * np.asarray(f, dtype=float)
-    y_pad = p.get("g_pad", 0.0) + 1j * w * p.get("c_pad", 0.0)
+    y_pad = pad_admittance(p, f)
     z_source = z0 / (1 + z0 * y_pad)
     return 1 / ((1 + z0 * y_pad) * (z_source + z_in(p, f)) * 1j * w * p["c_in"])
 
 
 def bare(p):
-    return dict(p, c_pad=0.0, g_pad=0.0)
+    return dict(p, c_pad=0.0, g_pad=0.0, c_plate=0.0)
 
 
 def with_pads(s, p, f, z0=names.Z0_OHM):
-    """The S-matrix s with each port shunted by the pad's g_pad + j w c_pad (none where p has none)."""
-    w = 2 * np.pi * np.asarray(f, dtype=float)
-    y_pad = p.get("g_pad", 0.0) + 1j * w * p.get("c_pad", 0.0)
+    """The S-matrix s with each port shunted by the pad's admittance (none where p has none)."""
+    y_pad = pad_admittance(p, f)
     one = np.eye(2)
     y = np.linalg.solve(z0 * (one + s), one - s)
     y[:, 0, 0] += y_pad

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, without
 simulation (cases R1 to R14; G1 came from a later reading of the plan). A second round read
 the built first cut at every corner's operating point, with short runs, together with the
-plan for the layout and the model (cases B1 to B4, L1 to L3 and L5). The table keeps each
-fault that held, with the fix that the design carries and the test or run that covers it.
+plan for the layout and the model (cases B1 to B4, L1 to L3 and L5). A third round ran
+copies of the signed-off design on its extracted core, mostly at tt, and asked what a real
+die adds (cases P1 to P5). The table keeps each fault that held, with the fix that the
+design carries and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +29,7 @@ fault that held, with the fix that the design carries and the test or run that c
      - With the PTAT cell dead, Q1's base has no DC path and Q1 conducts by open-base
        avalanche at 2.5 to 2.75 V, so a start-up check passes with the bias dead.
      - serious
-     - A bleed resistor at the helper emitter holds Q1's base to gnd in every state. The
+     - A bleed resistor at the helper emitter holds Q1's base to vss in every state. The
        start-up floor is 2 mA.
      - rows startup and startup_mismatch; a recorded run with the start-up branch removed
        (design notes, section "Dead bias state left Vce1 above 1.6 V")
@@ -35,7 +37,7 @@ fault that held, with the fix that the design carries and the test or run that c
      - A bypass MIM on the helper emitter puts a pole near 48 MHz inside the helper loop,
        leaving under 15 deg of phase margin.
      - serious
-     - The choke is split, R1, C_F to gnd, R2 to b1, so C_F is outside the loop; the loop is
+     - The choke is split, R1, C_F to vss, R2 to b1, so C_F is outside the loop; the loop is
        compensated at the helper base.
      - row helper_loop_pm (every corner)
    * - R4
@@ -109,7 +111,7 @@ fault that held, with the fix that the design carries and the test or run that c
        the real Le is about 18 % below the simulated one.
      - serious
      - The return is its own inductance between the local ground of core and coils and
-       the gnd pin, and only the strap is in series with e1. The generator counts the return
+       the vss pin, and only the strap is in series with e1. The generator counts the return
        at its share of the emitter current when it sizes the coil.
      - row s11 (every corner); test of the generator's sum
    * - B1
@@ -127,7 +129,7 @@ fault that held, with the fix that the design carries and the test or run that c
      - At ff_hot the helper loop's return ratio was -2990 at 1 Hz, so the broken loop was
        unstable by itself, and the loop bench's 87.5 deg came from re-wrapping the phase.
      - serious
-     - A 20 kohm rhigh from iref to gnd outweighs Qref's negative electrothermal output
+     - A 20 kohm rhigh from iref to vss outweighs Qref's negative electrothermal output
        conductance, so the return ratio is positive at low frequency at every corner. The
        loop bench no longer wraps the phase, prints no margin for a negative return ratio
        and then fails unless a kick settles, and prints the settling time at every corner.
@@ -181,3 +183,59 @@ fault that held, with the fix that the design carries and the test or run that c
        coil's 76.8 pH, 25.3 pH off.
      - row model_s21 and fault le_coil_off (0.61 to 0.90 dB over the five corners against
        0.005 dB at most without it, extracted core)
+   * - P1
+     - ngspice takes a node named gnd as the global ground even where it is a subcircuit's
+       port, so the IP's, the core's and the coils' ground were all node 0. The core's
+       ground was ideal, the return inductor carried Le's current alone, and no bench could
+       place a package under the die. With 100 pH from the IP's ground to the board's, S21
+       fell to 13.65 dB at ss_hot and S11 rose to -12.6 dB at ff_cold; 300 pH took K to 0.77
+       at ff_cold.
+     - serious
+     - The IP's ground net is vss in every leaf, netlist, coil and layout label, and the
+       benches reach it through what they model between the IP and the board. The package
+       configuration joins vss to the bench ground through 100 pH and feeds vcc through
+       1 nH, and the datasheet gives the largest ground inductance that keeps every package
+       row at the worst corner.
+     - test that no IP netlist, schematic or extracted, names a node gnd or 0; rows
+       package_s21, package_nf, package_s11, package_rollett_k and package_delta (every
+       corner, extracted core); the ground-inductance sweep record
+   * - P2
+     - rfin and rfout had neither a pad nor ESD protection, and rfin had no DC path, so an
+       operating point of the IP alone was singular at rfin. Pad and diodes add about 0.1 pF
+       at each RF pin, which the match did not carry.
+     - serious
+     - Each RF pin carries an 80 um TopMetal2 pad, the kit's diodevdd_2kv and diodevss_2kv
+       and a 10 kohm rhigh to vss, outside the drawn core. The plate (37.0 fF) is not
+       shielded and reaches vss through the substrate under it (1563 ohm); the diodes add
+       51.2 fF at 2.5 V. A shielded plate, tied stiffly to vss, closed a loop with the
+       package's ground inductance that cut K below 1 (0.785 at tt with 100 pH). The
+       generator counts the pad's admittance when it closes the match and the Le budget,
+       and the model carries it as a shunt at each port. The supply clamp is the chip's.
+     - every row of the IP's configuration, re-run with the pads; tests of the pad estimate
+       and of the re-closed match in the generator's tests; model tests with the pads
+   * - P3
+     - The e1 strap was one 61.6 um bar that Q1's four instances tapped at about 6, 21, 36
+       and 50 um, while a single 33 um bar was simulated, so the four saw unequal
+       degeneration that no bench saw.
+     - minor
+     - The strap is fed from its centre. Each pair of Q1's stacks shares a bar and a stub to
+       a feed bar that carries the e1 pin at its middle, so every path is 37.2 um long; with
+       the mutual terms the four paths are 22.4, 21.4, 21.4 and 22.4 pH. The layout script
+       prints all four and the generator fails when they differ by more than 10 %.
+     - tests of the path inductances against Neumann's integral and of the 10 % rule (a
+       centre-fed and an end-fed strap); DRC and LVS of the core's configuration
+   * - P4
+     - The S21 peak near 4.2 GHz was read in the datasheet as a mistuning.
+     - minor
+     - No retune. Im(Zin) crosses zero just below the band, the input loop's Q is about 1
+       and the output is a high-pass, so S21 peaks below the band by design. The datasheet
+       gives the reason with its figures.
+     - the datasheet's plots section (run B)
+   * - P5
+     - Q1's and Qref's instances sat end to end without end dummies, so the outer instances
+       saw a different neighbourhood from the inner ones.
+     - minor
+     - An Nx=5 dummy at each end of Q1's row and an Nx=1 dummy at each end of Qref's, every
+       pin on vss. The instances are not interleaved, which keeps the e1 taps symmetric
+       about the feed.
+     - LVS of the core's configuration (the dummies are in the schematics)

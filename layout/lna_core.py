@@ -712,7 +712,7 @@ def draw_pins(drawing, plan, rows, chip):
     tracks, spans = plan["tracks"], plan["spans"]
     left, bottom, right = chip["left"], chip["bottom"], chip["right"]
     below = [name for name, _ in rows].index("rf")
-    # vss beside e1
+    # vss at the left edge, below q1
     plan["pin_tracks"] = {(below, "vss")}
     ty = tracks[(below, "vss")]
     spans[(below, "vss")][0] = min(spans[(below, "vss")][0], left + 1.0)

@@ -20,13 +20,16 @@
 //   Z_out = 1 / (j w c_o) + 1 / Y_c
 //
 // Pads, one at rfin and one at rfout, each a shunt to vss:
-//   Y_pad = g_pad + j w c_pad                    plate and ESD diodes, and the DC-level
+//   Y_pad = g_pad + j w c_pad                    ESD diodes' junctions, and the DC-level
 //                                                resistor with its thermal noise
+//         + j w c_plate / (1 + j w c_plate r_sub) the plate in series with the substrate
+//                                                under it, with that resistance's noise
 //
 // The coils (lb_l, le_l, l_strap, l_return, lc_l, lc_rs) come from the circuit's parameter
-// file, and so do the pads (c_pad, g_pad; zero, the bare core, unless given); r_in, c_in, g1, r_out, c_out, c_o, s_v and s_i are characterised from the core at each
+// file, and so do the pads (c_pad, g_pad, c_plate, r_sub; no pad, the bare core, unless given);
+// r_in, c_in, g1, r_out, c_out, c_o, s_v and s_i are characterised from the core at each
 // corner, and g3 from the schematic's compression sweep at typical. Only the resistors and
-// reactances named above are in the model: it has no noise but s_v, s_i and the pads' g_pad.
+// reactances named above are in the model: it has no noise but s_v, s_i and the pads' g_pad and r_sub.
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -34,7 +37,7 @@
 module amrova_lna(rfin, rfout, vss);
     inout rfin, rfout, vss;
     electrical rfin, rfout, vss;
-    electrical b, c;
+    electrical b, c, s_in, s_out;
 
     branch (rfin, b) input_loop;
     branch (b, vss) input_cap;
@@ -51,6 +54,8 @@ module amrova_lna(rfin, rfout, vss);
     parameter real lc_rs = 4.0 from [0:inf);
     parameter real c_pad = 0.0 from [0:inf);
     parameter real g_pad = 0.0 from [0:inf);
+    parameter real c_plate = 0.0 from [0:inf);
+    parameter real r_sub = 1e3 from (0:inf);
 
     // characterised at each corner
     parameter real r_in = 50.0 from (0:inf);
@@ -91,5 +96,11 @@ module amrova_lna(rfin, rfout, vss);
         I(rfin, vss) <+ white_noise(4 * `P_K * $temperature * g_pad, "input pad");
         I(rfout, vss) <+ g_pad * V(rfout, vss) + c_pad * ddt(V(rfout, vss));
         I(rfout, vss) <+ white_noise(4 * `P_K * $temperature * g_pad, "output pad");
+        I(rfin, s_in) <+ c_plate * ddt(V(rfin, s_in));
+        I(s_in, vss) <+ V(s_in, vss) / r_sub;
+        I(s_in, vss) <+ white_noise(4 * `P_K * $temperature / r_sub, "input pad substrate");
+        I(rfout, s_out) <+ c_plate * ddt(V(rfout, s_out));
+        I(s_out, vss) <+ V(s_out, vss) / r_sub;
+        I(s_out, vss) <+ white_noise(4 * `P_K * $temperature / r_sub, "output pad substrate");
     end
 endmodule

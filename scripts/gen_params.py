@@ -117,20 +117,30 @@ def junction_capacitance(diode, reverse_v):
 
 
 def pad_values(pad, vdd):
-    """One RF pad at 0 V DC: the plate, diodevdd reverse biased by the supply, diodevss at zero."""
+    """One RF pad at 0 V DC: the plate over the substrate's resistance to vss, diodevdd reverse
+    biased by the supply, diodevss at zero, and the DC-level resistor."""
     c_plate = plate_capacitance(pad["side_um"], T_OX_UM, pad["thickness_um"])
-    c_total = c_plate + junction_capacitance(DIODE_VDD, vdd) + junction_capacitance(DIODE_VSS, 0.0)
+    # the substrate under the plate, with the coils' sheet conductance; the pad is not shielded
+    r_sub = 1 / (G_SUB_S_PER_UM2 * pad["side_um"] ** 2)
+    c_junction = junction_capacitance(DIODE_VDD, vdd) + junction_capacitance(DIODE_VSS, 0.0)
     width = pad["rdc_width_um"]
     squares = (pad["rdc_ohm"] - 2 * RHIGH_END_OHM_UM / width) / RHIGH_SHEET_OHM
     if squares <= 0:
         raise BudgetError(f"an rhigh {width} um wide cannot be as low as {pad['rdc_ohm']} ohm")
-    return {"c_plate": c_plate, "c": c_total, "r": pad["rdc_ohm"], "rdc_l_um": squares * (width - RHIGH_DW_UM),
-            "rdc_w_um": width}
+    return {"c_plate": c_plate, "r_sub": r_sub, "c_junction": c_junction, "c": c_plate + c_junction,
+            "r": pad["rdc_ohm"], "rdc_l_um": squares * (width - RHIGH_DW_UM), "rdc_w_um": width}
 
 
-def core_impedance(r_target, f_hz, c_shunt):
-    """Z that the core must show so that it, beside the pad's capacitance, is r_target."""
-    return 1 / (1 / r_target - 1j * 2 * math.pi * f_hz * c_shunt)
+def pad_admittance(pad, f_hz):
+    """The pad's shunt to vss: the DC-level resistor, the diodes' junctions, and the plate in
+    series with the substrate."""
+    w = 2 * math.pi * f_hz
+    return 1 / pad["r"] + 1j * w * pad["c_junction"] + 1 / (pad["r_sub"] + 1 / (1j * w * pad["c_plate"]))
+
+
+def core_impedance(r_target, y_shunt):
+    """Z that the core must show so that it, beside the pad's shunt admittance, is r_target."""
+    return 1 / (1 / r_target - y_shunt)
 
 
 def coil_admittance(f_hz, l, rs, cs, cox, rsub):
@@ -185,7 +195,7 @@ def budget(design, strap_table=None):
     q = match["q_coil"]
     coils = design["coil"]
     pad = pad_values(design["pad"], design["pad"]["vdd_v"])
-    z_core = core_impedance(match["r_target_ohm"], f_hz, pad["c"])
+    z_core = core_impedance(match["r_target_ohm"], pad_admittance(pad, f_hz))
     lb = coils["lb"]["l_nh"] * 1e-9 + z_core.imag / (2 * math.pi * f_hz)
     target = le_target(match, lb, z_core.real)
 
@@ -224,9 +234,11 @@ def parameter_text(values, source, strap_source):
              f"{values['r_lc']:.1f} ohm against the {values['r_port']:g} ohm port",
              f".param le_target={values['le_target']:.6e} l_strap={values['l_strap']:.6e} "
              f"l_return={values['l_return']:.6e} l_wire={values['l_wire']:.6e} l_coil={values['l_coil']:.6e}",
-             f"* pad: plate {values['pad']['c_plate'] * 1e15:.1f} fF, with both diodes {values['pad']['c'] * 1e15:.1f} fF; "
-             f"the core matches to {values['z_core'].real:.2f} {values['z_core'].imag:+.2f}j ohm",
-             f".param pad_c={values['pad']['c_plate']:.6e} pad_c_total={values['pad']['c']:.6e} "
+             f"* pad: plate {values['pad']['c_plate'] * 1e15:.1f} fF over {values['pad']['r_sub']:.0f} ohm of substrate, "
+             f"diodes {values['pad']['c_junction'] * 1e15:.1f} fF; the core matches to "
+             f"{values['z_core'].real:.2f} {values['z_core'].imag:+.2f}j ohm",
+             f".param pad_c={values['pad']['c_plate']:.6e} pad_rsub={values['pad']['r_sub']:.6e} "
+             f"pad_cj={values['pad']['c_junction']:.6e} "
              f"pad_r={values['pad']['r']:.6e} pad_rdc_w={values['pad']['rdc_w_um'] * 1e-6:.6e} "
              f"pad_rdc_l={values['pad']['rdc_l_um'] * 1e-6:.6e}"]
     for name in ("lb", "lc", "le"):
@@ -252,7 +264,8 @@ def main(argv=None):
             except (OSError, tomllib.TOMLDecodeError) as error:
                 raise BudgetError(f"cannot read the measured strap: {error}") from error
             strap_source = f"measured from the drawn core, {args.strap.as_posix()}"
-        values = budget(tomllib.loads(args.design.read_text()), strap_table)
+        design = tomllib.loads(args.design.read_text())
+        values = budget(design, strap_table)
     except BudgetError as error:
         print(f"gen_params: {error}", file=sys.stderr)
         return 1
@@ -260,7 +273,8 @@ def main(argv=None):
     print(f"strap: {strap_source}", file=sys.stderr)
     for key in ("le_target", "l_strap", "l_return", "l_coil"):
         print(f"{key} = {values[key] * 1e12:.2f} pH", file=sys.stderr)
-    print(f"pad = {values['pad']['c'] * 1e15:.1f} fF, lb = {values['lb']['l'] * 1e9:.4f} nH, "
+    y_pad = pad_admittance(values["pad"], design["match"]["f0_ghz"] * 1e9)
+    print(f"pad at f0 = {1 / y_pad.real:.0f} ohm beside {y_pad.imag / (2 * math.pi * design['match']['f0_ghz'] * 1e9) * 1e15:.1f} fF, lb = {values['lb']['l'] * 1e9:.4f} nH, "
           f"z_core = {values['z_core'].real:.2f} {values['z_core'].imag:+.2f}j ohm", file=sys.stderr)
     print(f"r_load = {values['r_load']:.2f} ohm, r_lc = {values['r_lc']:.1f} ohm, return_share = {values['return_share']:.4f}",
           file=sys.stderr)

@@ -2,7 +2,11 @@
 * into is the chip's, not the IP's
 .subckt rf_pad pad vcc vss
 * 80 um TopMetal2 plate and its edges over the substrate (the kit's bondpad model is empty)
-Cpad pad vss {pad_c}
+Cpad pad sub {pad_c}
+* the substrate under the plate, with the coils' sheet conductance: the pad is not shielded,
+* since a ground shield would tie the plate stiffly to vss and, with the package's ground
+* inductance, close a loop through the input pad that drives K below 1
+Rsub sub vss {pad_rsub}
 
 * ESD
 Xup vcc pad vss diodevdd_2kv

@@ -136,13 +136,13 @@ def test_formula_of_the_typical_case():
     z = p["r_in"] + 1j * w * l_in + 1 / (1j * w * p["c_in"])
 
     # the source and the input pad as one Thevenin source
-    y_pad = p["g_pad"] + 1j * w * p["c_pad"]
+    y_pad = p["g_pad"] + 1j * w * p["c_pad"] + 1 / (p["r_sub"] + 1 / (1j * w * p["c_plate"]))
     z_source = RS / (1 + RS * y_pad)
     emf = math.sqrt(4 / 3 * 0.1223 / 0.75) * abs((1 + RS * y_pad) * (z_source + z) * 1j * w * p["c_in"])
     assert iip3.formula_dbm(p) == pytest.approx(10 * math.log10(emf**2 / (8 * RS) / 1e-3), abs=1e-9)
-    assert iip3.formula_dbm(p) == pytest.approx(-2.22, abs=0.01)
-    assert iip3.formula_dbm(dict(p, g3=-1.5)) == pytest.approx(-2.22 - 3.01, abs=0.01)
-    assert iip3.formula_dbm(dict(p, c_pad=0.0, g_pad=0.0)) == pytest.approx(-2.27, abs=0.01)
+    assert iip3.formula_dbm(p) == pytest.approx(-2.13, abs=0.01)
+    assert iip3.formula_dbm(dict(p, g3=-1.5)) == pytest.approx(-2.13 - 3.01, abs=0.01)
+    assert iip3.formula_dbm(dict(p, c_pad=0.0, g_pad=0.0, c_plate=0.0)) == pytest.approx(-2.27, abs=0.01)
 
 
 @pytest.mark.parametrize("miss", [0.6, -0.6])
@@ -176,9 +176,9 @@ def test_chain_on_the_compiled_model(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     result = tomllib.loads((tmp_path / "run" / "iip3.toml").read_text())
     assert result["failures"] == 0
-    assert result["formula_dbm"] == pytest.approx(-2.22, abs=0.01)
+    assert result["formula_dbm"] == pytest.approx(-2.13, abs=0.01)
     assert result["worst_iip3_dbm"] == pytest.approx(result["formula_dbm"], abs=0.5)
-    assert result["worst_iip3_dbm"] == pytest.approx(-2.3, abs=0.1)
+    assert result["worst_iip3_dbm"] == pytest.approx(-2.17, abs=0.1)
     for side in ("lower", "upper"):
         assert result[f"{side}_im3_slope"] == pytest.approx(3.0, abs=0.01)
         assert result[f"{side}_fundamental_slope"] == pytest.approx(1.0, abs=0.01)

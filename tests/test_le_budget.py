@@ -157,8 +157,9 @@ def test_junction_capacitance_at_zero_and_reverse_bias():
 
 def test_core_and_pad_make_the_target():
     f = 5.9e9
-    z = gen_params.core_impedance(50.0, f, 88e-15)
-    assert 1 / (1 / z + 2j * math.pi * f * 88e-15) == pytest.approx(50.0, rel=1e-12)
+    y = 2e-4 + 2j * math.pi * f * 88e-15
+    z = gen_params.core_impedance(50.0, y)
+    assert 1 / (1 / z + y) == pytest.approx(50.0, rel=1e-12)
     assert z.real < 50 and z.imag > 0
 
 
@@ -184,5 +185,20 @@ def test_pad_resistor_length():
     # 10 kohm of rhigh 0.5 um wide: (10000 - 2 x 160) / 1360 squares of 0.46 um
     pad = gen_params.pad_values({"side_um": 80, "thickness_um": 3, "rdc_ohm": 10000, "rdc_width_um": 0.5}, 2.5)
     assert pad["rdc_l_um"] == pytest.approx((10000 - 320) / 1360 * 0.46, rel=1e-9, abs=0)
+    # the substrate under the 80 um plate at 1e-7 S/um^2: 1 / (1e-7 x 6400)
+    assert pad["r_sub"] == pytest.approx(1562.5, rel=1e-9, abs=0)
+    assert pad["c"] == pytest.approx(pad["c_plate"] + pad["c_junction"], rel=1e-12)
+
+
+def test_pad_admittance_is_the_plate_in_series_with_the_substrate():
+    pad = {"r": 1e4, "c_junction": 50e-15, "c_plate": 40e-15, "r_sub": 1500.0}
+    f = 5.9e9
+    w = 2 * math.pi * f
+    y = gen_params.pad_admittance(pad, f)
+    # at 5.9 GHz the plate's 674 ohm against 1500 ohm: most of its susceptance is lost to conductance
+    z_plate = 1500.0 - 1j / (w * 40e-15)
+    assert y == pytest.approx(1e-4 + 1j * w * 50e-15 + 1 / z_plate, rel=1e-12)
+    assert y.real > 1e-4 + 1e-4
+    assert y.imag < w * 90e-15
     with pytest.raises(gen_params.BudgetError):
         gen_params.pad_values({"side_um": 80, "thickness_um": 3, "rdc_ohm": 200, "rdc_width_um": 0.5}, 2.5)

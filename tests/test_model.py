@@ -19,7 +19,7 @@ ROOT = Path(__file__).parent.parent
 OSDI = ROOT / "build" / "model" / "amrova_lna.osdi"
 COILS = {"lb_l": 2.0e-9, "le_l": 60e-12, "l_strap": 20e-12, "l_return": 15e-12, "lc_l": 2.5e-9, "lc_rs": 5.0}
 KNOWN = dict(COILS, r_in=42.0, c_in=0.35e-12, g1=0.15, r_out=90.0, c_out=0.2e-12, c_o=1.5e-12)
-PADS = {"c_pad": 90e-15, "g_pad": 1e-4}
+PADS = {"c_pad": 50e-15, "g_pad": 1e-4, "c_plate": 37e-15, "r_sub": 1562.5}
 NOISE = {"s_v": 2e-19, "s_i": 5e-23}
 F = np.linspace(5.5e9, 6.3e9, 33)
 
@@ -118,7 +118,10 @@ def test_compiled_model_matches_its_equations(tmp_path):
 def test_pads_are_a_shunt_at_each_port():
     bare, padded = model.s_matrix(KNOWN, F), model.s_matrix(dict(KNOWN, **PADS), F)
     z0 = 50.0
-    y_pad = PADS["g_pad"] + 2j * np.pi * F * PADS["c_pad"]
+    w = 2 * np.pi * F
+    # the junctions and the resistor, beside the plate in series with the substrate
+    y_pad = PADS["g_pad"] + 1j * w * PADS["c_pad"] + 1 / (PADS["r_sub"] + 1 / (1j * w * PADS["c_plate"]))
+    assert np.allclose(model.pad_admittance(PADS, F), y_pad, rtol=1e-12)
     z_in = z0 * (1 + bare[:, 0, 0]) / (1 - bare[:, 0, 0])
     z_shunted = 1 / (1 / z_in + y_pad)
     assert np.allclose(padded[:, 0, 0], (z_shunted - z0) / (z_shunted + z0), rtol=1e-9)
@@ -130,8 +133,9 @@ def padded_nf_db(p, rs, f=5.9e9, t_pad=300.15, t0=290.0):
     """NF of the model with its pads: the input pad's noise beside s_i, the output pad's through the load."""
     k = 1.380649e-23
     w = 2 * np.pi * f
-    y_pad = p["g_pad"] + 1j * w * p["c_pad"]
-    i_pad = 4 * k * t_pad * p["g_pad"]
+    y_pad = p["g_pad"] + 1j * w * p["c_pad"] + 1 / (p["r_sub"] + 1 / (1j * w * p["c_plate"]))
+    # a passive shunt at one temperature: its noise current is 4 k T Re(Y)
+    i_pad = 4 * k * t_pad * y_pad.real
 
     # the input's sources as one EMF in series with the source
     emf_in = rs**2 * (i_pad + p["s_i"] + abs(1 / rs + y_pad) ** 2 * p["s_v"])

@@ -12,42 +12,57 @@ The emitter inductance is a budget rather than a coil. At 6 mA the input needs a
 100 pH, so the emitter strap and the ground return are a large share of it.
 `scripts/gen_params.py` turns the design inputs in `design/amrova.toml` into one parameter
 file, `spice/amrova_params.sp`, holding Le_target from the resonance equation, L_wire and
-the coil that makes up the rest. The strap's partial inductance is measured from the drawn
-core's TopMetal2 shapes by `scripts/strap_inductance.py` (17.8 pH for a 5 um bar of
-33.3 um from the centre of Q1's emitter vias to the e1 pin). The return from the local
-ground of core and coils to the gnd pin, and the coils' wiring to their pins, lie outside
-the core and stay planned TopMetal2 bars. The generator counts the return at the share of
-the emitter current that flows in it (0.60, from R_L and the Lc coil against the 50 ohm
-port). It fails when L_wire exceeds half of Le_target or the coil falls below the smallest
-one the lumped model covers. With the drawn strap, Le_target is 102.1 pH and the coil
-76.8 pH.
+the coil that makes up the rest. The strap is fed from its centre, and
+`scripts/strap_inductance.py` measures each of its four paths from the e1 pin to Q1's
+emitter stacks on the drawn core's TopMetal2 shapes, mutual terms included. The four are
+37.2 um long and 22.4, 21.4, 21.4 and 22.4 pH, 5.5 pH in parallel, and the generator fails
+when they differ by more than 10 %. The return from the local ground of core and coils to
+the vss pin, and the coils' wiring to their pins, lie outside the core and stay planned
+TopMetal2 bars. The generator counts the return at the share of the emitter current that
+flows in it (0.60, from R_L and the Lc coil against the 50 ohm port). It fails when L_wire
+exceeds half of Le_target or the coil falls below the smallest one the lumped model
+covers. With the drawn strap and the pads, Le_target is 96.2 pH and the coil 83.2 pH.
+
+Each RF pin has a pad outside the drawn core, as the chip's pad ring would have it: an
+80 um TopMetal2 plate, the kit's diodevdd_2kv and diodevss_2kv, and a 10 kohm rhigh that
+holds the pin at vss for DC. The plate is 37.0 fF by its area over the substrate and, with
+its edges and the two diodes at 2.5 V, 88.2 fF in all. The generator closes the match with
+the pad in place (Lb 2.551 nH in place of the 2.336 nH that a bare rfin needs), and the
+model carries each pad as a shunt at its port. The diodes discharge into vcc and vss, so
+the chip must provide the supply clamp between them.
 
 ## Block diagram
 
 ```
- vcc ──┬──────────────────────┬──────────── R_D ── vl ──┬── C_D ── local gnd
+ vcc ──┬──────────────────────┬──────────── R_D ── vl ──┬── C_D ── local ground
        │                      │                         ├── Lc ‖ R_L ──┐
-  ptat_bias ── iref ──> bias_mirror                     │              c2 ── Cout ── rfout
-  (delta-Vbe, start-up,  (Qref = Q1/5, helper,          │              │
+  ptat_bias ── iref ──> bias_mirror                     │              c2 ── Cout ──┬── rfout
+  (delta-Vbe, start-up,  (Qref = Q1/5, helper,          │              │            pad
    vcas below vl) ──vcas─┐ bleed, R1 ─ C_F ─ R2) ──┐    │             Q2 ── vcas (C_cas)
                          │                         │    │              │
- rfin ── Cin ── lb1 ── Lb ── b1 ───────────────────┴───────────────── Q1
-                                                                       e1 ── strap ── Le ── local gnd
-                                                   local gnd ── return ── gnd pin
+ rfin ──┬── Cin ── lb1 ── Lb ── b1 ────────────────┴───────────────── Q1
+       pad                                                             e1 ── strap ── Le ── local ground
+                                                   local ground ── return ── vss pin
 ```
 
 | Cell | Kind | Ports |
 |---|---|---|
-| `lna_stage` | xschem leaf, `cells/lna_stage.sch` | rfin lb1 b1 e1 c2 vl rfout vcas vcc gnd |
-| `ptat_bias` | xschem leaf, `cells/ptat_bias.sch` | iref vcas vl vcc gnd |
-| `bias_mirror` | xschem leaf, `cells/bias_mirror.sch` | iref b1 vcc gnd |
-| `lna_core` | SPICE `spice/lna_core.sp`, drawn by `layout/lna_core.py` | rfin lb1 b1 e1 c2 vl rfout vcc gnd |
-| `coil` | SPICE, `spice/coil.sp` | a b gnd |
-| `amrova` | SPICE, `spice/amrova.sp` | rfin rfout vcc gnd |
+| `lna_stage` | xschem leaf, `cells/lna_stage.sch` | rfin lb1 b1 e1 c2 vl rfout vcas vcc vss |
+| `ptat_bias` | xschem leaf, `cells/ptat_bias.sch` | iref vcas vl vcc vss |
+| `bias_mirror` | xschem leaf, `cells/bias_mirror.sch` | iref b1 vcc vss |
+| `lna_core` | SPICE `spice/lna_core.sp`, drawn by `layout/lna_core.py` | rfin lb1 b1 e1 c2 vl rfout vcc vss |
+| `coil` | SPICE, `spice/coil.sp` | a b vss |
+| `rf_pad` | SPICE, `spice/rf_pad.sp` | pad vcc vss |
+| `amrova` | SPICE, `spice/amrova.sp` | rfin rfout vcc vss |
+
+The IP's ground net is vss in every cell. ngspice takes a node named gnd as its global
+ground even where it is a subcircuit's port, so no node inside the IP carries that name or
+0, and `tests/test_ground.py` fails if a schematic or extracted netlist does. The benches
+keep node 0 and reach vss through what they model between the IP and the board.
 
 The two bias schematics are typed out by `cells/bias_cells.py` from its device lists; the
 stage schematic is hand-written. The beta helper's collector is fed from vcc through a
-17 kohm rppd with a diode across it, and a 20 kohm rhigh from iref to gnd keeps the helper
+17 kohm rppd with a diode across it, and a 20 kohm rhigh from iref to vss keeps the helper
 loop's return ratio positive when hot. The core's schematic netlist,
 `build/cells/lna_core.spice`, is the three leaves flattened under `lna_core` with the
 extraction's net names (x1/n becomes x1_n), without the leaves' estimated wire loads, so
@@ -65,20 +80,22 @@ The RF nets (rfin, lb1, b1, the e1 strap, rfout) are drawn apart on TopMetal1 an
 
 ![lna_core, drawn](doc/lna_core_layout.png)
 
-The picture is made from the GDS by `make layout-png` (`layout/render.py`).
+The picture is made from the GDS by `make layout-png` (`layout/render.py`). `make layout`
+prints each of the four e1 paths, with its length and its partial inductance while all four
+stacks conduct, and the strap as Q1's one emitter node sees it.
 
 | Item | As drawn |
 |---|---|
 | Area | 99,273 um2 (the analog check's figure; the coils outside it are not counted) |
 | DRC (kit deck) and LVS | no error; match |
-| Q1 and Qref | Q1's four Nx=5 instances in one row, Qref's four Nx=1 instances beside them |
+| Q1 and Qref | Q1's four Nx=5 instances in one row and Qref's four Nx=1 instances beside them, each group between two end dummies of its own size with every pin on vss; not interleaved, so that the e1 taps stay symmetric |
 | Delta-Vbe pair | the two x1 instances at the centres of two rows of eight xN instances |
 | Choke and Qref's base string | one rhigh unit, in one row side by side under Q1 |
 | PTAT rppd pair | two units each, interleaved |
-| e1 strap | TopMetal2, 5 um wide; e1 and gnd pins side by side on the left edge |
+| e1 strap | TopMetal2, 5 um wide, fed from its centre: each pair of Q1's stacks shares a bar and a 15 um stub to a feed bar that carries the e1 pin at its middle; the vss pin on the left edge below Q1's row |
 | Substrate ties | the npn13G2 cells' own rings, a tie at the end of the Q1 and Qref row, one under the bias NMOS |
 
-Pins (rfin lb1 b1 e1 c2 vl rfout vcc gnd) and every inner net that a bench probes are
+Pins (rfin lb1 b1 e1 c2 vl rfout vcc vss) and every inner net that a bench probes are
 labelled on metal in the top cell. The configuration `signoff/lna_core.toml` (kind analog,
 corners tt, ss_hot and ff_cold) holds the drawn core to DRC, LVS and its extraction
 (capacitance only), and one row, the whole circuit's transient gain with the extracted
@@ -96,12 +113,15 @@ and c_in, whose inductance is the Lb and Le coils with the strap and the return 
 `spice/amrova_params.sp`; a transconductance i = g1 v + g3 v^3 on the voltage across c_in
 drives the collector tank, r_out and c_out beside the Lc coil from the same file, which
 couples to rfout through c_o; a series noise voltage and a shunt noise current stand for
-the input-referred noise. The `model` bench (`benches/model.py`) characterises the drawn
-core in the coils of the parameter file at each corner (S-parameters from 5.5 to 6.3 GHz,
+the input-referred noise. Each RF port carries its pad as a shunt to vss: the diodes'
+junctions c_pad, the DC-level resistor's conductance g_pad, and the plate c_plate in series
+with the substrate under it, r_sub, with both resistances' thermal noise. The `model` bench (`benches/model.py`) characterises the drawn
+core, without its pads, in the coils of the parameter file at each corner (S-parameters from 5.5 to 6.3 GHz,
 least squares, and NF at 50 and 100 ohm), writes the model's parameters in its run folder,
 runs the model and the IP's own top level, and prints s21_err_db, the difference of their
 S21 at 5.9 GHz, with both noise figures beside it. A coil instance typed off the parameter
-file therefore shows up in that row, which is what the planted fault `le_coil_off` checks.
+file therefore shows up in that row, which is what the planted fault `le_coil_off` tries;
+that fault is not caught at present (below).
 The cubic term is the schematic's, from its compression sweep at tt (`make cubic` writes
 `model/amrova_lna_cubic.toml`), held as a share of g1. `make iip3` runs two tones on the
 model at tt and records the result in `doc/iip3.md`.

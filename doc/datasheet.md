@@ -16,27 +16,36 @@ end.
 
 | Pin | Direction | Function |
 |---|---|---|
-| rfin | input | RF input, 50 ohm, DC blocked inside the core |
-| rfout | output | RF output, 50 ohm, DC blocked inside the core |
+| rfin | input | RF input, 50 ohm, DC blocked inside the core, held at vss for DC by 10 kohm |
+| rfout | output | RF output, 50 ohm, DC blocked inside the core, held at vss for DC by 10 kohm |
 | vcc | supply | 2.25 to 2.75 V |
-| gnd | ground | ground and substrate; the input's ground return |
+| vss | ground | ground and substrate; the input's ground return |
 
-The drawn core `lna_core` has the pins rfin, lb1, b1, e1, c2, vl, rfout, vcc and gnd. The
-coils meet it at lb1 and b1 (Lb), e1 and gnd (Le, through the emitter strap) and vl and c2
+rfin and rfout each carry an RF pad outside the drawn core: an 80 um TopMetal2 plate, the
+kit's diodevdd_2kv (pin to vcc) and diodevss_2kv (vss to pin) and the 10 kohm rhigh to vss.
+The diodes discharge into the supply rails, so the chip must provide the clamp between vcc
+and vss. The plate (37.0 fF) is not shielded and reaches vss through the substrate under
+it (about 1.56 kohm); the diodes add 51.2 fF at 2.5 V. At 5.9 GHz each pad is 1.6 kohm
+beside 57.8 fF, which the match includes (design values of `scripts/gen_params.py`). A
+ground shield under the plate would tie it stiffly to vss, and with the package's ground
+inductance that loop cut K below 1 (design notes).
+
+The drawn core `lna_core` has the pins rfin, lb1, b1, e1, c2, vl, rfout, vcc and vss. The
+coils meet it at lb1 and b1 (Lb), e1 and vss (Le, through the emitter strap) and vl and c2
 (Lc).
 
 ## Block diagram
 
 ```
- vcc ──┬──────────────────────┬──────────── R_D ── vl ──┬── C_D ── local gnd
+ vcc ──┬──────────────────────┬──────────── R_D ── vl ──┬── C_D ── local ground
        │                      │                         ├── Lc ‖ R_L ──┐
-  ptat_bias ── iref ──> bias_mirror                     │              c2 ── Cout ── rfout
-  (delta-Vbe, start-up,  (Qref = Q1/5, helper,          │              │
+  ptat_bias ── iref ──> bias_mirror                     │              c2 ── Cout ──┬── rfout
+  (delta-Vbe, start-up,  (Qref = Q1/5, helper,          │              │            pad
    vcas below vl) ──vcas─┐ bleed, R1 ─ C_F ─ R2) ──┐    │             Q2 ── vcas (C_cas)
                          │                         │    │              │
- rfin ── Cin ── lb1 ── Lb ── b1 ───────────────────┴───────────────── Q1
-                                                                       e1 ── strap ── Le ── local gnd
-                                                   local gnd ── return ── gnd pin
+ rfin ──┬── Cin ── lb1 ── Lb ── b1 ────────────────┴───────────────── Q1
+       pad                                                             e1 ── strap ── Le ── local ground
+                                                   local ground ── return ── vss pin
 ```
 
 ## Operating range

@@ -393,3 +393,43 @@ were compared with a tolerance larger than themselves.
 
 Fix: every comparison of a value below about 1e-9 in its SI unit gives abs=0, so that only
 the stated relative tolerance applies.
+
+## The input pad's plate and the package's ground closed a loop that cut K below 1
+
+Cause: the first pads modelled each plate as a lossless 37 fF to vss, as a ground shield
+under the pad would make it. In the package benches the input pad's capacitance to vss and
+the ground inductance that Q1's emitter and vss share closed a loop through the IP's ground:
+K at tt was 0.785 with 100 pH, and at ff_cold every package row held only up to 64 pH of
+ground (package_sp, extracted core, five corners; ground-inductance sweep).
+
+Fix: the pad is not shielded. Its plate now couples to vss through the substrate under it,
+1563 ohm for the 80 um plate at the coils' sheet conductance (1e-7 S/um2), so the plate's
+reactance (728 ohm at 5.9 GHz) sees a loss larger than itself and the loop is damped. The
+generator closes the match and the Le budget on the pad's admittance at f0 (1598 ohm beside
+57.8 fF), and the model carries the plate and its substrate resistance with that
+resistance's noise. With 100 pH of ground, K at tt is now 1.96 and S21 14.53 dB, and at
+ff_cold K is 1.59; the worst corner now holds every package row up to 156 pH (package_sp
+at tt and ff_cold, and the ground-inductance sweep, extracted core). The cost is NF: 1.71
+against 1.60 dB at tt with an ideal ground (noise bench, extracted core).
+
+## The start-up bench cost two CPU-hours
+
+Cause: the startup deck capped its step at tramp/400 and at most 20 ns over the whole run,
+with a read 1 us or tramp/10 after the ramp, and saved every node: 25 ps over 1 us after the
+10 ns ramp (74 s a run) and 20 ns over 1.1 ms after the 1 ms ramp (153 s a run), 70 runs
+and about 121 CPU-minutes in all. The 20 ns cap was there for the slow ramp, where the
+PTAT cell passes through a partly-on state that turns unstable near 2.05 V (tt) and grows
+out of it with a time constant of about 30 ns. Gear's formula damps a growing mode once the
+step is long against it, so with longer steps the cell stayed on the unstable branch (to
+2.075 V at 50 ns, 2.108 V at 100 ns, 2.174 V at 200 ns, 2.193 V at 1 us) and a late snap-on
+could stop ngspice with 'timestep too small' (200 ns steps with a breakpoint train, tt).
+
+Fix: the 1 ms ramp runs with the trapezoidal rule, whose stable region is the left
+half-plane, so it shows the growth at any step: with 200 ns steps the cell snaps on at
+2.054 V, against 2.058 V with Gear at 20 ns, and a run takes about 22 s. The 10 ns ramp keeps
+Gear, since the trapezoidal rule rang on it by 0.03 % at the read, with a 1 ns step; with
+20 ns one mismatch sample (24) stopped with 'timestep too small' in the cell's start-up edge,
+which rises in about 16 ns. Q1 is read 1 us after either ramp, and the deck saves only the
+three vectors it reads. Q1's current agrees with the 20 ns Gear runs to five figures at the
+five corners and over the 30 samples (5.4196 to 6.9232 mA at tt). The startup bench at the
+five corners and 30 samples now takes about 14 CPU-minutes (signoff sim, extracted core).
