@@ -179,10 +179,13 @@ design carries and the test or run that covers it.
        would not catch it.
      - minor
      - The circuit fault that the model must see types the Le coil at least 17 pH off the
-       parameter file. As built it types the whole emitter target (102.1 pH) in place of the
-       coil's 76.8 pH, 25.3 pH off.
-     - row model_s21 and fault le_coil_off (0.61 to 0.90 dB over the five corners against
-       0.005 dB at most without it, extracted core)
+       parameter file. As first built it typed the whole emitter target (102.1 pH) in place
+       of the coil's 76.8 pH, 25.3 pH off. Since the strap is fed from its centre (5.5 pH in
+       place of 17.8 pH) the same fault is 103.3 against 90.3 pH, 13.0 pH off, under the
+       17 pH asked here, and it is not caught: open, listed in the pending list.
+     - row model_s21 and fault le_coil_off: 0.32 to 0.49 dB over the five corners with the
+       fault, against 0.035 dB at most without it (extracted core, whole CI run at 4937e61);
+       first built, 0.61 to 0.90 dB
    * - P1
      - ngspice takes a node named gnd as the global ground even where it is a subcircuit's
        port, so the IP's, the core's and the coils' ground were all node 0. The core's

@@ -21,14 +21,17 @@ the vss pin, and the coils' wiring to their pins, lie outside the core and stay 
 TopMetal2 bars. The generator counts the return at the share of the emitter current that
 flows in it (0.60, from R_L and the Lc coil against the 50 ohm port). It fails when L_wire
 exceeds half of Le_target or the coil falls below the smallest one the lumped model
-covers. With the drawn strap and the pads, Le_target is 96.2 pH and the coil 83.2 pH.
+covers. With the drawn strap and the pads, Le_target is 103.3 pH and the coil 90.3 pH.
 
 Each RF pin has a pad outside the drawn core, as the chip's pad ring would have it: an
 80 um TopMetal2 plate, the kit's diodevdd_2kv and diodevss_2kv, and a 10 kohm rhigh that
-holds the pin at vss for DC. The plate is 37.0 fF by its area over the substrate and, with
-its edges and the two diodes at 2.5 V, 88.2 fF in all. The generator closes the match with
-the pad in place (Lb 2.551 nH in place of the 2.336 nH that a bare rfin needs), and the
-model carries each pad as a shunt at its port. The diodes discharge into vcc and vss, so
+holds the pin at vss for DC. The plate is 37.0 fF by its area and edges over the substrate,
+and it is not shielded: it reaches vss through the substrate under it, about 1.56 kohm at
+the coils' sheet conductance. The two diodes add 51.2 fF at 2.5 V, so at 5.9 GHz each pad
+is 1.6 kohm beside 57.8 fF. A shielded plate, tied stiffly to vss, closed a loop with the
+package's ground inductance that cut K below 1 (design notes). The generator closes the
+match with the pad in place (Lb 2.488 nH in place of the 2.336 nH that a bare rfin needs),
+and the model carries each pad as a shunt at its port. The diodes discharge into vcc and vss, so
 the chip must provide the supply clamp between them.
 
 ## Block diagram
@@ -130,8 +133,8 @@ model at tt and records the result in `doc/iip3.md`.
 
 Every figure below comes from the extracted core (Magic's extraction of the drawn layout,
 capacitance only, with the kit's device models) inside the IP's SPICE top level with its
-coils, simulated by `signoff run signoff/amrova.toml` on a clean clone of this tree at
-commit 162d39f. Typical is tt, 2.5 V, 27 C; worst is the worst of the five corners; the
+coils, simulated by `signoff run signoff/amrova.toml` within `.ci/run` on a clean clone of this
+tree at commit 4937e61. Typical is tt, 2.5 V, 27 C; worst is the worst of the five corners; the
 mismatch rows use 30 fixed-seed samples at tt. The specification names the schematic for K,
 Delta, power and P1dB; those figures are extracted here too, since the configuration
 simulates the drawn core wherever it has one. The datasheet, `doc/datasheet.md`, has the
@@ -140,31 +143,31 @@ sweep, linearity and the plots.
 
 | Figure | Limit | Typical | Worst (corner) |
 |---|---|---|---|
-| Transient gain, -40 dBm at 5.9 GHz | >= 12 dB | 16.67 dB | 15.21 dB (ss_hot) |
-| S21 at 5.9 GHz | >= 12 dB | 16.67 dB | 15.21 dB (ss_hot) |
-| NF at 5.9 GHz, .noise, 290 K source | <= 4.0 dB | 1.53 dB | 2.51 dB (ss_hot) |
-| S11, 5.85 to 5.925 GHz | <= -8 dB | -25.0 dB | -16.0 dB (ss_cold) |
-| S12 at 5.9 GHz | <= -30 dB | -57.9 dB | -56.6 dB (ss_hot) |
-| Rollett K, 0.1 to 20 GHz | > 1 | 11.0 | 5.8 (ff_cold) |
-| abs(Delta), 0.1 to 20 GHz | < 1 | 0.958 | 0.970 (ff_cold) |
-| S21 spread, -40 to 125 C at 2.5 V | <= 2.5 dB | 0.61 dB | |
+| Transient gain, -40 dBm at 5.9 GHz | >= 12 dB | 16.43 dB | 14.93 dB (ss_hot) |
+| S21 at 5.9 GHz | >= 12 dB | 16.43 dB | 14.93 dB (ss_hot) |
+| NF at 5.9 GHz, .noise, 290 K source | <= 4.0 dB | 1.71 dB | 2.74 dB (ss_hot) |
+| S11, 5.85 to 5.925 GHz | <= -8 dB | -24.0 dB | -15.1 dB (ss_cold) |
+| S12 at 5.9 GHz | <= -30 dB | -45.1 dB | -44.8 dB (ss_cold) |
+| Rollett K, 0.1 to 20 GHz | > 1 | 12.3 | 11.4 (ff_cold) |
+| abs(Delta), 0.1 to 20 GHz | < 1 | 0.940 | 0.950 (ff_cold) |
+| S21 spread, -40 to 125 C at 2.5 V | <= 2.5 dB | 0.66 dB | |
 | Largest Vce of any HBT, -20 dBm | <= 1.6 V | 1.21 V | 1.47 V (ff_cold) |
-| Supply power, no signal | <= 22 mW | 18.59 mW | |
-| Q1 current after 10 ns and 1 ms ramps | >= 2 mA | 5.94 mA | 3.93 mA (ss_cold, 1 ms ramp) |
-| Helper loop phase margin | >= 45 deg | 92.5 deg | 88.2 deg (ss_cold) |
+| Supply power, no signal | <= 22 mW | 18.55 mW | |
+| Q1 current after 10 ns and 1 ms ramps | >= 2 mA | 5.93 mA | 3.92 mA (ss_cold) |
+| Helper loop phase margin | >= 45 deg | 89.2 deg | 85.7 deg (ss_cold) |
 | PTAT loop gain, largest | <= -3 dB | -8.8 dB | -8.5 dB (ff_cold) |
-| S21, 30 mismatch samples | >= 12 dB | | 16.47 dB (tt sample 20) |
-| S11, 30 mismatch samples | <= -8 dB | | -21.3 dB (tt sample 26) |
-| NF, 30 mismatch samples | <= 4.0 dB | | 1.55 dB (tt sample 13) |
-| Q1 current after both ramps, 30 mismatch samples | >= 2 mA | | 5.50 mA (tt sample 26, 10 ns ramp) |
-| Stretch: NF at tt | <= 3.0 dB | 1.53 dB | |
+| S21, 30 mismatch samples | >= 12 dB | | 16.19 dB (tt sample 15) |
+| S11, 30 mismatch samples | <= -8 dB | | -20.8 dB (tt sample 24) |
+| NF, 30 mismatch samples | <= 4.0 dB | | 1.73 dB (tt sample 21) |
+| Q1 current after both ramps, 30 mismatch samples | >= 2 mA | | 5.42 mA (tt sample 15, both ramps) |
+| Stretch: NF at tt | <= 3.0 dB | 1.71 dB | |
 | Stretch: input P1dB at tt | >= -20 dBm | -11.9 dBm | |
-| Model against transistors, S21 at 5.9 GHz | <= 0.5 dB | 0.002 dB | 0.005 dB (ff_cold) |
+| Model against transistors, S21 at 5.9 GHz | <= 0.5 dB | 0.003 dB | 0.035 dB (ff_hot) |
 
 NF is a small-signal figure from ngspice's .noise, with the bench's source and load
 resistors noiseless and the source referred to 290 K at every temperature. On the
-schematic at tt the input P1dB is -11.98 dBm, and the model's two-tone IIP3 at tt is
--5.94 dBm (`doc/iip3.md`).
+schematic at tt the input P1dB is -12.00 dBm, and the model's two-tone IIP3 at tt is
+-4.88 dBm (`doc/iip3.md`).
 
 The project's own rows, in the same configuration and run, read each corner's operating
 point and the helper loop's recovery from a kick:
@@ -174,7 +177,7 @@ point and the helper loop's recovery from a kick:
 | Smallest MOS saturation margin, current sources | >= 0.1 V | 0.576 V | 0.197 V (ss_hot) |
 | Largest HBT base-collector forward voltage | <= 0.3 V | 0.000 V | 0.114 V (ss_hot) |
 | Start-up injector current, share of the mirror diode's | <= 1 % | 0.000 % | 0.000 % (tt) |
-| Helper loop settling after a 20 uA, 2 us kick | <= 1 us | 0.038 us | 0.085 us (ss_cold) |
+| Helper loop settling after a 20 uA, 2 us kick | <= 1 us | 0.041 us | 0.089 us (ss_cold) |
 
 The crossings of supply, temperature and process that the five corners leave out were run
 on the schematic before the core was drawn and again on the extracted core (`make
@@ -184,27 +187,30 @@ mend stays in CI as `signoff/crossings.toml`.
 The IP in its package has its own configuration, `signoff/package.toml`, which CI runs
 whole. Its two benches join vss to the bench ground through 100 pH and feed vcc through
 1 nH. The worst of the five corners on the extracted core, from `signoff run
-signoff/package.toml` at commit 5a1bb35:
+signoff/package.toml` within the same CI run at commit 4937e61:
 
 | Figure | Limit | Worst (corner) |
 |---|---|---|
-| S21 at 5.9 GHz | >= 12 dB | 13.64 dB (ss_hot) |
-| Noise figure at 5.9 GHz | <= 4 dB | 2.59 dB (ss_hot) |
-| Largest S11, 5.85 to 5.925 GHz | <= -8 dB | -12.57 dB (ff_cold) |
-| Smallest Rollett K, 0.1 to 20 GHz | > 1 | 1.855 (ss_cold) |
-| Largest \|Delta\|, 0.1 to 20 GHz | < 1 | 0.970 (ff_cold) |
+| S21 at 5.9 GHz | >= 12 dB | 13.29 dB (ss_hot) |
+| Noise figure at 5.9 GHz | <= 4 dB | 2.84 dB (ss_hot) |
+| Largest S11, 5.85 to 5.925 GHz | <= -8 dB | -13.56 dB (ff_cold) |
+| Smallest Rollett K, 0.1 to 20 GHz | > 1 | 1.591 (ff_cold) |
+| Largest \|Delta\|, 0.1 to 20 GHz | < 1 | 0.950 (ff_cold) |
 
 `make ground-sweep` (outside CI) runs both benches from 0 to 500 pH of ground at every
 corner and records the largest ground inductance that keeps every row in
-`doc/ground_inductance.md`.
+`doc/ground_inductance.md`: 156 pH at the worst corner, ff_cold, where K sets it.
 
 The IP's configuration plants two circuit faults. The start-up fault leaves the injector's
 drain open in the bias's device list, which reaches the schematic and, through the
 netlists, the drawn core, so LVS still matches; the startup row must then fail on the
-extracted core. The model's fault types the Le coil's instance in `spice/amrova.sp` with
-the whole emitter target (102.1 pH) in place of the coil's 76.8 pH, so the IP no longer
-matches the parameter file that the model reads; model_s21 must then fail (0.61 to 0.90 dB
-over the five corners).
+extracted core; it does, at every corner. The model's fault types the Le coil's instance in
+`spice/amrova.sp` with the whole emitter target (103.3 pH) in place of the coil's 90.3 pH,
+so the IP no longer matches the parameter file that the model reads, and model_s21 should
+then fail. It does not: since the strap is fed from its centre the fault is only 13.0 pH
+off, and the model's S21 parts from the circuit's by 0.32 to 0.49 dB over the five corners,
+under the row's 0.5 dB, so the faults check is open and the miss stands in
+`signoff/pending`.
 The layout fault is in `signoff/lna_core.toml`.
 
 What is not met or not built stands in `signoff/pending`, which CI prints.
@@ -230,7 +236,10 @@ make check      # what CI runs: build, pytest, kit rules, then signoff run on ev
 xschem, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11. Only a last
 line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing
 item is on the pending list. CI is `.ci/run`, which calls `make check` and passes with an
-empty HOME. A whole CI run with the model bench and its fault took 2162 s (36 minutes) on 8
-cores, measured on a clean clone of this tree at commit 1c695bf; the IP's configuration took
-1478 s of it in its spec check and 348 s in its fault check, and all three configurations
-ended in SIGNOFF PASS.
+empty HOME. A whole CI run on a clean clone of this tree at commit 4937e61, with an empty
+HOME, took 564 s (9.4 minutes) on 8 cores and 2133 CPU-seconds (35.6 CPU-minutes: user
+1979 s and system 154 s, as /usr/bin/time counts the run and its children), so on 2 cores it
+needs at least 18 minutes. The IP's configuration took 200 s of it in its spec check and
+100 s in its fault check. It ended in SIGNOFF OPEN, its one open item the le_coil_off fault
+on the pending list; crossings, lna_core and package ended in SIGNOFF PASS. The startup
+bench, once 121 CPU-minutes of a run, takes about 14 (design notes).

@@ -75,35 +75,57 @@ The table was typed out by `scripts/datasheet_tables.py` from the run's folder.
 
 | Row | Name | Limit | Typical | Worst | Where | Source |
 |---|---|---|---|---|---|---|
-| Whole circuit, bias included: transient gain of a 5.9 GHz tone at -40 dBm, 50 ohm source and load, typical | function_typical | at least 12 dB | 16.67 dB | 16.669 dB | tt | extracted |
-| Whole circuit, bias included: transient gain of a 5.9 GHz tone at -40 dBm, 50 ohm source and load, every corner | function | at least 12 dB | 16.67 dB | 15.208 dB | ss_hot | extracted |
-| Largest collector-emitter voltage of any HBT, with a -20 dBm tone at the input (signal swing included) | vce_max | at most 1.6 V | 1.209 V | 1.473 V | ff_cold pin_dbm=-20 | extracted |
-| S21 at 5.9 GHz (extracted, every corner) | s21 | at least 12 dB | 16.67 dB | 15.214 dB | ss_hot | extracted |
-| Noise figure at 5.9 GHz from .noise, source referred to 290 K (extracted, every corner) | nf | at most 4 dB | 1.525 dB | 2.5078 dB | ss_hot | extracted |
-| Largest S11 from 5.85 to 5.925 GHz (extracted, every corner) | s11 | at most -8 dB | -25.03 dB | -16.016 dB | ss_cold | extracted |
-| S12 at 5.9 GHz (extracted, every corner) | s12 | at most -30 dB | -57.85 dB | -56.577 dB | ss_hot | extracted |
-| S21 at 5.9 GHz, largest minus smallest from -40 to 125 C at 2.5 V (typical process, extracted) | s21_spread | at most 2.5 dB | 0.6149 dB | 0.61485 dB | tt | extracted |
-| Smallest Rollett K from 0.1 to 20 GHz (every corner; must stay above 1) | rollett_k | at least 1 | 11.02 | 5.7941 | ff_cold | extracted |
-| Largest \|Delta\| of the S-matrix from 0.1 to 20 GHz (every corner; must stay below 1) | delta | at most 1 | 0.9577 | 0.97007 | ff_cold | extracted |
-| Supply power with no signal, from a transient, typical, 2.5 V, 27 C | power | at most 22 mW | 18.59 mW | 18.593 mW | tt | extracted |
-| Stretch: noise figure at 5.9 GHz at typical | nf_stretch | at most 3 dB | 1.525 dB | 1.525 dB | tt | extracted |
-| Stretch: input 1-dB compression point at 5.9 GHz, typical | ip1db_stretch | at least -20 dBm | -11.92 dBm | -11.916 dBm | tt | extracted |
-| Input-stage collector current after a 10 ns and a 1 ms supply ramp from 0 V (the dead bias gives Q1 no base current, so none) | startup | at least 2 mA | 5.943 mA | 3.9309 mA | ss_cold tramp=0.001 | extracted |
-| Phase margin of the beta-helper mirror loop, loaded by the rhigh choke and the input stage | helper_loop_pm | at least 45 deg | 92.46 deg | 88.24 deg | ss_cold | extracted |
+| Whole circuit, bias included: transient gain of a 5.9 GHz tone at -40 dBm, 50 ohm source and load, typical | function_typical | at least 12 dB | 16.43 dB | 16.43 dB | tt | extracted |
+| Whole circuit, bias included: transient gain of a 5.9 GHz tone at -40 dBm, 50 ohm source and load, every corner | function | at least 12 dB | 16.43 dB | 14.926 dB | ss_hot | extracted |
+| Largest collector-emitter voltage of any HBT, with a -20 dBm tone at the input (signal swing included) | vce_max | at most 1.6 V | 1.21 V | 1.4747 V | ff_cold pin_dbm=-20 | extracted |
+| S21 at 5.9 GHz (extracted, every corner) | s21 | at least 12 dB | 16.43 dB | 14.932 dB | ss_hot | extracted |
+| Noise figure at 5.9 GHz from .noise, source referred to 290 K (extracted, every corner) | nf | at most 4 dB | 1.714 dB | 2.7439 dB | ss_hot | extracted |
+| Largest S11 from 5.85 to 5.925 GHz (extracted, every corner) | s11 | at most -8 dB | -24.03 dB | -15.056 dB | ss_cold | extracted |
+| S12 at 5.9 GHz (extracted, every corner) | s12 | at most -30 dB | -45.11 dB | -44.795 dB | ss_cold | extracted |
+| S21 at 5.9 GHz, largest minus smallest from -40 to 125 C at 2.5 V (typical process, extracted) | s21_spread | at most 2.5 dB | 0.6585 dB | 0.65854 dB | tt | extracted |
+| Smallest Rollett K from 0.1 to 20 GHz (every corner; must stay above 1) | rollett_k | at least 1 | 12.3 | 11.443 | ff_cold | extracted |
+| Largest \|Delta\| of the S-matrix from 0.1 to 20 GHz (every corner; must stay below 1) | delta | at most 1 | 0.9403 | 0.94988 | ff_cold | extracted |
+| Supply power with no signal, from a transient, typical, 2.5 V, 27 C | power | at most 22 mW | 18.55 mW | 18.555 mW | tt | extracted |
+| Stretch: noise figure at 5.9 GHz at typical | nf_stretch | at most 3 dB | 1.714 dB | 1.7139 dB | tt | extracted |
+| Stretch: input 1-dB compression point at 5.9 GHz, typical | ip1db_stretch | at least -20 dBm | -11.87 dBm | -11.868 dBm | tt | extracted |
+| Input-stage collector current after a 10 ns and a 1 ms supply ramp from 0 V (the dead bias gives Q1 no base current, so none) | startup | at least 2 mA | 5.927 mA | 3.9246 mA | ss_cold tramp=1e-08 | extracted |
+| Phase margin of the beta-helper mirror loop, loaded by the rhigh choke and the input stage | helper_loop_pm | at least 45 deg | 89.17 deg | 85.66 deg | ss_cold | extracted |
 | Largest magnitude of the PTAT cell's positive-feedback loop gain, 1 Hz to 100 GHz | ptat_loop_gain | at most -3 dB | -8.78 dB | -8.5 dB | ff_cold | extracted |
-| S21 at 5.9 GHz in each of 30 mismatch samples, typical | s21_mismatch | at least 12 dB |  | 16.465 dB | tt sample 20 | extracted |
-| Largest in-band S11 in each of 30 mismatch samples, typical | s11_mismatch | at most -8 dB |  | -21.252 dB | tt sample 26 | extracted |
-| Noise figure at 5.9 GHz in each of 30 mismatch samples, typical | nf_mismatch | at most 4 dB |  | 1.5465 dB | tt sample 13 | extracted |
-| Start-up after both ramps in each of 30 mismatch samples, typical | startup_mismatch | at least 2 mA |  | 5.4953 mA | tt tramp=1e-08 sample 26 | extracted |
-| Verilog-A model against the transistor circuit: \|S21 difference\| at 5.9 GHz, every corner | model_s21 | at most 0.5 dB | 0.0024 dB | 0.0052 dB | ff_cold | model against extracted |
-| Smallest saturation margin \|Vds\| - Vdsat of the bias's MOS current sources (mirror outputs), operating point | mos_margin | at least 0.1 V | 0.5758 V | 0.1968 V | ss_hot | extracted |
+| S21 at 5.9 GHz in each of 30 mismatch samples, typical | s21_mismatch | at least 12 dB |  | 16.189 dB | tt sample 15 | extracted |
+| Largest in-band S11 in each of 30 mismatch samples, typical | s11_mismatch | at most -8 dB |  | -20.843 dB | tt sample 24 | extracted |
+| Noise figure at 5.9 GHz in each of 30 mismatch samples, typical | nf_mismatch | at most 4 dB |  | 1.7349 dB | tt sample 21 | extracted |
+| Start-up after both ramps in each of 30 mismatch samples, typical | startup_mismatch | at least 2 mA |  | 5.4196 mA | tt tramp=1e-08 sample 15 | extracted |
+| Verilog-A model against the transistor circuit: \|S21 difference\| at 5.9 GHz, every corner | model_s21 | at most 0.5 dB | 0.0029 dB | 0.0352 dB | ff_hot | model against extracted |
+| Smallest saturation margin \|Vds\| - Vdsat of the bias's MOS current sources (mirror outputs), operating point | mos_margin | at least 0.1 V | 0.5758 V | 0.1969 V | ss_hot | extracted |
 | Largest base-collector forward voltage of any HBT at the operating point | vbc_max | at most 0.3 V | 0 V | 0.114 V | ss_hot | extracted |
 | Current of the start-up injector once running, as a share of the current in the PTAT mirror's diode | startup_off | at most 1 % | 0 % | 0 % | tt | extracted |
-| Time after a 20 uA, 2 us kick into iref until Q1's current stays within 0.1 % of its operating value | helper_settle | at most 1 us | 0.038 us | 0.085 us | ss_cold | extracted |
+| Time after a 20 uA, 2 us kick into iref until Q1's current stays within 0.1 % of its operating value | helper_settle | at most 1 us | 0.041 us | 0.089 us | ss_cold | extracted |
 
 NF is a small-signal figure from ngspice's .noise analysis. The bench's source and load
 resistors are noiseless and the source is referred to 290 K at every temperature. ngspice
 has no periodic noise analysis, so no large-signal or mixing noise is included.
+
+## In the package
+
+The IP's vss reaches the board's ground through the package, and that inductance is in
+series with Q1's emitter and with the input's return. The package configuration
+(`signoff/package.toml`) joins vss to the bench ground through 100 pH and feeds vcc through
+1 nH, at the five corners. From run A (its package part), extracted core:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| S21 at 5.9 GHz | at least 12 dB | 13.29 dB | ss_hot |
+| Noise figure at 5.9 GHz | at most 4 dB | 2.84 dB | ss_hot |
+| Largest S11, 5.85 to 5.925 GHz | at most -8 dB | -13.56 dB | ff_cold |
+| Smallest Rollett K, 0.1 to 20 GHz | at least 1 | 1.591 | ff_cold |
+| Largest \|Delta\|, 0.1 to 20 GHz | at most 1 | 0.950 | ff_cold |
+
+At tt with 100 pH, S21 is 14.53 dB against 16.43 dB on an ideal ground, and K is 1.96.
+`make ground-sweep` runs both package benches from 0 to 500 pH of ground at every corner
+(`doc/ground_inductance.md`): every package row holds up to 156 pH at the worst corner,
+ff_cold, where K sets the bound (206 pH at tt). A package or a down-bond for vss must stay
+below that. The pads' plates are not shielded (Pins): with a shielded plate the input pad
+and the shared ground inductance cut K at tt to 0.785 with 100 pH.
 
 ## Figure of merit
 
@@ -119,19 +141,19 @@ signal from the tran bench at each corner):
 
 | Corner | S21 (dB) | NF (dB) | P (mW) | G / ((F - 1) P) (1/mW) |
 |---|---|---|---|---|
-| tt | 16.67 | 1.53 | 18.59 | 5.94 |
-| ss_cold | 15.97 | 1.18 | 11.21 | 11.26 |
-| ss_hot | 15.21 | 2.51 | 20.59 | 2.06 |
-| ff_cold | 17.86 | 1.01 | 18.29 | 12.81 |
-| ff_hot | 16.99 | 2.12 | 30.88 | 2.57 |
+| tt | 16.43 | 1.71 | 18.55 | 4.90 |
+| ss_cold | 15.72 | 1.33 | 11.19 | 9.31 |
+| ss_hot | 14.93 | 2.74 | 20.57 | 1.72 |
+| ff_cold | 17.66 | 1.16 | 18.24 | 10.43 |
+| ff_hot | 16.72 | 2.37 | 30.77 | 2.10 |
 
-At typical the figure of merit is 5.94 per mW, and at the worst corner (ss_hot, where NF is
-highest) 2.06 per mW, against the published 0.75 (Q = 8) and 1.2 (Q = 40) per mW. Note that
+At typical the figure of merit is 4.90 per mW, and at the worst corner (ss_hot, where NF is
+highest) 1.72 per mW, against the published 0.75 (Q = 8) and 1.2 (Q = 40) per mW. Note that
 the published part is a 0.5 um SiGe process, so the comparison shows the process as much
 as the design.
 
 The same circuit with the coils' series resistance cut to a quarter (Q about 40) reads
-S21 17.18 dB and NF 1.18 dB at tt, a figure of merit of 8.98 per mW, 1.51 times
+S21 16.96 dB and NF 1.36 dB at tt, a figure of merit of 7.26 per mW, 1.48 times
 its value with Q = 10 (the published part gained 1.6 times between Q = 8 and Q = 40). Run B, coil_q bench at
 tt, extracted core.
 
@@ -155,24 +177,24 @@ extracted core):
 
 | Corner | vcc - vl, R_D's drop (V) | vl - vcas (V) |
 |---|---|---|
-| tt | 0.379 | 0.140 |
-| ss_cold | 0.273 | 0.105 |
-| ss_hot | 0.518 | 0.258 |
-| ff_cold | 0.309 | 0.096 |
-| ff_hot | 0.528 | 0.190 |
+| tt | 0.378 | 0.140 |
+| ss_cold | 0.272 | 0.105 |
+| ss_hot | 0.517 | 0.258 |
+| ff_cold | 0.308 | 0.096 |
+| ff_hot | 0.525 | 0.190 |
 
 With a -20 dBm tone at 5.9 GHz at the input, the largest collector-emitter voltage of each
 HBT over the last 20 periods is:
 
 | Corner | Q1 (input) | Q2 (cascode) | xN (PTAT cell) | Qref (mirror) | helper |
 |---|---|---|---|---|---|
-| tt | 1.167 | 1.052 | 1.026 | 1.209 | 0.963 |
-| ss_cold | 1.010 | 1.038 | 0.854 | 1.429 | 0.819 |
-| ss_hot | 0.727 | 1.107 | 0.561 | 1.093 | 0.573 |
-| ff_cold | 1.473 | 1.060 | 1.448 | 1.374 | 1.346 |
-| ff_hot | 1.295 | 1.042 | 1.133 | 0.853 | 1.331 |
+| tt | 1.169 | 1.051 | 1.027 | 1.210 | 0.964 |
+| ss_cold | 1.010 | 1.036 | 0.854 | 1.429 | 0.820 |
+| ss_hot | 0.728 | 1.106 | 0.561 | 1.094 | 0.573 |
+| ff_cold | 1.475 | 1.058 | 1.448 | 1.375 | 1.347 |
+| ff_hot | 1.298 | 1.042 | 1.133 | 0.853 | 1.332 |
 
-The largest is 1.473 V (Q1 at ff_cold), under the 1.6 V limit; the largest of a bias HBT is
+The largest is 1.475 V (Q1 at ff_cold), under the 1.6 V limit; the largest of a bias HBT is
 1.448 V (xN at ff_cold). Run A, tran bench at each corner with pin_dbm = -20, extracted
 core.
 
@@ -183,41 +205,43 @@ inductance Le) resonates, and its real part is
 
     Re(Zin) = gm Le / C_be + R(Lb) + R(Le) + rb + re
 
-With the design inputs (gm 0.203 S at 6 mA, C_be 0.574 pF with the added MIM, Le 102.1 pH
-with the strap and the return's share) the first term is 36.1 ohm, and the losses add
-10.2 ohm (Lb's 5.04 ohm and Le's 0.28 ohm at Q = 10, rb + re about 4.85 ohm), 46.3 ohm in
-all. The model bench's fit of the extracted core at tt in run A reads 45.4 ohm (r_in). Le moves
+With the design inputs (gm 0.203 S at 6 mA, C_be 0.574 pF with the added MIM, Le 103.3 pH
+with the strap and the return's share) the first term is 36.5 ohm, and the losses add
+14.5 ohm (Lb's 9.22 ohm and Le's 0.38 ohm, each omega L / Q at Q = 10, and rb + re about
+4.85 ohm), 51.0 ohm in all: the real part that the core must show so that, beside its pad's
+1.6 kohm, the input is 50 ohm (`scripts/gen_params.py`, design values). The model bench's fit
+of the extracted core at tt in run A reads 45.0 ohm (r_in). Le moves
 Re(Zin) by gm / C_be, 0.35 ohm per pH.
 
 The Q = 10 coils cost gain and noise in two ways. Their series resistance is in the input
 loop ahead of Q1, so it adds its thermal noise directly, and it takes part of the 50 ohm
 that the match needs, so less of it can come from gm Le / C_be. With the coils' resistors
-made noiseless and nothing else changed, NF at tt falls from 1.525 dB to
-1.145 dB, so the coils' loss costs 0.38 dB of the 1.525 dB. Run B, coil_q bench at tt,
+made noiseless and nothing else changed, NF at tt falls from 1.714 dB to
+1.322 dB, so the coils' loss costs 0.39 dB of the 1.714 dB. Run B, coil_q bench at tt,
 extracted core.
 
-Le is a budget rather than a coil. At 6 mA the input needs about 100 pH, so the emitter
-strap (17.8 pH, measured from the drawn TopMetal2 shapes) and the ground return's share
-(7.5 pH of a 12.6 pH planned bar) are a quarter of it, and the Le coil is the remaining
-76.8 pH. The published part lost its match because its emitter inductance came out at
+Le is a budget rather than a coil. At 6 mA the input needs 103.3 pH, so the emitter
+strap (5.5 pH, measured from the drawn TopMetal2 shapes, fed from its centre) and the ground
+return's share (7.5 pH of a 12.6 pH planned bar) are an eighth of it, and the Le coil is the
+remaining 90.3 pH. The published part lost its match because its emitter inductance came out at
 0.23 nH instead of 0.37 nH, 38 % short. The sweep below scales the Le coil alone from
 -60 % to +40 % with the strap and return unchanged. S11 stays at or below -8 dB over the
-whole sweep, the published error (-38 % of the whole emitter inductance, about -50 % of
-this coil) included.
+whole sweep (-10.86 dB at worst, at -60 %), the published error (-38 % of the whole
+emitter inductance, about -43 % of this coil) included.
 
 | Coil error (%) | Coil (pH) | Le with wiring (pH) | Largest S11 in band (dB) | S21 (dB) | NF (dB) |
 |---|---|---|---|---|---|
-| -60 | 30.7 | 56.0 | -12.65 | 18.23 | 1.508 |
-| -50 | 38.4 | 63.7 | -14.10 | 17.95 | 1.510 |
-| -40 | 46.1 | 71.4 | -15.71 | 17.68 | 1.513 |
-| -30 | 53.8 | 79.1 | -17.54 | 17.42 | 1.516 |
-| -20 | 61.5 | 86.7 | -19.65 | 17.16 | 1.519 |
-| -10 | 69.1 | 94.4 | -22.14 | 16.92 | 1.522 |
-| 0 | 76.8 | 102.1 | -25.03 | 16.67 | 1.525 |
-| +10 | 84.5 | 109.8 | -27.77 | 16.44 | 1.528 |
-| +20 | 92.2 | 117.5 | -28.30 | 16.21 | 1.532 |
-| +30 | 99.9 | 125.2 | -26.24 | 15.98 | 1.535 |
-| +40 | 107.5 | 132.8 | -23.77 | 15.77 | 1.539 |
+| -60 | 36.1 | 49.1 | -10.86 | 18.32 | 1.694 |
+| -50 | 45.2 | 58.2 | -12.33 | 17.98 | 1.697 |
+| -40 | 54.2 | 67.2 | -13.95 | 17.65 | 1.700 |
+| -30 | 63.2 | 76.2 | -15.79 | 17.33 | 1.703 |
+| -20 | 72.2 | 85.2 | -17.93 | 17.02 | 1.706 |
+| -10 | 81.3 | 94.3 | -20.57 | 16.72 | 1.710 |
+| 0 | 90.3 | 103.3 | -24.03 | 16.43 | 1.714 |
+| +10 | 99.3 | 112.3 | -28.79 | 16.15 | 1.718 |
+| +20 | 108.4 | 121.4 | -34.04 | 15.88 | 1.722 |
+| +30 | 117.4 | 130.4 | -30.52 | 15.62 | 1.726 |
+| +40 | 126.4 | 139.4 | -25.92 | 15.36 | 1.731 |
 
 Run B, le_error bench at tt, extracted core.
 
@@ -227,16 +251,16 @@ Run B, le_error bench at tt, extracted core.
 
 | Figure | Value | Source |
 |---|---|---|
-| Input 1-dB compression, tt | -11.98 dBm | schematic (p1db at tt, --schematic) |
-| Input 1-dB compression, tt | -11.92 dBm | extracted core (p1db at tt) |
-| Two-tone IIP3, tt, 5.9 and 5.905 GHz | -5.94 dBm | behavioural model (make iip3) |
+| Input 1-dB compression, tt | -12.00 dBm | schematic (p1db at tt, --schematic; run B) |
+| Input 1-dB compression, tt | -11.87 dBm | extracted core (p1db at tt; run B) |
+| Two-tone IIP3, tt, 5.9 and 5.905 GHz | -4.88 dBm | behavioural model (make iip3; run D) |
 
 The model's cubic term comes from the schematic's compression sweep at tt, fitted over the
 points within 0.3 dB of compression (`make cubic`, which writes
-`model/amrova_lna_cubic.toml`). The compression is softer than a pure cubic's, so the IIP3
-lies 6 dB above the P1dB rather than the 9.6 dB of a pure cubic. The two-tone record with
+`model/amrova_lna_cubic.toml`; run C). The compression is softer than a pure cubic's, so the
+IIP3 lies 7.0 dB above the extracted core's P1dB rather than the 9.6 dB of a pure cubic. The two-tone record with
 its slopes and its comparison with sqrt(4/3 |g1/g3|) is in `doc/iip3.md`: the IM3 slope is
-3.000, and the extrapolated intercept is 0.10 dB from the closed form.
+3.000, and the extrapolated intercept is 0.08 dB from the closed form.
 
 ![Gain compression at tt](compression.png)
 
@@ -247,7 +271,9 @@ loop r_in, l_in and c_in, where l_in is the sum of the Lb coil, the Le coil, the
 the return from the circuit's parameter file. A transconductance i = g1 v + g3 v^3 acts on
 the voltage v across c_in and drives the collector tank (r_out, c_out and the Lc coil from
 the same file), which couples to rfout through c_o. A series noise voltage and a shunt noise
-current at rfin, uncorrelated, give the noise figure. The `model` bench characterises the
+current at rfin, uncorrelated, give the noise figure. Each port carries its pad as a shunt
+to vss: the diodes' junctions, the DC-level resistor, and the plate in series with the
+substrate under it, from the same file. The `model` bench characterises the
 drawn core in the parameter file's coils at each corner, by least squares over 5.5 to
 6.3 GHz and from the NF at 50 and 100 ohm, runs the model, and compares it with the IP's own
 top level.
@@ -257,23 +283,31 @@ difference from 5.85 to 5.925 GHz:
 
 | Corner | S21, circuit (dB) | S21, model (dB) | s21_err_db | over the band (dB) | NF, circuit (dB) | NF, model (dB) |
 |---|---|---|---|---|---|---|
-| tt | 16.674 | 16.677 | 0.002 | 0.011 | 1.525 | 1.525 |
-| ss_cold | 15.969 | 15.969 | 0.001 | 0.011 | 1.184 | 1.184 |
-| ss_hot | 15.214 | 15.213 | 0.001 | 0.012 | 2.508 | 2.508 |
-| ff_cold | 17.861 | 17.866 | 0.005 | 0.009 | 1.006 | 1.006 |
-| ff_hot | 16.986 | 16.989 | 0.004 | 0.011 | 2.119 | 2.119 |
+| tt | 16.435 | 16.438 | 0.003 | 0.012 | 1.714 | 1.734 |
+| ss_cold | 15.722 | 15.712 | 0.010 | 0.015 | 1.329 | 1.377 |
+| ss_hot | 14.932 | 14.928 | 0.004 | 0.010 | 2.744 | 2.760 |
+| ff_cold | 17.659 | 17.667 | 0.008 | 0.013 | 1.161 | 1.196 |
+| ff_hot | 16.722 | 16.758 | 0.035 | 0.044 | 2.374 | 2.350 |
+
+The model's NF lies within 0.05 dB of the circuit's (0.048 dB at ss_cold). The core's noise
+is fitted without its pads, as an uncorrelated voltage and current, and the pads' noise is
+added by the model; where the difference comes from has not been traced. No row bounds the
+model's NF.
 
 Because the core is characterised in the coils of the parameter file while the IP's top
-level instantiates its own, a coil typed off that file shows up here. The planted fault that types the Le coil with
-the whole 102.1 pH target moves the circuit's S21 away from the model's by 0.61 to 0.90 dB
-over the five corners (run A, faults check), so model_s21 fails at every corner.
+level instantiates its own, a coil typed off that file shows up here. The planted fault
+that types the Le coil with the whole 103.3 pH target, 13.0 pH over the coil's 90.3 pH,
+moves the circuit's S21 away from the model's by 0.32 to 0.49 dB over the five corners
+(run A, faults check), under the row's 0.5 dB, so the fault is not caught: since the strap
+is fed from its centre (5.5 pH in place of 17.8 pH) the fault is 13.0 pH off, where it was
+25.3 pH off and caught. It stays in the configuration as a listed miss in `signoff/pending`.
 
 ## Area
 
 The drawn core measures 99,273 um2 (the analog configuration's area check on
 `build/layout/lna_core.gds`). The coils lie outside it. Their outer squares, from the coil
-generator's geometry, are about 27,400 um2 (Lb, 165.6 um), 37,600 um2 (Lc, 194.0 um) and
-1,900 um2 (Le, 43.6 um), some 67,000 um2 in all, an estimate that leaves out the keep-out
+generator's geometry, are about 29,700 um2 (Lb, 172.2 um), 37,600 um2 (Lc, 194.0 um) and
+2,400 um2 (Le, 48.6 um), some 69,700 um2 in all, an estimate that leaves out the keep-out
 space around each spiral and the wiring to the core's pins.
 
 ![lna_core, drawn](lna_core_layout.png)
@@ -284,16 +318,20 @@ S-parameters at the five corners, extracted core:
 
 ![S-parameters at the five corners](s_params.png)
 
-S21 peaks near 4.2 GHz, about 1.1 dB above its value at 5.9 GHz at tt. The input loop's Q
-is about 1 (its series reactance over the 100 ohm of source and match), so the drive across
-C_be falls as 1/f through the band and the gain peak lies below the input's resonance. S22
-is lowest near 5 GHz.
+S21 peaks near 4.2 GHz (17.62 dB), 1.19 dB above its value at 5.9 GHz at tt. That is not a
+mistuning: Im(Zin) crosses zero at about 5.8 GHz, just below the band, where the match puts
+it. The input loop's Q is about 1 (its series reactance over the 100 ohm of source and
+match), so the loop's current changes little across the plot while the voltage that it
+leaves across C_be falls as 1/f, and the gain peaks below the input's resonance. The output
+does not hold the gain down below the band either: Lc (111 ohm at 5.9 GHz) beside R_L and
+the 50 ohm load (30.7 ohm) makes it a high-pass with its corner near 1.6 GHz. S22 is lowest
+near 4.5 GHz. Run B, sp bench at tt, extracted core.
 
 Noise figure against frequency, extracted core:
 
 ![NF against frequency](nf.png)
 
-NF is lowest below the band (1.42 dB near 4.3 GHz at tt), as the input's resonance with the
+NF is lowest below the band (1.56 dB near 4.1 GHz at tt), as the input's resonance with the
 source is broad. Run B, nf_sweep bench at the five corners, extracted core (.noise from 1 to 12 GHz).
 
 ## Runs
@@ -303,12 +341,10 @@ and fixed seeds.
 
 | Run | Command | Tree | What it gives |
 |---|---|---|---|
-| A | `signoff run signoff/amrova.toml`, after `make setup all`, on a clean clone | commit 162d39f | every row, the supply split, the Vce table, the figure of merit, the model's agreement, the faults (extracted core) |
-| B | `make datasheet-runs`, then `make plots` | commit 74574bb | the plots, the Le error table, coil Q, NF against frequency, P1dB (schematic and extracted) |
-| C | `make cubic` (p1db and sp at tt, --schematic) | commit 74574bb | the model's cubic term, `model/amrova_lna_cubic.toml` |
-| D | `make iip3` | commit 74574bb | the two-tone IIP3 on the model, `doc/iip3.md` |
+| A | `signoff run signoff/amrova.toml` within `.ci/run`, on a clean clone | commit 4937e61 | every row, the supply split, the Vce table, the figure of merit, the model's agreement, the faults (extracted core) |
+| B | `make datasheet-runs`, then `make plots` | commit 4937e61, with runs C and D's files not yet committed (these benches do not read them) | the plots, the Le error table, coil Q, NF against frequency, P1dB (schematic and extracted) |
+| C | `make cubic` (p1db and sp at tt, --schematic) | commit 4937e61 | the model's cubic term, `model/amrova_lna_cubic.toml` |
+| D | `make iip3` | commit 4937e61 | the two-tone IIP3 on the model, `doc/iip3.md` |
 
-Runs B, C and D wrote the committed plots, cubic file and IIP3 record again, unchanged. Between
-162d39f and 74574bb only documents, the datasheet's own benches and scripts, the two-tone
-code and the benches' shared start and exit code changed; the circuit, the coils, the
-parameter file, the model and the layout are the same.
+Runs C and D rewrote the cubic file and the IIP3 record, committed as 12bd013; run B's plots
+are committed with this datasheet. After 4937e61 only those files and documents changed.

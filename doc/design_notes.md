@@ -433,3 +433,16 @@ which rises in about 16 ns. Q1 is read 1 us after either ramp, and the deck save
 three vectors it reads. Q1's current agrees with the 20 ns Gear runs to five figures at the
 five corners and over the 30 samples (5.4196 to 6.9232 mA at tt). The startup bench at the
 five corners and 30 samples now takes about 14 CPU-minutes (signoff sim, extracted core).
+
+## The Le coil fault is no longer caught
+
+Cause: the planted fault le_coil_off types the Le coil with the whole emitter target in place
+of the coil's share, so it is off by the strap and the return's share. With the strap fed
+from its centre the strap fell from 17.8 to 5.5 pH, and the fault from 25.3 to 13.0 pH (103.3
+against 90.3 pH), under the 17 pH that the design review asks of this fault. The model's S21
+then parts from the circuit's by 0.32 to 0.49 dB over the five corners (0.61 to 0.90 dB
+before), under model_s21's 0.5 dB (faults check of the whole CI run at 4937e61, extracted
+core).
+
+Not fixed: the fault stays as planted and is listed in the pending list as not caught. No
+bar was moved and the design was not changed for it.
