@@ -122,7 +122,7 @@ series with Q1's emitter and with the input's return. The package configuration
 
 At tt with 100 pH, S21 is 14.53 dB against 16.43 dB on an ideal ground, and K is 1.96.
 `make ground-sweep` runs both package benches from 0 to 500 pH of ground at every corner
-(`doc/ground_inductance.md`): every package row holds up to 156 pH at the worst corner,
+(`doc/ground_inductance.md`, run E): every package row holds up to 156 pH at the worst corner,
 ff_cold, where K sets the bound (206 pH at tt). A package or a down-bond for vss must stay
 below that. The pads' plates are not shielded (Pins): with a shielded plate the input pad
 and the shared ground inductance cut K at tt to 0.785 with 100 pH.
@@ -345,6 +345,7 @@ and fixed seeds.
 | B | `make datasheet-runs`, then `make plots` | commit 4937e61, with runs C and D's files not yet committed (these benches do not read them) | the plots, the Le error table, coil Q, NF against frequency, P1dB (schematic and extracted) |
 | C | `make cubic` (p1db and sp at tt, --schematic) | commit 4937e61 | the model's cubic term, `model/amrova_lna_cubic.toml` |
 | D | `make iip3` | commit 4937e61 | the two-tone IIP3 on the model, `doc/iip3.md` |
+| E | `make ground-sweep` | commit 6fcd5cb | the package benches from 0 to 500 pH of ground at each corner, `doc/ground_inductance.md` (extracted core) |
 
 Runs C and D rewrote the cubic file and the IIP3 record, committed as 12bd013; run B's plots
 are committed with this datasheet. After 4937e61 only those files and documents changed.
