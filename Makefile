@@ -2,6 +2,7 @@ PDK := ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := lna_stage ptat_bias bias_mirror
+MIXER_LEAVES := gilbert mixer_bias
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 PYTHON_BASE ?= python3.11
 
@@ -12,7 +13,7 @@ all: netlist layout params model
 
 # leaf netlists from the xschem sources
 # xschem comments out its top cell's .subckt and .ends lines, so they are restored here.
-netlist: $(NETLISTS) build/cells/lna_core.spice
+netlist: $(NETLISTS) build/cells/lna_core.spice $(MIXER_LEAVES:%=build/cells/%.spice)
 
 # the drawn core's schematic: the three leaves under lna_core without the estimated wire
 # loads, which the extraction replaces, flattened with the extraction's net names (x1/n

@@ -24,7 +24,9 @@ KIT_PINS = {
 }
 PRIMITIVE_PINS = {"r": ("p", "m"), "c": ("p", "m"), "l": ("p", "m"), "v": ("p", "m"), "i": ("p", "m"),
                   "d": ("a", "k"), "e": ("p", "m", "cp", "cm"), "g": ("p", "m", "cp", "cm"),
-                  "f": ("p", "m"), "h": ("p", "m"), "m": ("d", "g", "s", "b")}
+                  "f": ("p", "m"), "h": ("p", "m"), "m": ("d", "g", "s", "b"),
+                  # mutual inductance: two inductor names and k, no nodes of its own
+                  "k": ()}
 RAILS = ("vcc", "vss")
 TOKEN = re.compile(r"\{[^}]*\}|'[^']*'|\"[^\"]*\"|[^\s]+")
 IGNORED_DOTS = {".include", ".lib", ".param", ".option", ".options", ".global", ".temp", ".model",

@@ -12,6 +12,8 @@ from amrova.p1db import ip1db_dbm, sweep_points
 from amrova.sp import sp_figures
 from amrova.spread import spread_figures
 from amrova.tran import tran_figures
+from amrova import iq
+from amrova.raw import read_raw
 
 
 def _sp(folder):
@@ -46,7 +48,30 @@ def _spread(folder):
     return figures
 
 
-BENCHES = {"sp": _sp, "noise": _noise, "nf_sweep": _nf_sweep, "tran": _tran, "p1db": _p1db, "spread": _spread}
+def _supply_mw(path):
+    raw = read_raw(path)
+    t = raw.real(names.TIME)
+    span = iq.window(t)
+    return 1e3 * iq.mean(t, raw.real("v(vcc)") * raw.real("i_vcc"), span)
+
+
+def _mixer_tran(folder):
+    """The mixer's figures; its CG is taken against the RF amplitude at its own rfin."""
+    path = folder / "mixer_tran.raw"
+    out = iq.tran_iq_figures(path, emf=iq.RFIN)
+    # tran_iq_figures takes its reference as an EMF, twice the voltage across a matched input
+    for name in ("cg_i_db", "cg_q_db", "cg_db"):
+        out[name] -= 20 * math.log10(2)
+    return dict(out, p_mw=_supply_mw(path))
+
+
+def _rx_tran(folder):
+    path = folder / "rx_tran.raw"
+    return {"gain_db": iq.tran_iq_figures(path)["cg_db"]}
+
+
+BENCHES = {"sp": _sp, "noise": _noise, "nf_sweep": _nf_sweep, "tran": _tran, "p1db": _p1db, "spread": _spread,
+           "mixer_tran": _mixer_tran, "rx_tran": _rx_tran}
 
 
 def figures(bench, folder):

@@ -242,3 +242,88 @@ design carries and the test or run that covers it.
        pin on vss. The instances are not interleaved, which keeps the e1 taps symmetric
        about the feed.
      - LVS of the core's configuration (the dummies are in the schematics)
+
+The mixer
+---------
+
+The mixer's plan was read twice before its first cut (cases M1 to M5, then M6 to M10, each
+worked by hand and with small decks on the kit's cards). The first cut of its input stage
+then found M11. Rows whose cover says "pending" name a bench or row not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 40 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A 50 ohm resistor across the input with resistive degeneration gives an RF NF near
+       12.8 dB at tt and 14.2 dB at ss_hot.
+     - serious
+     - A transformer balun into common-base branches, whose input resistance is the
+       termination; no resistor in the RF path.
+     - mixer_rf_noise bench (9.45 dB for one channel at tt, see M11)
+   * - M2
+     - The card's ohmic emitter resistance and the switching loss put CG at 9.45 dB at
+       ss_hot with -3 dBm of LO.
+     - serious
+     - CB input with R_L of 750 ohm and C_L for a 20 MHz pole; CG 12.1 to 12.9 dB over the
+       corners in a first transient of the cell.
+     - row mixer_cg (12.50 dB at tt, mixer_tran, schematic)
+   * - M3
+     - A MOS tail fails the 0.1 V saturation margin at 125 C.
+     - serious
+     - An rppd tail at the balun's centre tap, no MOS in the tail.
+     - mixer_bias (the tail is an rppd)
+   * - M4
+     - The frozen-LO noise method read 0.61 dB for an ideal switch and left out the load.
+     - minor
+     - The white part from the phase average, harmonics at f_LO, 3 f_LO and 5 f_LO, 128
+       even phases.
+     - tests of amrova/mixer_noise.py (pi^2/8 within 0.001 dB, 0 dB behind a band-pass)
+   * - M5
+     - A 1 ms start-up ramp with the LO running is 1.5e8 points.
+     - minor
+     - The start-up rows hold the LO sources at their DC level.
+     - row mixer_startup (pending)
+   * - M6
+     - I and Q branches sharing a node split their current by the HBTs' 10 % area draw
+       (worst 2.12 dB of 30).
+     - serious
+     - An 86 ohm rppd R_E in each branch and four Nx = 1 instances a branch.
+     - mixer_split bench, 30 samples at tt: worst 0.149 dB (schematic)
+   * - M7
+     - A matched CB input without degeneration has an IIP3 near -6 dBm.
+     - serious
+     - The emitter rppd raises the branch's degeneration to about 6.6.
+     - mixer_input_iip3 bench at tt: +5.37 dBm at -20 dBm a tone (schematic); row mixer_iip3
+       pending
+   * - M8
+     - The LO taken as rms and a Vbe 85 mV high put the CB's Vce at 1.62 V at ff_cold with
+       +3 dBm of LO.
+     - serious
+     - lo_cm follows the collectors' level less 0.1 V + 0.6 (vcc - 2.25 V).
+     - headroom of the cell's first transient (CB Vce at most 1.29 V at ff_cold with +3 dBm);
+       own rows at +3 and -3 dBm pending
+   * - M9
+     - 1.04 mA a cell fell to 0.742 mA at ss_cold against the start-up row's 0.75 mA; the
+       LNA's Vce at -20 dBm was shown only into 50 ohm.
+     - serious
+     - 0.6 mA a CB branch, 1.2 mA a cell; the LNA's Vce in the receiver as an own row.
+     - row mixer_startup (pending); own row pending
+   * - M10
+     - A 1:1, k = 0.7 balun cannot match through one MIM.
+     - serious
+     - A balun with two MIMs near the bound: 1.244 dB against 1.237 dB.
+     - row mixer_s11 (-31.4 dB at tt, mixer_sp, schematic)
+   * - M11
+     - Each end of the secondary feeds an I and a Q branch; a branch takes half the signal
+       but keeps its own noise, so one channel's RF NF is 9.45 dB at tt and 11.2 dB at
+       ss_hot, where the plan counted about 3 dB. The DSB NF estimate reads 12.20 dB at tt.
+     - serious
+     - Open: the input stage needs a transconductor whose noise I and Q share ahead of the
+       split, with the split still set by resistors (M6).
+     - row mixer_nf (missed, pending)

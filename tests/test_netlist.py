@@ -218,3 +218,17 @@ def test_the_x1_side_is_found_through_a_split_resistor():
     circuit = Netlist(text).flatten("lna_core")
     assert len(circuit.find("rppd", p="xbias_sa")) == 1
     assert netlist.ptat_feedback(circuit)["d"] == "xbias_ra"
+
+
+def test_coupled_windings_read_as_elements_without_nodes():
+    text = """.subckt pair a b vss
+Lone a vss 1n
+Ltwo b vss 2n
+Kab Lone Ltwo 0.7
+.ends pair
+"""
+    pair = Netlist(text).subckts["pair"]
+    coupling = [element for element in pair.elements if element.name.lower() == "kab"]
+    assert len(coupling) == 1
+    assert coupling[0].nodes == []
+    assert coupling[0].model.split() == ["lone", "ltwo", "0.7"]

@@ -446,3 +446,99 @@ core).
 
 Not fixed: the fault stays as planted and is listed in the pending list as not caught. No
 bar was moved and the design was not changed for it.
+
+## Mixer: the balun's turns ratio read below the loss bound
+
+Cause: the first search of the balun left the secondary free and settled on a 3.9 nH
+secondary with almost no series resistance. The coil model's Q of 10 is solved with its
+substrate network in place, so a large coil puts its whole loss in the substrate, and the
+search used that to read below the bound for k = 0.7 and Q = 10 (1.237 dB).
+
+Fix: the secondary is held at 2.2 nH, within 0.01 dB of the bound, and only the primary,
+C_m and C_s are solved (`scripts/gen_balun.py`). The balun then loses 1.244 dB into the CB
+pairs. C_s does most of the step-up, so the windings' ratio is 1.39 rather than the
+R_in / 50 of about 2.8 that an ideal transformer would need.
+
+## Mixer: the RF noise of I and Q branches that share the secondary
+
+Cause: each end of the secondary feeds an I and a Q common-base branch. A branch takes half
+the source's signal current but keeps all of its own R_E and device noise, and part of the
+other branch's. By hand, with r the source resistance at one end over a branch's input
+resistance and R_n a branch's noise resistance, F - 1 = (R_n / R_b)(1 + 2r + 2r^2) / r,
+at best about five times R_n / R_b, where one branch alone on the source gives about one.
+The plan's RF budget of about 3 dB counted each branch as if it took the whole source. The
+mixer_rf_noise bench reads 9.45 dB for one channel at tt and 11.21 dB at ss_hot (4.50 dB for
+I and Q taken as one channel), schematic, with bench-side stand-ins for the bias. The
+frozen-LO estimate of the whole mixer at tt reads a DSB NF of 12.20 dB against the 12 dB of
+mixer_nf (mixer_noise bench, schematic).
+
+Not fixed yet: closing it needs a change of the input stage, for example a transconductor
+whose noise I and Q share ahead of the I/Q split. The row stays in the pending list with its
+figure.
+
+## Mixer noise bench: the load MIM's series resistance read in full at f_LO
+
+Cause: the frozen-LO bench shorts the baseband outputs through its probes and reads the
+noise at f_LO. There the load MIM C_L (11.1 pF) is a short too, so the noise of its series
+resistance reached the probes whole: at tt it was 60 % of the frozen output noise, and the
+estimate read 17.8 dB. At f_IF that resistance lies under the MIM's own reactance and adds
+nothing.
+
+Fix: in the bench's frozen view of the gilbert cell the load MIMs are ideal capacitors of
+the same area (1.5 fF/um2), beside the LO coupling MIMs that the view shorts so that a DC
+LO reaches the quad. The estimate reads 12.20 dB at tt, and its conversion gain (12.49 dB)
+agrees with the transient's (12.50 dB) (mixer_noise and mixer_tran benches, tt, schematic).
+
+## Mixer noise estimate: trials of the method
+
+A grid of 62 phases clustered at the LO's crossings, averaged by the trapezoid rule, read
+0.1 dB high, since its coarse steps away from the crossings cannot integrate the fifth
+harmonic. The bench takes 128 even phases, which read the ideal switch's pi^2/8 within
+0.001 dB. The source's gain first came from onoise over inoise of .noise, which is 0/0 on a
+noiseless test circuit; it comes from .ac at each harmonic. A first test of `amrova/iq.py`
+used ideal multipliers in ngspice, whose transient at 25 points a period read 0.3 % low; the
+test deck now drives linear RC sections with known tones.
+
+## Mixer bias: the start-up node toggled on the slow ramp
+
+Cause: with the LNA's weak PMOS pull-up on the start-up node, the node toggled 1130 times
+between 0.55 and 1.58 V on the 1 ms ramp (tt, about 0.35 us a period), and the run stopped at
+0.588 ms with 'timestep too small'. At low supply the detector trips at a few percent of the
+running current, and the current-source pull-up integrates, so the injector switched on and
+off around a cell that could not yet hold itself.
+
+Fix: a 540 kohm rhigh pull-up, which makes the node follow the detector in proportion; a
+100 us ramp then gives 2 toggles in place of 54 (mixer_startup deck, tt, schematic, hand
+runs). The LNA's start-up node also toggles on its 1 ms ramp (96 crossings on the extracted
+core at tt) and still starts at 2.05 V; that was seen, not traced.
+
+## Mixer bias: ngspice stopped where the cell snaps on
+
+Cause: the mixer's bias snaps on within about 20 ns at 1.19 V (ff_hot) to 1.33 V (tt), with
+the CB devices saturated. The trapezoidal rule at 200, 100 and 50 ns, Gear at 50 ns and
+backward Euler at 50 ns each stopped with 'timestep too small' at some corner or sample;
+with the HBTs' self-heating off the same runs passed.
+
+Fix: the mixer_startup deck runs the 1 ms ramp with Gear at 20 ns, reltol=1e-4 and
+rshunt=1e12, about 27 s a run; the 10 ns and 1 ms ramps then pass at the five corners and in
+30 samples (hand runs, schematic, with stand-in cells and then with the gilbert cell).
+
+## Mixer bias: the CB saw 1.68 V with the bias dead
+
+Cause: with the start-up branch removed (a copy) and no pull-down, lo_cm sat at 1.87 V and
+the CB devices saw 1.68 V at ff_hot, at nanoamperes but above the card's 1.6 V.
+
+Fix: MNK with a 9 kohm rppd pulls lo_cm down while the bias is dead (3 kohm left 1.97 V on
+the quads, 11 kohm gave 1.46 V). With the start-up removed the cells carry at most 3.1 nA,
+v_cb stays under 32 mV, the CB's Vce at most 1.46 V and the quad's 1.49 V at every corner and
+on both ramps, so no CB conducts by avalanche (hand runs, schematic).
+
+## Mixer bias: lo_cm 30 mV high and the cells' current 6 % low
+
+Cause: the first sizes put lo_cm about 0.03 V above the plan at every corner, since the
+kit's Vbe extrapolates to about 1.09 V at 0 K and the two-diode term reads 1.30 V where the
+plan took 1.25 V; and the replica's PMOS at 2.5 times the mirror's diode gave 1.13 mA a cell,
+as the CB bases and the bleed take about 6 % of it.
+
+Fix: the three lo_cm sizes refitted, within 14 mV of the plan at the five corners, and the
+replica PMOS at 8/3 of the diode (160 um), 1.208 mA a cell at tt.
