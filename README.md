@@ -1,6 +1,75 @@
 # Amrova
 
-Amrova is a 5.9 GHz low-noise amplifier for the receiver of an automotive V2X radio
+Amrova is the receiver front end of an automotive V2X radio on IHP SG13G2: a 5.9 GHz
+low-noise amplifier and, behind it on the same die, a zero-IF I/Q downconversion mixer. The
+synthesizer beside it delivers a quadrature LO at the channel centre, and I and Q leave as
+differential baseband voltages from DC to 5 MHz. The LNA is signed off and drawn; the mixer
+is a first cut on schematics, described first here.
+
+## The receiver (first cut)
+
+The LNA's rfout drives the mixer's rfin through a planned TopMetal2 line, without a pad. The
+mixer's input is a lumped 1:n balun whose two MIMs, C_m at rfin and C_s across the
+secondary, match 50 ohm to the common-base branches within 0.01 dB of the loss bound of a
+k = 0.7, Q = 10 pair. Each end of the centre-tapped secondary feeds an I and a Q branch, each
+an 86 ohm rppd into four npn13G2, so that the I/Q split and the input resistance are set by
+resistors. Each cell's HBT quad takes its LO through a MIM into 50 ohm terminations to
+lo_cm, and its collectors drive R_L (750 ohm) beside C_L to vcc. A delta-Vbe PTAT cell with
+start-up sets the tail at the centre tap, the CB bases (v_cb) and lo_cm, which follows the
+collectors' level less an offset that grows with the supply.
+
+```
+ rfin ─ pad ─ LNA ─ line ─ C_m ─ balun ─┬─ e_p ─┬─ R_E ─ CB (4 x npn13G2) ─┐ quad I ─ R_L || C_L ─ bbip, bbin
+                                        │       └─ R_E ─ CB ───────────────┤ quad Q ─ R_L || C_L ─ bbqp, bbqn
+                                        ├─ C_s                             │  (LO I and Q through C_lo,
+                                        ├─ e_n ─ (the same two branches) ──┘   50 ohm to lo_cm)
+                                        └─ tap ─ R_tail ─ vss
+ mixer_bias: PTAT cell with start-up ─ tap, v_cb, lo_cm
+```
+
+| Cell | Kind | Ports |
+|---|---|---|
+| `gilbert` | xschem leaf, typed out by `cells/gilbert_cell.py`, instanced for I and Q | e_p e_n lop lon bbp bbn v_cb lo_cm vcc vss |
+| `mixer_bias` | xschem leaf, typed out by `cells/mixer_bias_cell.py` | tap v_cb lo_cm vcc vss |
+| `mixer_core` | SPICE, `spice/mixer_core.sp` | e_p e_n tap loip loin loqp loqn bbip bbin bbqp bbqn vcc vss |
+| `mixer_input` | SPICE, `spice/mixer_input.sp`: the balun (`spice/balun.sp`, values from `scripts/gen_balun.py`) and its two MIMs | rfin s_p s_n tap vss |
+| `amrova_mixer` | SPICE, `spice/amrova_mixer.sp` | rfin loip loin loqp loqn bbip bbin bbqp bbqn vcc vss |
+| `amrova_rx` | SPICE, `spice/amrova_rx.sp`: the LNA with its input pad, the line and the mixer | rfin loip loin loqp loqn bbip bbin bbqp bbqn vcc vss |
+
+Every figure below comes from `signoff run signoff/amrova_mixer.toml` within `.ci/run` on
+a clean clone at commit f998604: the mixer's leaves as schematics, the LNA's core as
+extracted. The DSB NF is an estimate from .noise with the LO frozen at 128 phases, since
+ngspice has no periodic noise analysis. Typical is tt, 2.5 V, 27 C; worst is the worst of
+the five corners, or of 30 fixed-seed mismatch samples at tt.
+
+| Figure | Limit | Typical | Worst (corner) |
+|---|---|---|---|
+| Receiver gain, LNA rfin to I and Q, -60 dBm at f_LO + 2 MHz | >= 25 dB | 28.89 dB | 27.21 dB (ss_hot) |
+| Mixer CG against the RF at its rfin, -40 dBm | >= 10 dB | 12.64 dB | 11.84 dB (ss_hot) |
+| Mixer DSB NF, estimate | <= 12 dB | 12.20 dB | 14.18 dB (ss_hot), missed |
+| S11 at the mixer's rfin, 5.85 to 5.925 GHz | <= -10 dB | -31.4 dB | -19.3 dB (ff_cold) |
+| I/Q gain error, 30 samples | <= 0.3 dB | | 0.157 dB (sample 7) |
+| I/Q phase error, 30 samples | <= 2 deg | | 0.36 deg (sample 18) |
+| Baseband offset, 30 samples | <= 20 mV | | 7.7 mV (sample 18) |
+| LO at the mixer's rfin | <= -60 dBm | -152 dBm | -98 dBm (sample 18) |
+| Mixer power, LO running | <= 15 mW | 7.17 mW | |
+| Smaller cell current after 10 ns and 1 ms ramps | >= 0.75 mA | 1.207 mA | 0.855 mA (ss_cold) |
+| Same, 30 samples | >= 0.75 mA | | 1.110 mA (sample 25) |
+| Mixer bias loop gain, largest | <= -3 dB | -8.8 dB | -8.5 dB (ff_cold) |
+
+Not built yet, and listed in `signoff/pending`: the receiver's NF (rx_noise), the mixer's
+IIP3, baseband bandwidth, CG spread and HBT Vce rows, the mixer's behavioural model, its
+layout, its planted faults and its own rows. The DSB NF misses its row because each end of
+the secondary feeds an I and a Q branch, and each branch keeps its own noise while taking
+half the signal (design review, M11); the input stage must change to close it. The input
+stage's first benches (`benches/mixer_rf_noise.sp`, `mixer_split.sp` and
+`mixer_input_iip3.sp`) were run by hand on the schematic with bench-side bias, outside the
+configuration: one channel's RF NF 9.45 dB at tt, the I/Q split 0.149 dB at worst of 30
+samples, and the input stage's IIP3 +5.37 dBm.
+
+## The LNA
+
+Amrova's LNA is a 5.9 GHz low-noise amplifier for the receiver of an automotive V2X radio
 (ITS band, 5.855 to 5.925 GHz), a hard block on IHP SG13G2. It runs from one supply of
 2.25 to 2.75 V over -40 to 125 C. The stage is an npn13G2 cascode with inductive emitter
 degeneration, matched to 50 ohm at both ports. Its bias is a delta-Vbe PTAT cell with a
@@ -236,10 +305,14 @@ make check      # what CI runs: build, pytest, kit rules, then signoff run on ev
 xschem, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11. Only a last
 line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing
 item is on the pending list. CI is `.ci/run`, which calls `make check` and passes with an
-empty HOME. A whole CI run on a clean clone of this tree at commit 4937e61, with an empty
-HOME, took 564 s (9.4 minutes) on 8 cores and 2133 CPU-seconds (35.6 CPU-minutes: user
-1979 s and system 154 s, as /usr/bin/time counts the run and its children), so on 2 cores it
-needs at least 18 minutes. The IP's configuration took 200 s of it in its spec check and
-100 s in its fault check. It ended in SIGNOFF OPEN, its one open item the le_coil_off fault
-on the pending list; crossings, lna_core and package ended in SIGNOFF PASS. The startup
+empty HOME. A whole CI run on a clean clone of this tree at commit f998604, with an empty
+HOME, took 1297 s (21.6 minutes) on 8 cores and 8238 CPU-seconds (137 CPU-minutes: user
+8054 s and system 184 s, as /usr/bin/time counts the run and its children), so on 2 cores it
+needs at least 69 minutes. Before the mixer's configuration was added the same run took
+35.6 CPU-minutes (commit 4937e61); the mixer's configuration takes the rest, about 102 (106 when run alone)
+CPU-minutes against its budget of 60, which stands in the pending list. In the run at
+f998604 the LNA's configuration took 184 s in its spec check and ended in SIGNOFF OPEN, its
+one open item the le_coil_off fault; the mixer's took 796 s in its spec check and ended in
+SIGNOFF OPEN, every failing row on the pending list; crossings, lna_core and package ended
+in SIGNOFF PASS. The startup
 bench, once 121 CPU-minutes of a run, takes about 14 (design notes).
