@@ -55,6 +55,18 @@ def _supply_mw(path):
     return 1e3 * iq.mean(t, raw.real("v(vcc)") * raw.real("i_vcc"), span)
 
 
+def _vce_max_v(path):
+    """The largest collector-emitter voltage over the window, of every vce_ vector in the file."""
+    raw = read_raw(path)
+    t = raw.real(names.TIME)
+    start, stop = iq.window(t)
+    inside = (t >= start) & (t <= stop)
+    found = [name for name in raw.names() if name.lower().startswith("vce_")]
+    if not found:
+        raise MeasureError(f"{path}: no vce_ vectors")
+    return max(float(raw.real(name)[inside].max()) for name in found)
+
+
 def _mixer_tran(folder):
     """The mixer's figures; its CG is taken against the RF amplitude at its own rfin."""
     path = folder / "mixer_tran.raw"
@@ -62,7 +74,24 @@ def _mixer_tran(folder):
     # tran_iq_figures takes its reference as an EMF, twice the voltage across a matched input
     for name in ("cg_i_db", "cg_q_db", "cg_db"):
         out[name] -= 20 * math.log10(2)
-    return dict(out, p_mw=_supply_mw(path))
+    return dict(out, p_mw=_supply_mw(path), vce_max_v=_vce_max_v(path))
+
+
+SPREAD_TEMPS_C = (-40, 27, 125)
+
+
+def _mixer_cg_db(path):
+    """The smaller of I's and Q's CG against the RF amplitude at the mixer's rfin."""
+    # tran_iq_figures takes its reference as an EMF, twice the voltage across a matched input
+    return iq.tran_iq_figures(path, emf=iq.RFIN)["cg_db"] - 20 * math.log10(2)
+
+
+def _mixer_spread(folder):
+    cg = []
+    for t in SPREAD_TEMPS_C:
+        cg.append(_mixer_cg_db(folder / f"mixer_spread_{t}.raw"))
+        print(f"mixer_spread: {t} C, CG {cg[-1]:.4f} dB", file=sys.stderr)
+    return {"cg_spread_db": max(cg) - min(cg)}
 
 
 def _rx_tran(folder):
@@ -71,7 +100,7 @@ def _rx_tran(folder):
 
 
 BENCHES = {"sp": _sp, "noise": _noise, "nf_sweep": _nf_sweep, "tran": _tran, "p1db": _p1db, "spread": _spread,
-           "mixer_tran": _mixer_tran, "rx_tran": _rx_tran}
+           "mixer_tran": _mixer_tran, "rx_tran": _rx_tran, "mixer_spread": _mixer_spread}
 
 
 def figures(bench, folder):

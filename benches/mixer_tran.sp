@@ -38,6 +38,9 @@ Cqn bbqn 0 1p
 
 .tran {t_step} {t_settle + 1/f_if} 0 {t_step}
 .save v(src) v(rfin) v(bbip) v(bbin) v(bbqp) v(bbqn) v(vcc) vcc#branch
+* every HBT's collector and emitter: the CB branches, the quads and the bias
+.save v(xdut.xcore.xi.cascode_p) v(xdut.xcore.xi.cascode_n) v(xdut.xcore.xi.emitter_p) v(xdut.xcore.xi.emitter_n) v(xdut.xcore.xq.cascode_p) v(xdut.xcore.xq.cascode_n) v(xdut.xcore.xq.emitter_p) v(xdut.xcore.xq.emitter_n)
+.save v(xdut.xcore.xbias.bl) v(xdut.xcore.xbias.cb) v(xdut.xcore.xbias.eb) v(xdut.xcore.xbias.ld) v(xdut.xcore.xbias.lm) v(xdut.xcore.xbias.rr) v(xdut.xcore.v_cb)
 
 .control
 set num_threads=1
@@ -45,6 +48,24 @@ run
 let bbi = v(bbip) - v(bbin)
 let bbq = v(bbqp) - v(bbqn)
 let i_vcc = -vcc#branch
+let vce_xi_cbp = v(xdut.xcore.xi.cascode_p) - v(xdut.xcore.xi.emitter_p)
+let vce_xi_cbn = v(xdut.xcore.xi.cascode_n) - v(xdut.xcore.xi.emitter_n)
+let vce_xi_q1 = v(bbip) - v(xdut.xcore.xi.cascode_p)
+let vce_xi_q2 = v(bbin) - v(xdut.xcore.xi.cascode_p)
+let vce_xi_q3 = v(bbin) - v(xdut.xcore.xi.cascode_n)
+let vce_xi_q4 = v(bbip) - v(xdut.xcore.xi.cascode_n)
+let vce_xq_cbp = v(xdut.xcore.xq.cascode_p) - v(xdut.xcore.xq.emitter_p)
+let vce_xq_cbn = v(xdut.xcore.xq.cascode_n) - v(xdut.xcore.xq.emitter_n)
+let vce_xq_q1 = v(bbqp) - v(xdut.xcore.xq.cascode_p)
+let vce_xq_q2 = v(bbqn) - v(xdut.xcore.xq.cascode_p)
+let vce_xq_q3 = v(bbqn) - v(xdut.xcore.xq.cascode_n)
+let vce_xq_q4 = v(bbqp) - v(xdut.xcore.xq.cascode_n)
+let vce_bias_qa = v(xdut.xcore.xbias.bl)
+let vce_bias_qb = v(xdut.xcore.xbias.cb) - v(xdut.xcore.xbias.eb)
+let vce_bias_ql1 = v(xdut.xcore.xbias.ld) - v(xdut.xcore.xbias.lm)
+let vce_bias_ql2 = v(xdut.xcore.xbias.lm)
+let vce_bias_qr = v(xdut.xcore.v_cb) - v(xdut.xcore.xbias.rr)
 write mixer_tran.raw v(src) v(rfin) bbi bbq i_vcc v(vcc)
++ vce_xi_cbp vce_xi_cbn vce_xi_q1 vce_xi_q2 vce_xi_q3 vce_xi_q4 vce_xq_cbp vce_xq_cbn vce_xq_q1 vce_xq_q2 vce_xq_q3 vce_xq_q4 vce_bias_qa vce_bias_qb vce_bias_ql1 vce_bias_ql2 vce_bias_qr
 .endc
 .end

@@ -542,3 +542,14 @@ as the CB bases and the bleed take about 6 % of it.
 
 Fix: the three lo_cm sizes refitted, within 14 mV of the plan at the five corners, and the
 replica PMOS at 8/3 of the diode (160 um), 1.208 mA a cell at tt.
+
+## Mixer CG spread: the operating point at 27 C stopped after the -40 C run
+
+Cause: the mixer_spread deck runs one transient at each of -40, 27 and 125 C. Started from
+the -40 C solution, the 27 C operating point failed: the HBTs' self-heating limiter received
+NaN, and gmin and source stepping failed. With a reset before each run the temperature set
+before it was lost, and all three runs read the same CG.
+
+Fix: the deck resets the circuit and then sets the temperature, so each operating point is
+found afresh at its own temperature. CG reads 12.94, 12.64 and 12.14 dB at -40, 27 and 125 C,
+a spread of 0.81 dB (mixer_spread, tt, schematic).
