@@ -306,7 +306,8 @@ then found M11. Rows whose cover says "pending" name a bench or row not built ye
        +3 dBm of LO.
      - serious
      - lo_cm follows the collectors' level less 0.1 V + 0.6 (vcc - 2.25 V).
-     - headroom of the cell's first transient (CB Vce at most 1.29 V at ff_cold with +3 dBm);
+     - row mixer_vce_max (1.45 V at ff_cold with -10 dBm at rfin, mixer_tran, schematic);
+       headroom of the cell's first transient (CB Vce at most 1.29 V at ff_cold with +3 dBm);
        own rows at +3 and -3 dBm pending
    * - M9
      - 1.04 mA a cell fell to 0.742 mA at ss_cold against the start-up row's 0.75 mA; the

@@ -37,7 +37,7 @@ collectors' level less an offset that grows with the supply.
 | `amrova_rx` | SPICE, `spice/amrova_rx.sp`: the LNA with its input pad, the line and the mixer | rfin loip loin loqp loqn bbip bbin bbqp bbqn vcc vss |
 
 Every figure below comes from `signoff run signoff/amrova_mixer.toml` within `.ci/run` on
-a clean clone at commit f998604: the mixer's leaves as schematics, the LNA's core as
+a clean clone at commit 9110d2c: the mixer's leaves as schematics, the LNA's core as
 extracted. The DSB NF is an estimate from .noise with the LO frozen at 128 phases, since
 ngspice has no periodic noise analysis. Typical is tt, 2.5 V, 27 C; worst is the worst of
 the five corners, or of 30 fixed-seed mismatch samples at tt.
@@ -48,6 +48,9 @@ the five corners, or of 30 fixed-seed mismatch samples at tt.
 | Mixer CG against the RF at its rfin, -40 dBm | >= 10 dB | 12.64 dB | 11.84 dB (ss_hot) |
 | Mixer DSB NF, estimate | <= 12 dB | 12.20 dB | 14.18 dB (ss_hot), missed |
 | S11 at the mixer's rfin, 5.85 to 5.925 GHz | <= -10 dB | -31.4 dB | -19.3 dB (ff_cold) |
+| Baseband -1 dB bandwidth | >= 5 MHz | 9.84 MHz | 8.18 MHz (ss_hot) |
+| CG spread, -40 to 125 C at 2.5 V | <= 2 dB | 0.81 dB | |
+| Largest HBT Vce, LO running, -10 dBm at rfin | <= 1.6 V | 1.25 V | 1.45 V (ff_cold) |
 | I/Q gain error, 30 samples | <= 0.3 dB | | 0.157 dB (sample 7) |
 | I/Q phase error, 30 samples | <= 2 deg | | 0.36 deg (sample 18) |
 | Baseband offset, 30 samples | <= 20 mV | | 7.7 mV (sample 18) |
@@ -57,9 +60,10 @@ the five corners, or of 30 fixed-seed mismatch samples at tt.
 | Same, 30 samples | >= 0.75 mA | | 1.110 mA (sample 25) |
 | Mixer bias loop gain, largest | <= -3 dB | -8.8 dB | -8.5 dB (ff_cold) |
 
-Not built yet, and listed in `signoff/pending`: the receiver's NF (rx_noise), the mixer's
-IIP3, baseband bandwidth, CG spread and HBT Vce rows, the mixer's behavioural model, its
-layout, its planted faults and its own rows. The DSB NF misses its row because each end of
+The configuration plants one circuit fault, a quad pair's collectors swapped in the gilbert
+cell; mixer_cg then falls to -8.6 dB at tt and the fault is caught. Not built yet, and listed
+in `signoff/pending`: the receiver's NF (rx_noise), the mixer's IIP3, its behavioural model,
+its layout, its two other faults and its own rows. The DSB NF misses its row because each end of
 the secondary feeds an I and a Q branch, and each branch keeps its own noise while taking
 half the signal (design review, M11); the input stage must change to close it. The input
 stage's first benches (`benches/mixer_rf_noise.sp`, `mixer_split.sp` and
@@ -305,14 +309,14 @@ make check      # what CI runs: build, pytest, kit rules, then signoff run on ev
 xschem, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11. Only a last
 line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing
 item is on the pending list. CI is `.ci/run`, which calls `make check` and passes with an
-empty HOME. A whole CI run on a clean clone of this tree at commit f998604, with an empty
-HOME, took 1297 s (21.6 minutes) on 8 cores and 8238 CPU-seconds (137 CPU-minutes: user
-8054 s and system 184 s, as /usr/bin/time counts the run and its children), so on 2 cores it
-needs at least 69 minutes. Before the mixer's configuration was added the same run took
-35.6 CPU-minutes (commit 4937e61); the mixer's configuration takes the rest, about 102 (106 when run alone)
+empty HOME. A whole CI run on a clean clone of this tree at commit 9110d2c, with an empty
+HOME, took 1464 s (24.4 minutes) on 8 cores and 9122 CPU-seconds (152 CPU-minutes: user
+8892 s and system 230 s, as /usr/bin/time counts the run and its children), so on 2 cores it
+needs at least 76 minutes. Before the mixer's configuration was added the same run took
+35.6 CPU-minutes (commit 4937e61); the mixer's configuration takes the rest, about 116
 CPU-minutes against its budget of 60, which stands in the pending list. In the run at
-f998604 the LNA's configuration took 184 s in its spec check and ended in SIGNOFF OPEN, its
-one open item the le_coil_off fault; the mixer's took 796 s in its spec check and ended in
-SIGNOFF OPEN, every failing row on the pending list; crossings, lna_core and package ended
-in SIGNOFF PASS. The startup
+9110d2c the LNA's configuration took 187 s in its spec check and 88 s in its fault check and
+ended in SIGNOFF OPEN, its one open item the le_coil_off fault; the mixer's took 852 s in
+its spec check and 106 s in its fault check and ended in SIGNOFF OPEN, every failing row on
+the pending list; crossings, lna_core and package ended in SIGNOFF PASS. The startup
 bench, once 121 CPU-minutes of a run, takes about 14 (design notes).
