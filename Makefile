@@ -2,7 +2,7 @@ PDK := ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := lna_stage ptat_bias bias_mirror
-MIXER_LEAVES := gilbert mixer_bias
+MIXER_LEAVES := mixer_cb mixer_quad mixer_bias
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 PYTHON_BASE ?= python3.11
 

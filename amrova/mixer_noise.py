@@ -87,18 +87,48 @@ def nf_dsb_estimate(phase, p, frozen, device, source, load=0.0):
     return float(10 * np.log10(total / signal)), parts
 
 
-def cg_qs_db(phase, transfer, z_load):
-    """Conversion gain from the fundamental of the frozen transfer (A per V of source EMF).
+def cg_db(phase, transfer, rfin, z_load):
+    """Conversion gain (dB) from the fundamental of the frozen transfer, as the transient's CG is taken.
 
-    The upper sideband, RF above the LO, converts through c_-1 when phase is the LO's phase
-    w_LO t. The gain is taken against the available voltage, half the EMF; z_load is the
-    transimpedance from the output current to the baseband voltage at f_IF.
+    transfer: output current per volt of source EMF at each phase; rfin: the RF voltage at the
+    mixer's rfin per volt of EMF from the same analyses, whose average over the phases is the
+    voltage at the RF frequency itself. The upper sideband, RF above the LO, converts through
+    c_-1 when phase is the LO's phase w_LO t. z_load is the transimpedance from the output
+    current to the baseband voltage at f_IF.
     """
     fundamental = harmonic(phase, transfer, -1)
-    gain = 2 * abs(fundamental) * abs(z_load)
+    drive = abs(harmonic(phase, rfin, 0))
+    gain = abs(fundamental) * abs(z_load) / drive if drive > TINY * np.max(np.abs(rfin)) else 0.0
     if abs(fundamental) <= TINY * np.max(np.abs(transfer)) or not gain > 0:
-        raise MeasureError("no conversion: the frozen transfer has no fundamental or the load no impedance")
+        raise MeasureError("no conversion: the frozen transfer has no fundamental, rfin no drive "
+                           "or the load no impedance")
     return float(20 * np.log10(gain))
+
+
+def conducting_fraction(phase, p):
+    """Fraction of the LO period in which p lies above half its positive peak."""
+    phase, (p,) = _grid(phase, p)
+    p = np.real(p)
+    peak = float(np.max(p))
+    if not peak > 0:
+        raise MeasureError("p never conducts")
+    return float(np.mean(p > peak / 2))
+
+
+def check_conducting(fraction, expected, tolerance):
+    if not abs(fraction - expected) <= tolerance:
+        raise MeasureError(f"p conducts for {100 * fraction:.1f} % of the LO period, not {100 * expected:.0f} %")
+    return fraction
+
+
+def worst(figures, conducting):
+    """The largest NF, the smallest CG and the conducting fraction farthest from conducting, over the channels."""
+    if not figures:
+        raise MeasureError("no channel measured")
+    return {"nf_dsb_db": max(f["nf_dsb_db"] for f in figures.values()),
+            "cg_db": min(f["cg_db"] for f in figures.values()),
+            "conducting": max((f["conducting"] for f in figures.values()),
+                              key=lambda fraction: abs(fraction - conducting))}
 
 
 def source_density(gain_squared, rs, t0=290.0):
@@ -121,6 +151,20 @@ def read_points(path, vector, frequencies):
             raise MeasureError(f"{path}: plot {k} has no vector {vector!r}")
         out.append(plot.vectors[vector][0])
     return np.array(out)
+
+
+def read_levels(path, vectors):
+    """{vector: value} from a raw file that holds one operating point."""
+    raw = read_raw(path)
+    if len(raw.plots) != 1:
+        raise MeasureError(f"{path}: {len(raw.plots)} plots, one operating point expected")
+    out = {}
+    for vector in vectors:
+        found = raw.plots[0].vectors.get(vector)
+        if found is None or found.size != 1:
+            raise MeasureError(f"{path}: no single value of {vector!r}")
+        out[vector] = float(found[0].real)
+    return out
 
 
 def read_noise(path, frequencies):

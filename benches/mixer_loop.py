@@ -17,8 +17,9 @@ ALIVE_A = 0.5e-3
 # mixer_core's three instances wired as in mixer_startup.sp, each cell's supply through its own probe
 DUT = ["vcc vcc 0 dc {vdd}", "rsrc rfin 0 50", "xinput rfin e_p e_n tap 0 mixer_input",
        "vcelli vcc vcci 0", "vcellq vcc vccq 0",
-       "xi e_p e_n loip loin bbip bbin v_cb lo_cm vcci 0 gilbert",
-       "xq e_p e_n loqp loqn bbqp bbqn v_cb lo_cm vccq 0 gilbert",
+       "xcb e_p e_n x_p x_n v_cb 0 mixer_cb",
+       "xqi x_p x_n loip loin bbip bbin lo_cm vcci 0 mixer_quad",
+       "xqq x_p x_n loqp loqn bbqp bbqn lo_cm vccq 0 mixer_quad",
        "xbias tap v_cb lo_cm vcc 0 mixer_bias",
        "rlip loip 0 50", "rlin loin 0 50", "rlqp loqp 0 50", "rlqn loqn 0 50",
        "ri bbip bbin 10k", "rq bbqp bbqn 10k",

@@ -4,235 +4,398 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by cells/mixer_bias_cell.py from its device list; edit that script} -400 -160 0 0 0.2 0.2 {}
-T {MOS junction areas: as=ad=0 lets the sg13_hv model compute them from w and ng} -400 -120 0 0 0.2 0.2 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=tap}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=v_cb}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=lo_cm}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=vcc}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPB l=2u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=pg}
-C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vcc}
-T {mirror diode on the xN side, 60 uA} -60 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MPA l=2u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 30 0 0 {name=l5 sig_type=std_logic lab=ra}
-C {lab_pin.sym} 280 0 0 1 {name=l6 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vcc}
-T {x1 side, long l for matching} 240 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RSB1 w=1u l=12.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 -30 0 0 {name=l9 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 600 30 0 0 {name=l10 sig_type=std_logic lab=sb}
-T {6.6 kohm in two units keeps Vce of xN under 1.5 V at ff_cold} 540 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RSB2 w=1u l=12.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 -30 0 0 {name=l11 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 900 30 0 0 {name=l12 sig_type=std_logic lab=cb}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RSA1 w=1u l=12.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 -30 0 0 {name=l13 sig_type=std_logic lab=ra}
-C {lab_pin.sym} 1200 30 0 0 {name=l14 sig_type=std_logic lab=sa}
-T {matches the x1 drain to the xN side, units interleaved with RSB} 1140 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RSA2 w=1u l=12.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 -30 0 0 {name=l15 sig_type=std_logic lab=sa}
-C {lab_pin.sym} 1500 30 0 0 {name=l16 sig_type=std_logic lab=bl}
-C {sg13g2_pr/npn13G2.sym} 1800 0 0 0 {name=QA1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1820 -30 0 0 {name=l17 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 1780 0 0 1 {name=l18 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 1820 30 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {x1 side, two instances} 1740 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 2100 0 0 0 {name=QA2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2120 -30 0 0 {name=l21 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 2080 0 0 1 {name=l22 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 2120 30 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 260 0 0 {name=QB1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 230 0 0 {name=l25 sig_type=std_logic lab=cb}
-C {lab_pin.sym} -20 260 0 1 {name=l26 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 20 290 0 0 {name=l27 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 20 260 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {xN side, sixteen instances, N = 8} -60 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 300 260 0 0 {name=QB2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 320 230 0 0 {name=l29 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 280 260 0 1 {name=l30 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 320 290 0 0 {name=l31 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 320 260 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 600 260 0 0 {name=QB3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 230 0 0 {name=l33 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 580 260 0 1 {name=l34 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 620 290 0 0 {name=l35 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 620 260 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 900 260 0 0 {name=QB4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 920 230 0 0 {name=l37 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 880 260 0 1 {name=l38 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 920 290 0 0 {name=l39 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 920 260 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1200 260 0 0 {name=QB5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 230 0 0 {name=l41 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 1180 260 0 1 {name=l42 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 1220 290 0 0 {name=l43 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 1220 260 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1500 260 0 0 {name=QB6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 230 0 0 {name=l45 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 1480 260 0 1 {name=l46 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 1520 290 0 0 {name=l47 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 1520 260 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1800 260 0 0 {name=QB7 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1820 230 0 0 {name=l49 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 1780 260 0 1 {name=l50 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 1820 290 0 0 {name=l51 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 1820 260 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2100 260 0 0 {name=QB8 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2120 230 0 0 {name=l53 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 2080 260 0 1 {name=l54 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 2120 290 0 0 {name=l55 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 2120 260 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 520 0 0 {name=QB9 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 490 0 0 {name=l57 sig_type=std_logic lab=cb}
-C {lab_pin.sym} -20 520 0 1 {name=l58 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 20 550 0 0 {name=l59 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 20 520 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 300 520 0 0 {name=QB10 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 320 490 0 0 {name=l61 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 280 520 0 1 {name=l62 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 320 550 0 0 {name=l63 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 320 520 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 600 520 0 0 {name=QB11 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 490 0 0 {name=l65 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 580 520 0 1 {name=l66 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 620 550 0 0 {name=l67 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 620 520 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 900 520 0 0 {name=QB12 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 920 490 0 0 {name=l69 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 880 520 0 1 {name=l70 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 920 550 0 0 {name=l71 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 920 520 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1200 520 0 0 {name=QB13 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 490 0 0 {name=l73 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 1180 520 0 1 {name=l74 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 1220 550 0 0 {name=l75 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 1220 520 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1500 520 0 0 {name=QB14 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 490 0 0 {name=l77 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 1480 520 0 1 {name=l78 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 1520 550 0 0 {name=l79 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 1520 520 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1800 520 0 0 {name=QB15 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1820 490 0 0 {name=l81 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 1780 520 0 1 {name=l82 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 1820 550 0 0 {name=l83 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 1820 520 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2100 520 0 0 {name=QB16 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2120 490 0 0 {name=l85 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 2080 520 0 1 {name=l86 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 2120 550 0 0 {name=l87 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 2120 520 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 0 780 0 0 {name=RSH w=0.5u l=67u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 750 0 0 {name=l89 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 0 810 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {200 kohm: leakage cannot start the cell} -60 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 300 780 0 0 {name=RE w=2u l=6.68u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 750 0 0 {name=l91 sig_type=std_logic lab=eb}
-C {lab_pin.sym} 300 810 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {I = Vt ln 8 / RE, 60 uA at 27 C} 240 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 780 0 0 {name=MPN l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 810 0 0 {name=l93 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 580 780 0 1 {name=l94 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 620 750 0 0 {name=l95 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 620 780 0 0 {name=l96 sig_type=std_logic lab=vcc}
-T {MPB / 6, 10 uA into the sink diode} 540 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 780 0 0 {name=MND l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 750 0 0 {name=l97 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 880 780 0 1 {name=l98 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 920 810 0 0 {name=l99 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 780 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {sink diode for MNL and the detector} 840 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 780 0 0 {name=MNS l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 750 0 0 {name=l101 sig_type=std_logic lab=st}
-C {lab_pin.sym} 1180 780 0 1 {name=l102 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 1220 810 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 780 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {detector, twice MND: holds st low against RST at ff_cold} 1140 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1500 780 0 0 {name=RST w=0.5u l=200u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 750 0 0 {name=l105 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1500 810 0 0 {name=l106 sig_type=std_logic lab=st}
-T {540 kohm pull-up: a resistor, not a current source, so st settles on a slow ramp} 1440 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 780 0 0 {name=MNI l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 750 0 0 {name=l107 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1780 780 0 1 {name=l108 sig_type=std_logic lab=st}
-C {lab_pin.sym} 1820 810 0 0 {name=l109 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 780 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {injector, pulls the mirror gate down while the cell is dead} 1740 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 780 0 0 {name=MPR l=2u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 810 0 0 {name=l111 sig_type=std_logic lab=v_cb}
-C {lab_pin.sym} 2080 780 0 1 {name=l112 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 2120 750 0 0 {name=l113 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 2120 780 0 0 {name=l114 sig_type=std_logic lab=vcc}
-T {MPB x 8/3: 0.15 mA into QR once the CB bases and RBL have taken theirs} 2040 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 0 1040 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 1010 0 0 {name=l115 sig_type=std_logic lab=v_cb}
-C {lab_pin.sym} -20 1040 0 1 {name=l116 sig_type=std_logic lab=v_cb}
-C {lab_pin.sym} 20 1070 0 0 {name=l117 sig_type=std_logic lab=rr}
-C {lab_pin.sym} 20 1040 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {replica of one CB device at 0.15 mA} -60 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 300 1040 0 0 {name=RRE w=2u l=2.38u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 1010 0 0 {name=l119 sig_type=std_logic lab=rr}
-C {lab_pin.sym} 300 1070 0 0 {name=l120 sig_type=std_logic lab=rt}
-T {R_E x 4 (w / 4, same l), 344 ohm} 240 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 1040 0 0 {name=RRT w=1.25u l=4.56u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 1010 0 0 {name=l121 sig_type=std_logic lab=rt}
-C {lab_pin.sym} 600 1070 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {RTAIL x 16 (w / 16, same l), 1 kohm} 540 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 900 1040 0 0 {name=RBL w=0.5u l=73.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 1010 0 0 {name=l123 sig_type=std_logic lab=v_cb}
-C {lab_pin.sym} 900 1070 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {200 kohm: v_cb's DC path to vss when the bias is dead} 840 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1040 0 0 {name=CCB model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1010 0 0 {name=l125 sig_type=std_logic lab=v_cb}
-C {lab_pin.sym} 1200 1070 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {3.75 pF, the CB bases' RF ground} 1140 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 1040 0 0 {name=RTAIL w=20u l=4.54u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 1010 0 0 {name=l127 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 1500 1070 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {62.5 ohm: 0.15 V at the four branches' 2.4 mA, 27 C} 1440 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 1040 0 0 {name=RLT w=1u l=17.2u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 1010 0 0 {name=l129 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1800 1070 0 0 {name=l130 sig_type=std_logic lab=lo_cm}
-T {upper arm, 4.5 kohm: lo_cm moves 0.4 V a volt of vcc} 1740 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2100 1040 0 0 {name=RLB w=1u l=8.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 1010 0 0 {name=l131 sig_type=std_logic lab=lo_cm}
-C {lab_pin.sym} 2100 1070 0 0 {name=l132 sig_type=std_logic lab=ld}
-T {lower arm, 2.3 kohm} 2040 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 0 1300 0 0 {name=QL1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 1270 0 0 {name=l133 sig_type=std_logic lab=ld}
-C {lab_pin.sym} -20 1300 0 1 {name=l134 sig_type=std_logic lab=ld}
-C {lab_pin.sym} 20 1330 0 0 {name=l135 sig_type=std_logic lab=lm}
-C {lab_pin.sym} 20 1300 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {two diodes, the arm's CTAT end} -60 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 300 1300 0 0 {name=QL2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 320 1270 0 0 {name=l137 sig_type=std_logic lab=lm}
-C {lab_pin.sym} 280 1300 0 1 {name=l138 sig_type=std_logic lab=lm}
-C {lab_pin.sym} 320 1330 0 0 {name=l139 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 1300 0 0 {name=l140 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1300 0 0 {name=MNL l=2u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1270 0 0 {name=l141 sig_type=std_logic lab=lo_cm}
-C {lab_pin.sym} 580 1300 0 1 {name=l142 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 620 1330 0 0 {name=l143 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1300 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {MND x 5, 50 uA PTAT: the load's drop} 540 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1300 0 0 {name=MNK l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1270 0 0 {name=l145 sig_type=std_logic lab=lo_cm}
-C {lab_pin.sym} 880 1300 0 1 {name=l146 sig_type=std_logic lab=st}
-C {lab_pin.sym} 920 1330 0 0 {name=l147 sig_type=std_logic lab=lk}
-C {lab_pin.sym} 920 1300 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {dead state: lo_cm down to RK, on only while st is high} 840 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 1300 0 0 {name=RK w=1u l=34.55u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 1270 0 0 {name=l149 sig_type=std_logic lab=lk}
-C {lab_pin.sym} 1200 1330 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {9 kohm: the dead lo_cm splits vcc between quad and CB, each under 1.5 V} 1140 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 1300 0 0 {name=CLO model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 1270 0 0 {name=l151 sig_type=std_logic lab=lo_cm}
-C {lab_pin.sym} 1500 1330 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {3.75 pF, return of the LO terminations} 1440 1360 0 0 0.15 0.15 {}
+T {MPB is the mirror diode of the xN side and MPA the x1 side, 60 uA each, long l for matching
+RSB 6.6 kohm in two units keeps Vce of the xN side under 1.5 V at ff_cold
+RSA matches the x1 drain to the xN side, its units interleaved with RSB
+QA x1 side, two instances
+QB xN side, sixteen instances, N = 8
+RE sets I = Vt ln 8 / RE, 60 uA at 27 C
+RSH 200 kohm, leakage cannot start the cell} 420 -340 0 0 0.2 0.2 {}
+T {MPR is MPB x 8/3, 0.15 mA into QR once the CB bases and RBL have taken theirs
+QR is a replica of one CB device at 0.15 mA
+RRE and RRT are R_E and RTAIL made 4 and 16 times narrower at the same length
+so their heads scale too, 344 ohm and 1 kohm
+RBL 200 kohm keeps a DC path from v_cb to vss while the bias is dead
+CCB 3.75 pF is the RF ground of the CB bases} -790 130 0 0 0.2 0.2 {}
+T {MPN is MPB / 6, 10 uA into the sink diode MND
+MNS is the detector, twice MND, and holds st low against RST at ff_cold
+RST 540 kohm pull-up is a resistor and not a current source, so st settles on a slow ramp
+MNI injects, pulling the mirror gate down while the cell is dead} 2080 130 0 0 0.2 0.2 {}
+T {lo_cm = 0.4 vcc + 0.6 (2 Vbe) - I_MNL (RLT || RLB)
+two Vbe less a PTAT drop follow 1.25 V less the load's drop within 15 mV from -40 to 125 C
+RLT 4.5 kohm upper arm moves lo_cm 0.4 V a volt of vcc, RLB 2.3 kohm lower arm
+QL1 and QL2 are the arm's CTAT end
+MNL is MND x 5, 50 uA PTAT for the load's drop
+MNK pulls lo_cm down to RK in the dead state, on only while st is high
+RK 9 kohm splits the dead vcc between quad and CB, each under 1.5 V
+CLO 3.75 pF returns the LO terminations} 2860 130 0 0 0.2 0.2 {}
+T {RTAIL 62.5 ohm
+0.15 V at 2.4 mA and 27 C} 3600 -110 0 0 0.2 0.2 {}
+N -800 -500 -380 -500 {lab=vcc}
+N -380 -500 -350 -500 {lab=vcc}
+N -350 -500 20 -500 {lab=vcc}
+N 20 -500 50 -500 {lab=vcc}
+N 50 -500 280 -500 {lab=vcc}
+N 280 -500 310 -500 {lab=vcc}
+N 310 -500 2160 -500 {lab=vcc}
+N 2160 -500 2190 -500 {lab=vcc}
+N 2190 -500 2420 -500 {lab=vcc}
+N 2420 -500 3420 -500 {lab=vcc}
+N -380 -450 -380 -500 {lab=vcc}
+N -380 -420 -350 -420 {lab=vcc}
+N -350 -420 -350 -500 {lab=vcc}
+N 20 -450 20 -500 {lab=vcc}
+N 20 -420 50 -420 {lab=vcc}
+N 50 -420 50 -500 {lab=vcc}
+N 280 -450 280 -500 {lab=vcc}
+N 280 -420 310 -420 {lab=vcc}
+N 310 -420 310 -500 {lab=vcc}
+N 2160 -450 2160 -500 {lab=vcc}
+N 2160 -420 2190 -420 {lab=vcc}
+N 2190 -420 2190 -500 {lab=vcc}
+N 2420 -260 2420 -500 {lab=vcc}
+N 3420 -460 3420 -500 {lab=vcc}
+N -420 -360 -20 -360 {lab=pg}
+N -20 -360 240 -360 {lab=pg}
+N 240 -360 280 -360 {lab=pg}
+N 280 -360 2120 -360 {lab=pg}
+N 2120 -360 2680 -360 {lab=pg}
+N -420 -420 -420 -360 {lab=pg}
+N -20 -420 -20 -360 {lab=pg}
+N 240 -420 240 -360 {lab=pg}
+N 280 -390 280 -360 {lab=pg}
+N 280 -360 280 -330 {lab=pg}
+N 2120 -420 2120 -360 {lab=pg}
+N 2680 -90 2680 -360 {lab=pg}
+N -800 -300 -620 -300 {lab=v_cb}
+N -620 -300 -500 -300 {lab=v_cb}
+N -500 -300 -380 -300 {lab=v_cb}
+N -380 -390 -380 -300 {lab=v_cb}
+N -380 -300 -380 -260 {lab=v_cb}
+N -380 -260 -380 -230 {lab=v_cb}
+N -420 -200 -420 -260 {lab=v_cb}
+N -420 -260 -380 -260 {lab=v_cb}
+N -500 -300 -500 10 {lab=v_cb}
+N -620 -300 -620 10 {lab=v_cb}
+N -380 -170 -380 -140 {lab=rr}
+N -380 -80 -380 -50 {lab=rt}
+N -380 -200 -300 -200 {lab=vss}
+N -300 -200 -300 100 {lab=vss}
+N -380 10 -380 100 {lab=vss}
+N -500 70 -500 100 {lab=vss}
+N -620 70 -620 100 {lab=vss}
+N 20 -390 20 -330 {lab=ra}
+N 20 -270 20 -240 {lab=sa}
+N 20 -180 20 -120 {lab=bl}
+N 280 -270 280 -240 {lab=sb}
+N 280 -180 280 -160 {lab=cb}
+N -140 -120 -20 -120 {lab=bl}
+N -20 -120 20 -120 {lab=bl}
+N 20 -120 100 -120 {lab=bl}
+N 100 -120 140 -120 {lab=bl}
+N 140 -120 360 -120 {lab=bl}
+N 360 -120 460 -120 {lab=bl}
+N 460 -120 560 -120 {lab=bl}
+N 560 -120 660 -120 {lab=bl}
+N 660 -120 760 -120 {lab=bl}
+N 760 -120 860 -120 {lab=bl}
+N 860 -120 960 -120 {lab=bl}
+N 960 -120 1060 -120 {lab=bl}
+N 1060 -120 1160 -120 {lab=bl}
+N 1160 -120 1260 -120 {lab=bl}
+N 1260 -120 1360 -120 {lab=bl}
+N 1360 -120 1460 -120 {lab=bl}
+N 1460 -120 1560 -120 {lab=bl}
+N 1560 -120 1660 -120 {lab=bl}
+N 1660 -120 1760 -120 {lab=bl}
+N 1760 -120 1860 -120 {lab=bl}
+N 20 -90 20 -120 {lab=bl}
+N -20 -60 -20 -120 {lab=bl}
+N 140 -90 140 -120 {lab=bl}
+N 100 -60 100 -120 {lab=bl}
+N -140 -60 -140 100 {lab=vss}
+N 20 -30 20 100 {lab=vss}
+N 140 -30 140 100 {lab=vss}
+N 20 -60 60 -60 {lab=vss}
+N 60 -60 60 100 {lab=vss}
+N 140 -60 180 -60 {lab=vss}
+N 180 -60 180 100 {lab=vss}
+N 360 -60 360 -120 {lab=bl}
+N 460 -60 460 -120 {lab=bl}
+N 560 -60 560 -120 {lab=bl}
+N 660 -60 660 -120 {lab=bl}
+N 760 -60 760 -120 {lab=bl}
+N 860 -60 860 -120 {lab=bl}
+N 960 -60 960 -120 {lab=bl}
+N 1060 -60 1060 -120 {lab=bl}
+N 1160 -60 1160 -120 {lab=bl}
+N 1260 -60 1260 -120 {lab=bl}
+N 1360 -60 1360 -120 {lab=bl}
+N 1460 -60 1460 -120 {lab=bl}
+N 1560 -60 1560 -120 {lab=bl}
+N 1660 -60 1660 -120 {lab=bl}
+N 1760 -60 1760 -120 {lab=bl}
+N 1860 -60 1860 -120 {lab=bl}
+N 280 -160 400 -160 {lab=cb}
+N 400 -160 500 -160 {lab=cb}
+N 500 -160 600 -160 {lab=cb}
+N 600 -160 700 -160 {lab=cb}
+N 700 -160 800 -160 {lab=cb}
+N 800 -160 900 -160 {lab=cb}
+N 900 -160 1000 -160 {lab=cb}
+N 1000 -160 1100 -160 {lab=cb}
+N 1100 -160 1200 -160 {lab=cb}
+N 1200 -160 1300 -160 {lab=cb}
+N 1300 -160 1400 -160 {lab=cb}
+N 1400 -160 1500 -160 {lab=cb}
+N 1500 -160 1600 -160 {lab=cb}
+N 1600 -160 1700 -160 {lab=cb}
+N 1700 -160 1800 -160 {lab=cb}
+N 1800 -160 1900 -160 {lab=cb}
+N 400 -90 400 -160 {lab=cb}
+N 500 -90 500 -160 {lab=cb}
+N 600 -90 600 -160 {lab=cb}
+N 700 -90 700 -160 {lab=cb}
+N 800 -90 800 -160 {lab=cb}
+N 900 -90 900 -160 {lab=cb}
+N 1000 -90 1000 -160 {lab=cb}
+N 1100 -90 1100 -160 {lab=cb}
+N 1200 -90 1200 -160 {lab=cb}
+N 1300 -90 1300 -160 {lab=cb}
+N 1400 -90 1400 -160 {lab=cb}
+N 1500 -90 1500 -160 {lab=cb}
+N 1600 -90 1600 -160 {lab=cb}
+N 1700 -90 1700 -160 {lab=cb}
+N 1800 -90 1800 -160 {lab=cb}
+N 1900 -90 1900 -160 {lab=cb}
+N 400 -30 400 10 {lab=eb}
+N 500 -30 500 10 {lab=eb}
+N 600 -30 600 10 {lab=eb}
+N 700 -30 700 10 {lab=eb}
+N 800 -30 800 10 {lab=eb}
+N 900 -30 900 10 {lab=eb}
+N 1000 -30 1000 10 {lab=eb}
+N 1100 -30 1100 10 {lab=eb}
+N 1200 -30 1200 10 {lab=eb}
+N 1300 -30 1300 10 {lab=eb}
+N 1400 -30 1400 10 {lab=eb}
+N 1500 -30 1500 10 {lab=eb}
+N 1600 -30 1600 10 {lab=eb}
+N 1700 -30 1700 10 {lab=eb}
+N 1800 -30 1800 10 {lab=eb}
+N 1900 -30 1900 10 {lab=eb}
+N 400 10 500 10 {lab=eb}
+N 500 10 600 10 {lab=eb}
+N 600 10 700 10 {lab=eb}
+N 700 10 800 10 {lab=eb}
+N 800 10 900 10 {lab=eb}
+N 900 10 1000 10 {lab=eb}
+N 1000 10 1100 10 {lab=eb}
+N 1100 10 1200 10 {lab=eb}
+N 1200 10 1300 10 {lab=eb}
+N 1300 10 1400 10 {lab=eb}
+N 1400 10 1500 10 {lab=eb}
+N 1500 10 1600 10 {lab=eb}
+N 1600 10 1700 10 {lab=eb}
+N 1700 10 1800 10 {lab=eb}
+N 1800 10 1900 10 {lab=eb}
+N 1900 10 1980 10 {lab=eb}
+N 400 -60 440 -60 {lab=vss}
+N 500 -60 540 -60 {lab=vss}
+N 600 -60 640 -60 {lab=vss}
+N 700 -60 740 -60 {lab=vss}
+N 800 -60 840 -60 {lab=vss}
+N 900 -60 940 -60 {lab=vss}
+N 1000 -60 1040 -60 {lab=vss}
+N 1100 -60 1140 -60 {lab=vss}
+N 1200 -60 1240 -60 {lab=vss}
+N 1300 -60 1340 -60 {lab=vss}
+N 1400 -60 1440 -60 {lab=vss}
+N 1500 -60 1540 -60 {lab=vss}
+N 1600 -60 1640 -60 {lab=vss}
+N 1700 -60 1740 -60 {lab=vss}
+N 1800 -60 1840 -60 {lab=vss}
+N 1900 -60 1940 -60 {lab=vss}
+N 440 -60 440 100 {lab=vss}
+N 540 -60 540 100 {lab=vss}
+N 640 -60 640 100 {lab=vss}
+N 740 -60 740 100 {lab=vss}
+N 840 -60 840 100 {lab=vss}
+N 940 -60 940 100 {lab=vss}
+N 1040 -60 1040 100 {lab=vss}
+N 1140 -60 1140 100 {lab=vss}
+N 1240 -60 1240 100 {lab=vss}
+N 1340 -60 1340 100 {lab=vss}
+N 1440 -60 1440 100 {lab=vss}
+N 1540 -60 1540 100 {lab=vss}
+N 1640 -60 1640 100 {lab=vss}
+N 1740 -60 1740 100 {lab=vss}
+N 1840 -60 1840 100 {lab=vss}
+N 1940 -60 1940 100 {lab=vss}
+N 1980 70 1980 100 {lab=vss}
+N 2160 -390 2160 -120 {lab=nd}
+N 2160 -120 2160 -90 {lab=nd}
+N 2080 -120 2160 -120 {lab=nd}
+N 2080 -120 2080 -60 {lab=nd}
+N 2080 -60 2120 -60 {lab=nd}
+N 2160 -120 2340 -120 {lab=nd}
+N 2340 -120 2860 -120 {lab=nd}
+N 2340 -120 2340 -60 {lab=nd}
+N 2340 -60 2380 -60 {lab=nd}
+N 2860 -120 2860 -60 {lab=nd}
+N 2860 -60 2900 -60 {lab=nd}
+N 2160 -30 2160 100 {lab=vss}
+N 2160 -60 2260 -60 {lab=vss}
+N 2260 -60 2260 100 {lab=vss}
+N 2420 -90 2420 -160 {lab=st}
+N 2420 -200 2420 -160 {lab=st}
+N 2420 -160 2600 -160 {lab=st}
+N 2600 -160 3120 -160 {lab=st}
+N 2600 -160 2600 -60 {lab=st}
+N 2600 -60 2640 -60 {lab=st}
+N 3120 -160 3120 -60 {lab=st}
+N 3120 -60 3160 -60 {lab=st}
+N 2420 -30 2420 100 {lab=vss}
+N 2420 -60 2520 -60 {lab=vss}
+N 2520 -60 2520 100 {lab=vss}
+N 2680 -30 2680 100 {lab=vss}
+N 2680 -60 2780 -60 {lab=vss}
+N 2780 -60 2780 100 {lab=vss}
+N 2940 -90 2940 -300 {lab=lo_cm}
+N 2940 -30 2940 100 {lab=vss}
+N 2940 -60 3040 -60 {lab=vss}
+N 3040 -60 3040 100 {lab=vss}
+N 3200 -90 3200 -300 {lab=lo_cm}
+N 3200 -30 3200 10 {lab=lk}
+N 3200 70 3200 100 {lab=vss}
+N 3200 -60 3300 -60 {lab=vss}
+N 3300 -60 3300 100 {lab=vss}
+N 2940 -300 3200 -300 {lab=lo_cm}
+N 3200 -300 3420 -300 {lab=lo_cm}
+N 3420 -300 3560 -300 {lab=lo_cm}
+N 3560 -300 3820 -300 {lab=lo_cm}
+N 3420 -400 3420 -300 {lab=lo_cm}
+N 3420 -300 3420 -270 {lab=lo_cm}
+N 3420 -210 3420 -195 {lab=ld}
+N 3420 -195 3420 -180 {lab=ld}
+N 3380 -150 3380 -195 {lab=ld}
+N 3380 -195 3420 -195 {lab=ld}
+N 3420 -120 3420 -75 {lab=lm}
+N 3420 -75 3420 -60 {lab=lm}
+N 3380 -30 3380 -75 {lab=lm}
+N 3380 -75 3420 -75 {lab=lm}
+N 3420 0 3420 100 {lab=vss}
+N 3420 -150 3480 -150 {lab=vss}
+N 3480 -150 3480 -30 {lab=vss}
+N 3420 -30 3480 -30 {lab=vss}
+N 3480 -30 3480 100 {lab=vss}
+N 3560 -300 3560 10 {lab=lo_cm}
+N 3560 70 3560 100 {lab=vss}
+N 3700 10 3700 -40 {lab=tap}
+N 3700 -40 3820 -40 {lab=tap}
+N 3700 70 3700 100 {lab=vss}
+N -800 100 -620 100 {lab=vss}
+N -620 100 -500 100 {lab=vss}
+N -500 100 -380 100 {lab=vss}
+N -380 100 -300 100 {lab=vss}
+N -300 100 -140 100 {lab=vss}
+N -140 100 20 100 {lab=vss}
+N 20 100 60 100 {lab=vss}
+N 60 100 140 100 {lab=vss}
+N 140 100 180 100 {lab=vss}
+N 180 100 440 100 {lab=vss}
+N 440 100 540 100 {lab=vss}
+N 540 100 640 100 {lab=vss}
+N 640 100 740 100 {lab=vss}
+N 740 100 840 100 {lab=vss}
+N 840 100 940 100 {lab=vss}
+N 940 100 1040 100 {lab=vss}
+N 1040 100 1140 100 {lab=vss}
+N 1140 100 1240 100 {lab=vss}
+N 1240 100 1340 100 {lab=vss}
+N 1340 100 1440 100 {lab=vss}
+N 1440 100 1540 100 {lab=vss}
+N 1540 100 1640 100 {lab=vss}
+N 1640 100 1740 100 {lab=vss}
+N 1740 100 1840 100 {lab=vss}
+N 1840 100 1940 100 {lab=vss}
+N 1940 100 1980 100 {lab=vss}
+N 1980 100 2160 100 {lab=vss}
+N 2160 100 2260 100 {lab=vss}
+N 2260 100 2420 100 {lab=vss}
+N 2420 100 2520 100 {lab=vss}
+N 2520 100 2680 100 {lab=vss}
+N 2680 100 2780 100 {lab=vss}
+N 2780 100 2940 100 {lab=vss}
+N 2940 100 3040 100 {lab=vss}
+N 3040 100 3200 100 {lab=vss}
+N 3200 100 3300 100 {lab=vss}
+N 3300 100 3420 100 {lab=vss}
+N 3420 100 3480 100 {lab=vss}
+N 3480 100 3560 100 {lab=vss}
+N 3560 100 3700 100 {lab=vss}
+C {iopin.sym} 3820 -40 0 0 {name=p1 lab=tap}
+C {iopin.sym} -800 -300 0 1 {name=p2 lab=v_cb}
+C {iopin.sym} 3820 -300 0 0 {name=p3 lab=lo_cm}
+C {iopin.sym} -800 -500 0 1 {name=p4 lab=vcc}
+C {iopin.sym} -800 100 0 1 {name=p5 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 -420 0 0 {name=MPB l=2u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -420 0 0 {name=MPA l=2u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 280 -300 0 0 {name=RSB1 w=1u l=12.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 280 -210 0 0 {name=RSB2 w=1u l=12.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -300 0 0 {name=RSA1 w=1u l=12.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -210 0 0 {name=RSA2 w=1u l=12.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 0 -60 0 0 {name=QA1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 120 -60 0 0 {name=QA2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 380 -60 0 0 {name=QB1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 480 -60 0 0 {name=QB2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 580 -60 0 0 {name=QB3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 680 -60 0 0 {name=QB4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 780 -60 0 0 {name=QB5 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 880 -60 0 0 {name=QB6 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 980 -60 0 0 {name=QB7 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1080 -60 0 0 {name=QB8 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1180 -60 0 0 {name=QB9 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1280 -60 0 0 {name=QB10 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1380 -60 0 0 {name=QB11 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1480 -60 0 0 {name=QB12 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1580 -60 0 0 {name=QB13 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1680 -60 0 0 {name=QB14 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1780 -60 0 0 {name=QB15 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1880 -60 0 0 {name=QB16 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rhigh.sym} -140 -90 0 0 {name=RSH w=0.5u l=67u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1980 40 0 0 {name=RE w=2u l=6.68u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2140 -420 0 0 {name=MPN l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2140 -60 0 0 {name=MND l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -60 0 0 {name=MNS l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 2420 -230 0 0 {name=RST w=0.5u l=200u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2660 -60 0 0 {name=MNI l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -420 0 0 {name=MPR l=2u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} -400 -200 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} -380 -110 0 0 {name=RRE w=2u l=2.38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -380 -20 0 0 {name=RRT w=1.25u l=4.56u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -500 40 0 0 {name=RBL w=0.5u l=73.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -620 40 0 0 {name=CCB model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3700 40 0 0 {name=RTAIL w=20u l=4.54u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3420 -430 0 0 {name=RLT w=1u l=17.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3420 -240 0 0 {name=RLB w=1u l=8.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 3400 -150 0 0 {name=QL1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 3400 -30 0 0 {name=QL2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2920 -60 0 0 {name=MNL l=2u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3180 -60 0 0 {name=MNK l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3200 40 0 0 {name=RK w=1u l=34.55u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 3560 40 0 0 {name=CLO model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_wire.sym} 240 -360 0 0 {name=l1 sig_type=std_logic lab=pg}
+C {lab_wire.sym} 20 -330 0 0 {name=l2 sig_type=std_logic lab=ra}
+C {lab_wire.sym} 20 -240 0 0 {name=l3 sig_type=std_logic lab=sa}
+C {lab_wire.sym} 280 -240 0 0 {name=l4 sig_type=std_logic lab=sb}
+C {lab_wire.sym} 280 -160 0 0 {name=l5 sig_type=std_logic lab=cb}
+C {lab_wire.sym} -20 -120 0 0 {name=l6 sig_type=std_logic lab=bl}
+C {lab_wire.sym} 1980 10 0 0 {name=l7 sig_type=std_logic lab=eb}
+C {lab_wire.sym} 2160 -120 0 0 {name=l8 sig_type=std_logic lab=nd}
+C {lab_wire.sym} 2420 -160 0 0 {name=l9 sig_type=std_logic lab=st}
+C {lab_wire.sym} -380 -140 0 0 {name=l10 sig_type=std_logic lab=rr}
+C {lab_wire.sym} -380 -50 0 0 {name=l11 sig_type=std_logic lab=rt}
+C {lab_wire.sym} 3420 -195 0 0 {name=l12 sig_type=std_logic lab=ld}
+C {lab_wire.sym} 3420 -75 0 0 {name=l13 sig_type=std_logic lab=lm}
+C {lab_wire.sym} 3200 10 0 0 {name=l14 sig_type=std_logic lab=lk}

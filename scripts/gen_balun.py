@@ -33,8 +33,9 @@ WIDTH_UM = 8.0
 SPACE_UM = 2.0
 THICKNESS_UM = 3.0
 
-# the I and Q common-base pairs seen differentially at the secondary, from a .ac of two
-# gilbert schematics at tt and 0.6 mA a branch; each end loads vss with half of it
+# the common-base pairs seen differentially at the secondary, from a .ac of the first cut's
+# cells at tt and 0.6 mA a branch; tying the I and Q collectors left it (S11 -31.4 dB at tt);
+# each end loads vss with half of it
 Z_LOAD_DIFF = complex(139.8, -1.72)
 # centre tap to vss in mixer_bias, 0.15 V at 2.4 mA
 R_TAIL = 62.0

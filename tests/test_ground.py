@@ -15,7 +15,8 @@ IP_NETLISTS = sorted((ROOT / "spice").glob("*.sp")) + [
     ROOT / "build" / "cells" / "bias_mirror.spice",
     ROOT / "build" / "cells" / "lna_core.spice",
     ROOT / "build" / "extracted" / "lna_core.spice",
-    ROOT / "build" / "cells" / "gilbert.spice",
+    ROOT / "build" / "cells" / "mixer_cb.spice",
+    ROOT / "build" / "cells" / "mixer_quad.spice",
     ROOT / "build" / "cells" / "mixer_bias.spice",
 ]
 

@@ -1,6 +1,5 @@
 import importlib.util
 import re
-import sys
 from pathlib import Path
 
 import pytest
@@ -18,41 +17,30 @@ def load(name, path):
     return module
 
 
-# the cell script imports bias_cells from its own folder
-cells_folder = str(ROOT / "cells")
-sys.path.insert(0, cells_folder)
-cell_script = load("mixer_bias_cell", ROOT / "cells" / "mixer_bias_cell.py")
-sys.path.remove(cells_folder)
 loop_bench = load("mixer_loop_bench", ROOT / "benches" / "mixer_loop.py")
 
-MODELS = {"npn": "npn13G2", "rppd": "rppd", "rhigh": "rhigh", "cap": "cap_cmim",
-          "pmos": "sg13_hv_pmos", "nmos": "sg13_hv_nmos"}
-ORDER = {"npn": "CBES", "rppd": ("P", "M"), "rhigh": ("P", "M"), "cap": ("c0", "c1"), "pmos": "DGSB", "nmos": "DGSB"}
+# the drawn cell as xschem netlists it (make netlist)
+CELL = ROOT / "build" / "cells" / "mixer_bias.spice"
 
 
 def spice(fingers=1):
-    """The device list as xschem netlists it; fingers > 1 splits every MOS into fingers, every
-    other one with its ends named the other way round, as an extraction writes them."""
-    name, ports, devices = cell_script.mixer_bias()
-    lines = [f".subckt {name} {' '.join(ports)}"]
-    for device in devices:
-        pins = [device["pins"][pin] for pin in ORDER[device["kind"]]]
-        size = device["size"]
-        if device["kind"] == "npn":
-            lines.append(f"X{device['name']} {' '.join(pins)} npn13G2 Nx={size['Nx']}")
-        elif device["kind"] in ("rppd", "rhigh"):
-            lines.append(f"X{device['name']} {' '.join(pins)} vss {device['kind']} w={size['w']} l={size['l']} m=1 b=0")
-        elif device["kind"] == "cap":
-            lines.append(f"X{device['name']} {' '.join(pins)} cap_cmim w={size['w']} l={size['l']} m=1")
-        else:
-            drain, gate, source, body = pins
+    """The cell's netlist; fingers > 1 splits every MOS into fingers, every other one with its
+    ends named the other way round, as an extraction writes them."""
+    lines = []
+    for line in CELL.read_text().splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if len(words) > 5 and words[5].startswith("sg13_hv_") and fingers > 1:
+            name, drain, gate, source, body, model = words[:6]
+            size = [w for w in words[6:] if not w.startswith(("ng=", "m="))]
             for k in range(fingers):
                 ends = (drain, source) if k % 2 == 0 else (source, drain)
-                lines.append(f"X{device['name']}f{k} {ends[0]} {gate} {ends[1]} {body} {MODELS[device['kind']]} "
-                             f"w={size['w']} l={size['l']} ng=1 m=1")
-    if fingers > 1:
-        lines.append("Cw1 vss ra 10f")
-    lines.append(".ends")
+                lines.append(f"{name}f{k} {ends[0]} {gate} {ends[1]} {body} {model} {' '.join(size)} ng=1 m=1")
+            continue
+        if words[0].lower() == ".ends" and fingers > 1:
+            lines.append("Cw1 vss ra 10f")
+        lines.append(line)
     return "\n".join(lines) + "\n"
 
 
@@ -62,22 +50,12 @@ def flat(fingers=1):
 
 
 def test_ports_and_instances():
-    cell = cell_script.mixer_bias()
-    name, ports, devices = cell
-    assert (name, ports) == ("mixer_bias", ["tap", "v_cb", "lo_cm", "vcc", "vss"])
-    names = [d["name"] for d in devices]
-    assert len(names) == len(set(names))
-    assert all(d["size"]["Nx"] == 1 for d in devices if d["kind"] == "npn")
-    assert set(re.findall(r"\bm=([^\s}]+)", cell_script.schematic(cell))) == {"1"}
-
-
-def test_every_group_gives_its_reason():
-    _, _, devices = cell_script.mixer_bias()
-    groups = {}
-    for device in devices:
-        groups.setdefault(re.sub(r"\d+$", "", device["name"]), []).append(device)
-    for members in groups.values():
-        assert members[0]["note"], f"{members[0]['name']} has no reason"
+    text = spice()
+    assert text.splitlines()[0].split() == [".subckt", "mixer_bias", "tap", "v_cb", "lo_cm", "vcc", "vss"]
+    names = [line.split()[0] for line in text.splitlines() if line[:1].lower() == "x"]
+    assert len(names) == len(set(names)) and len(names) == 46
+    assert set(re.findall(r"\bNx=(\S+)", text)) == {"1"}
+    assert set(re.findall(r"\bm=(\S+)", text)) == {"1"}
 
 
 def test_tail_is_one_resistor_and_v_cb_has_a_resistive_path_to_vss():
@@ -96,7 +74,7 @@ def test_loop_breaks_the_x1_side(fingers):
     broken = loop_bench.broken_cell(circuit, found, "g", ["vloop pg loop_y dc 0 ac 1"])
     moved = [line for line in broken.splitlines() if " loop_y " in line and not line.startswith("vloop")]
     assert len(moved) == fingers
-    assert all(line.startswith("xxmpaf") for line in moved)
+    assert all(line.startswith("xxmpa") for line in moved)
 
 
 def test_loop_finder_needs_the_diode_at_the_string_end():
