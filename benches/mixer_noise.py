@@ -269,10 +269,9 @@ def estimate(folder):
     return out
 
 
-def main():
-    folder = bench_folder()
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    dbm = lo_dbm()
+def measure(folder, header, dbm):
+    """Runs the frozen-LO deck in folder at dbm of LO; the channels' figures and the held levels.
+    Fails unless each channel's p conducts for a quarter of the period."""
     cells, top, lo_cm = views(folder)
     for name in RAWS:
         # every write appends, so a file left by an earlier run would be read as this one's
@@ -280,8 +279,6 @@ def main():
     run(deck(header, cells, top, lo_cm, lo_emf_v(dbm)), folder, "mixer_noise")
 
     levels = read_levels(folder / "hold.raw", [f"v({output})" for output in OUTPUTS])
-    print(f"mixer_noise: LO {dbm:g} dBm; outputs held at "
-          + ", ".join(f"{output} {levels[f'v({output})']:.4f} V" for output in OUTPUTS), file=sys.stderr)
     found = estimate(folder)
     for channel, figures in found.items():
         parts = figures["parts"]
@@ -295,7 +292,16 @@ def main():
             check_conducting(figures["conducting"], CONDUCTING, CONDUCTING_TOLERANCE)
         except MeasureError as error:
             raise MeasureError(f"{channel.upper()}: {error}") from None
-    figures = worst(found, CONDUCTING)
+    return worst(found, CONDUCTING), levels
+
+
+def main():
+    folder = bench_folder()
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    dbm = lo_dbm()
+    figures, levels = measure(folder, header, dbm)
+    print(f"mixer_noise: LO {dbm:g} dBm; outputs held at "
+          + ", ".join(f"{output} {levels[f'v({output})']:.4f} V" for output in OUTPUTS), file=sys.stderr)
     print(f"nf_dsb_db = {figures['nf_dsb_db']:.4f}")
     print(f"cg_db = {figures['cg_db']:.4f}")
     print(f"conducting_pct = {100 * figures['conducting']:.2f}")

@@ -472,9 +472,8 @@ I and Q taken as one channel), schematic, with bench-side stand-ins for the bias
 frozen-LO estimate of the whole mixer at tt reads a DSB NF of 12.20 dB against the 12 dB of
 mixer_nf (mixer_noise bench, schematic).
 
-Not fixed yet: closing it needs a change of the input stage, for example a transconductor
-whose noise I and Q share ahead of the I/Q split. The row stays in the pending list with its
-figure.
+Fix: the I and Q collectors at each end are tied, so that I and Q share the whole signal
+and all of the input's noise (next note).
 
 ## Mixer noise bench: the load MIM's series resistance read in full at f_LO
 
@@ -553,3 +552,78 @@ before it was lost, and all three runs read the same CG.
 Fix: the deck resets the circuit and then sets the temperature, so each operating point is
 found afresh at its own temperature. CG reads 12.94, 12.64 and 12.14 dB at -40, 27 and 125 C,
 a spread of 0.81 dB (mixer_spread, tt, schematic).
+
+## Mixer: I and Q collectors tied, both quads on one node
+
+Cause: the branches of the note above split the signal ahead of their own noise. With the
+collectors of each end tied into one node (x_p, x_n) and both quads on it, the node's
+current goes at each instant to the quad device whose base is highest, so each output device
+conducts for a quarter of the LO period. I and Q then share the input's signal and its noise,
+and each channel converts 2 sqrt 2 / pi of the node current against the 2 / pi of half the
+current before.
+
+Fix: the gilbert cell is replaced by two leaves, `mixer_cb` (per end two 86 ohm R_E in
+parallel and eight CB devices on x_p or x_n) and `mixer_quad`, instanced for I and Q. Each quad
+position is four Nx = 1 instances, so that the 10 % area draw of each averages (I/Q balance is
+now set by the crossing instants). The balun, R_L and the bias keep their sizes: each output
+still carries 0.6 mA on average, and S11 reads -31.4 dB at tt as before (mixer_sp, schematic).
+Results on the schematic at tt unless stated:
+
+| Figure | Split branches (first cut) | Tied collectors |
+|---|---|---|
+| RF NF, source to the CB collectors (mixer_rf_noise) | 9.45 dB (one channel) | 4.49 dB, 6.19 dB at ss_hot |
+| DSB NF estimate (mixer_noise) | 12.20 dB, 14.18 dB at ss_hot | 8.67 dB, 10.87 dB at ss_hot |
+| Same, LO at -3 dBm, ss_hot | | 11.67 dB |
+| CG (mixer_tran) | 12.64 dB | 15.53 dB |
+| IIP3 at rfin (mixer_iip3, two tones at -20 dBm) | +5.37 dBm (input stage alone) | +4.55 dBm |
+
+The mixer_rf_noise deck now runs the CB leaf with the real mixer_bias and reads the
+differential current at x_p and x_n, which noiseless sources hold near the quads' emitter
+level. The cost is run time: 32 quad instances in place of 8 took mixer_tran at tt from
+66 to 138 CPU-s in its old 600 ns form.
+
+## Mixer noise bench: frozen 25 % quads pull their outputs' DC level
+
+Cause: with both quads on x_p and x_n, a frozen phase sends a node's whole current into one
+output device, twice its time average. At tt the I outputs fell from 2.047 V to 1.594 V at
+phase 0 and the Q outputs rose to 2.499 V, so every frozen point was read at the wrong
+collector voltage (hand deck on the mixer_noise deck, tt, schematic).
+
+Fix: each output is held at DC through 1 H to its level with the LO balanced, where each
+node's current splits equally over its four devices. That level is 2.0473 V at tt, and the
+transient's average is 2.0468 V (mixer_tran, tt, schematic). The bench also fails unless p
+conducts for 25 +- 3 % of the period, since the swing check cannot tell a 25 % switch from a
+50 % one.
+
+## Mixer CG: two definitions
+
+Cause: the noise bench took CG against half the source's EMF and mixer_tran against the
+voltage at rfin. v(rfin) is 0.490 of the EMF at tt and 0.524 at ss_hot, so the two differed
+by -0.18 dB at tt and +0.41 dB at ss_hot.
+
+Fix: every bench divides by the RF amplitude at the mixer's rfin. The noise bench takes it
+from the same .ac runs and reads 15.58 dB at tt against mixer_tran's 15.53 dB (schematic).
+
+## Mixer noise tests: an ideal 25 % stand-in built from comparators
+
+Cause: with the LO balanced no base is strictly highest, so every steering weight of a
+comparator stand-in was 0, the held level came out at vcc and the test read CG 5 dB high.
+
+Fix: the ideal stand-in steers smoothly with a 1 mV thermal voltage. The phase nearest a
+crossing then keeps 4e-4 of the node current, and the bench reads pi^2/8 within 2e-3 dB.
+
+## Mixer bias: a run with the start-up injector removed
+
+A copy of mixer_bias without its injector MNI was ramped over 10 ns and 1 ms at the five
+corners, with the LO sources at their DC level (mixer_startup deck, schematic, hand runs).
+The cells stay dead: each quad carries at most 2.4 nA 1 us after the ramp, v_cb stays
+under 52 mV and lo_cm sits at 1.53 to 1.83 V. The CB devices see at most 1.49 V (ff_hot, 1 ms
+ramp), so none conducts by avalanche. On the 10 ns ramp the quads' collectors follow vcc
+before x_p and x_n do, and their Vce reaches 2.45 V at ff_hot for the moment of the ramp;
+the quads' own collector current was not probed in that run, only each cell's supply
+current (0.55 mA at its peak, about what the 1 pF baseband loads draw at that slope).
+
+The same 2.45 V appears at ff_hot on the 10 ns ramp with the injector in place, before the
+cell snaps on, while the quads' bases and emitters have not yet risen; the quads carry no
+bias current then, so the kit's BVcbo (3.8 V at least) rather than BVceo bounds it. The
+mixer_vce_max row is read in the steady state with the LO running.
