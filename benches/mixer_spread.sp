@@ -34,20 +34,20 @@ Cin bbin 0 1p
 Cqp bbqp 0 1p
 Cqn bbqn 0 1p
 
-.save v(src) v(rfin) v(bbip) v(bbin) v(bbqp) v(bbqn)
+.save v(rfin) v(bbip) v(bbin) v(bbqp) v(bbqn)
 
 .control
 set num_threads=1
-* mixer_tran's step (a 25th of the LO period) and its 100 ns of settling and one IF period;
-* each temperature starts its operating point afresh, since one started from the last
-* temperature's solution stopped in the HBTs' self-heating limiter
+* mixer_tran's step, settling and window. Each temperature starts its operating point
+* afresh, since one started from the last temperature's solution stopped in the HBTs'
+* self-heating limiter.
 foreach celsius -40 27 125
   reset
   set temp = $celsius
-  tran 6.7797p 600n 0 6.7797p
+  tran 8.47458p 205n 80n 8.47458p
   let bbi = v(bbip) - v(bbin)
   let bbq = v(bbqp) - v(bbqn)
-  write mixer_spread_{$celsius}.raw v(src) v(rfin) bbi bbq
+  write mixer_spread_{$celsius}.raw v(rfin) bbi bbq
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-Amrova mixer transient: RF at f_LO + 2 MHz, quadrature LO, one IF period after settling
+Amrova mixer transient: RF at f_LO + 2 MHz, quadrature LO, a quarter IF period after settling
 .include ../spice/amrova_mixer.sp
 
 .param pin_dbm=-40
@@ -10,8 +10,9 @@ Amrova mixer transient: RF at f_LO + 2 MHz, quadrature LO, one IF period after s
 .param v_rf={sqrt(8*50*1e-3*pwr(10, p_rf/10))}
 * available power of each LO pair from its 100 ohm differential source, split between the sides
 .param v_lo={sqrt(8*100*1e-3*pwr(10, p_lo/10))/2}
-.param t_settle=100n
-.param t_step={1/f_lo/25}
+.param t_settle=80n
+.param t_window={0.25/f_if}
+.param t_step={1/f_lo/20}
 
 VCC vcc 0 {vdd}
 Vrf src 0 dc 0 sin(0 {v_rf} {f_lo + f_if} 0)
@@ -36,11 +37,22 @@ Cin bbin 0 1p
 Cqp bbqp 0 1p
 Cqn bbqn 0 1p
 
-.tran {t_step} {t_settle + 1/f_if} 0 {t_step}
+* only the window is written
+.tran {t_step} {t_settle + t_window} {t_settle} {t_step}
+
+* sources and outputs
 .save v(src) v(rfin) v(bbip) v(bbin) v(bbqp) v(bbqn) v(vcc) vcc#branch
-* every HBT's collector and emitter: the CB branches, the quads and the bias
-.save v(xdut.xcore.xi.cascode_p) v(xdut.xcore.xi.cascode_n) v(xdut.xcore.xi.emitter_p) v(xdut.xcore.xi.emitter_n) v(xdut.xcore.xq.cascode_p) v(xdut.xcore.xq.cascode_n) v(xdut.xcore.xq.emitter_p) v(xdut.xcore.xq.emitter_n)
-.save v(xdut.xcore.xbias.bl) v(xdut.xcore.xbias.cb) v(xdut.xcore.xbias.eb) v(xdut.xcore.xbias.ld) v(xdut.xcore.xbias.lm) v(xdut.xcore.xbias.rr) v(xdut.xcore.v_cb)
+
+* HBT terminals of the CB pairs, the quads and the bias
+.save v(xdut.xcore.x_p) v(xdut.xcore.x_n) v(xdut.xcore.v_cb) v(xdut.xcore.xcb.emitter_p) v(xdut.xcore.xcb.emitter_n)
+.save v(xdut.xcore.xqi.lo_base_p) v(xdut.xcore.xqi.lo_base_n) v(xdut.xcore.xqq.lo_base_p) v(xdut.xcore.xqq.lo_base_n)
+.save v(xdut.xcore.xbias.bl) v(xdut.xcore.xbias.cb) v(xdut.xcore.xbias.eb) v(xdut.xcore.xbias.ld) v(xdut.xcore.xbias.lm) v(xdut.xcore.xbias.rr)
+
+* drains and saturation voltages of the bias's current sources. The saturation voltages are
+* device probes, which hold on the schematic and not on an extracted bias.
+.save v(xdut.xcore.xbias.ra) v(xdut.xcore.xbias.nd) v(xdut.xcore.lo_cm)
+.save @n.xdut.xcore.xbias.xmpa.nsg13_hv_pmos[vdss] @n.xdut.xcore.xbias.xmpn.nsg13_hv_pmos[vdss]
+.save @n.xdut.xcore.xbias.xmpr.nsg13_hv_pmos[vdss] @n.xdut.xcore.xbias.xmnl.nsg13_hv_nmos[vdss]
 
 .control
 set num_threads=1
@@ -48,24 +60,58 @@ run
 let bbi = v(bbip) - v(bbin)
 let bbq = v(bbqp) - v(bbqn)
 let i_vcc = -vcc#branch
-let vce_xi_cbp = v(xdut.xcore.xi.cascode_p) - v(xdut.xcore.xi.emitter_p)
-let vce_xi_cbn = v(xdut.xcore.xi.cascode_n) - v(xdut.xcore.xi.emitter_n)
-let vce_xi_q1 = v(bbip) - v(xdut.xcore.xi.cascode_p)
-let vce_xi_q2 = v(bbin) - v(xdut.xcore.xi.cascode_p)
-let vce_xi_q3 = v(bbin) - v(xdut.xcore.xi.cascode_n)
-let vce_xi_q4 = v(bbip) - v(xdut.xcore.xi.cascode_n)
-let vce_xq_cbp = v(xdut.xcore.xq.cascode_p) - v(xdut.xcore.xq.emitter_p)
-let vce_xq_cbn = v(xdut.xcore.xq.cascode_n) - v(xdut.xcore.xq.emitter_n)
-let vce_xq_q1 = v(bbqp) - v(xdut.xcore.xq.cascode_p)
-let vce_xq_q2 = v(bbqn) - v(xdut.xcore.xq.cascode_p)
-let vce_xq_q3 = v(bbqn) - v(xdut.xcore.xq.cascode_n)
-let vce_xq_q4 = v(bbqp) - v(xdut.xcore.xq.cascode_n)
+let lo_i = v(xdut.xcore.xqi.lo_base_p) - v(xdut.xcore.xqi.lo_base_n)
+let lo_q = v(xdut.xcore.xqq.lo_base_p) - v(xdut.xcore.xqq.lo_base_n)
+
+* CB pairs
+let vce_cb_p = v(xdut.xcore.x_p) - v(xdut.xcore.xcb.emitter_p)
+let vce_cb_n = v(xdut.xcore.x_n) - v(xdut.xcore.xcb.emitter_n)
+let vbc_cb_p = v(xdut.xcore.v_cb) - v(xdut.xcore.x_p)
+let vbc_cb_n = v(xdut.xcore.v_cb) - v(xdut.xcore.x_n)
+
+* I quad
+let vce_qi_1 = v(bbip) - v(xdut.xcore.x_p)
+let vce_qi_2 = v(bbin) - v(xdut.xcore.x_p)
+let vce_qi_3 = v(bbin) - v(xdut.xcore.x_n)
+let vce_qi_4 = v(bbip) - v(xdut.xcore.x_n)
+let vbc_qi_1 = v(xdut.xcore.xqi.lo_base_p) - v(bbip)
+let vbc_qi_2 = v(xdut.xcore.xqi.lo_base_n) - v(bbin)
+let vbc_qi_3 = v(xdut.xcore.xqi.lo_base_p) - v(bbin)
+let vbc_qi_4 = v(xdut.xcore.xqi.lo_base_n) - v(bbip)
+
+* Q quad
+let vce_qq_1 = v(bbqp) - v(xdut.xcore.x_p)
+let vce_qq_2 = v(bbqn) - v(xdut.xcore.x_p)
+let vce_qq_3 = v(bbqn) - v(xdut.xcore.x_n)
+let vce_qq_4 = v(bbqp) - v(xdut.xcore.x_n)
+let vbc_qq_1 = v(xdut.xcore.xqq.lo_base_p) - v(bbqp)
+let vbc_qq_2 = v(xdut.xcore.xqq.lo_base_n) - v(bbqn)
+let vbc_qq_3 = v(xdut.xcore.xqq.lo_base_p) - v(bbqn)
+let vbc_qq_4 = v(xdut.xcore.xqq.lo_base_n) - v(bbqp)
+
+* bias HBTs, of which only QB is not a diode
 let vce_bias_qa = v(xdut.xcore.xbias.bl)
 let vce_bias_qb = v(xdut.xcore.xbias.cb) - v(xdut.xcore.xbias.eb)
 let vce_bias_ql1 = v(xdut.xcore.xbias.ld) - v(xdut.xcore.xbias.lm)
 let vce_bias_ql2 = v(xdut.xcore.xbias.lm)
 let vce_bias_qr = v(xdut.xcore.v_cb) - v(xdut.xcore.xbias.rr)
-write mixer_tran.raw v(src) v(rfin) bbi bbq i_vcc v(vcc)
-+ vce_xi_cbp vce_xi_cbn vce_xi_q1 vce_xi_q2 vce_xi_q3 vce_xi_q4 vce_xq_cbp vce_xq_cbn vce_xq_q1 vce_xq_q2 vce_xq_q3 vce_xq_q4 vce_bias_qa vce_bias_qb vce_bias_ql1 vce_bias_ql2 vce_bias_qr
+let vbc_bias_qb = v(xdut.xcore.xbias.bl) - v(xdut.xcore.xbias.cb)
+
+* the current sources, which mirror MPB and MND
+let vds_mpa = v(vcc) - v(xdut.xcore.xbias.ra)
+let vds_mpn = v(vcc) - v(xdut.xcore.xbias.nd)
+let vds_mpr = v(vcc) - v(xdut.xcore.v_cb)
+let vds_mnl = v(xdut.xcore.lo_cm)
+let vdss_mpa = abs(@n.xdut.xcore.xbias.xmpa.nsg13_hv_pmos[vdss])
+let vdss_mpn = abs(@n.xdut.xcore.xbias.xmpn.nsg13_hv_pmos[vdss])
+let vdss_mpr = abs(@n.xdut.xcore.xbias.xmpr.nsg13_hv_pmos[vdss])
+let vdss_mnl = abs(@n.xdut.xcore.xbias.xmnl.nsg13_hv_nmos[vdss])
+
+write mixer_tran.raw v(src) v(rfin) bbi bbq i_vcc v(vcc) lo_i lo_q
++ vce_cb_p vce_cb_n vbc_cb_p vbc_cb_n
++ vce_qi_1 vce_qi_2 vce_qi_3 vce_qi_4 vbc_qi_1 vbc_qi_2 vbc_qi_3 vbc_qi_4
++ vce_qq_1 vce_qq_2 vce_qq_3 vce_qq_4 vbc_qq_1 vbc_qq_2 vbc_qq_3 vbc_qq_4
++ vce_bias_qa vce_bias_qb vce_bias_ql1 vce_bias_ql2 vce_bias_qr vbc_bias_qb
++ vds_mpa vds_mpn vds_mpr vds_mnl vdss_mpa vdss_mpn vdss_mpr vdss_mnl
 .endc
 .end

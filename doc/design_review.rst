@@ -325,6 +325,34 @@ then found M11. Rows whose cover says "pending" name a bench or row not built ye
        but keeps its own noise, so one channel's RF NF is 9.45 dB at tt and 11.2 dB at
        ss_hot, where the plan counted about 3 dB. The DSB NF estimate reads 12.20 dB at tt.
      - serious
-     - Open: the input stage needs a transconductor whose noise I and Q share ahead of the
-       split, with the split still set by resistors (M6).
-     - row mixer_nf (missed, pending)
+     - The CB collectors at each end are tied into x_p and x_n and both quads sit on them
+       (25 % steering); the input is the mixer_cb leaf, the quads two mixer_quad leaves.
+     - row mixer_nf; mixer_rf_noise bench (4.49 dB at tt, 6.19 dB at ss_hot, schematic)
+   * - M12
+     - With 25 % steering I/Q balance is timing: one Nx = 2 device a quad position gave
+       0.298 dB worst of 10 samples.
+     - serious
+     - Four Nx = 1 instances a quad position, so that each position averages four area
+       draws. The LO's swing at the bases is not yet raised, and the LO balance record is
+       not yet made.
+     - rows iq_gain, iq_phase and bb_offset in 30 samples
+   * - M13
+     - A frozen 25 % quad puts the node's whole current into one output and pulls its DC
+       level about 0.45 V down, so the frozen points are wrong.
+     - serious
+     - The noise bench holds each output through 1 H at its level with the LO balanced
+       (2.0473 V at tt against the transient's 2.0468 V) and fails unless p conducts for
+       25 +- 3 % of the period.
+     - tests of amrova/mixer_noise.py and benches/mixer_noise.py (pi^2/8 for an ideal 25 %
+       switch, a 50 % switch refused); row mixer_nf
+   * - M14
+     - mixer_cg took the voltage at rfin and the noise bench half the source's EMF.
+     - minor
+     - Every bench divides by the RF amplitude at the mixer's rfin.
+     - mixer_noise prints cg_db (15.58 dB at tt against mixer_tran's 15.53 dB, schematic)
+   * - M15
+     - The operating points of mixer_tran and rx_tran need dynamic gmin stepping and print
+       "temperature limiting function received NaN".
+     - minor
+     - Open.
+     - pending

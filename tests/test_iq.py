@@ -9,30 +9,43 @@ from amrova.raw import read_raw
 
 CASES = Path(__file__).parent / "cases"
 F_LO, F_IF = 5.9e9, 2e6
-STEP = 1 / F_LO / 25
-STOP = iq.SETTLE_S + 1 / F_IF
+STEP = 1 / F_LO / 20
+START, STOP = iq.SETTLE_S, iq.SETTLE_S + iq.WINDOW_S
 
 
-def grid(jitter=0.0, stop=STOP, step=STEP):
-    t = np.arange(int(round(stop / step)) + 1) * step
+def grid(jitter=0.0, start=START, stop=STOP, step=STEP):
+    t = start + np.arange(int(round((stop - start) / step)) + 1) * step
     t[1:-1] += np.random.default_rng(3).uniform(-jitter, jitter, t.size - 2) * step
     return t
 
 
 def baseband(t, amplitude=0.1, gain_db=0.0, phase_deg=0.0, offsets=(0.004, -0.009)):
-    """I and Q, Q leading by 90 deg plus phase_deg and larger by gain_db, behind a start-up tail and LO ripple."""
+    """I and Q, Q leading by 90 deg plus phase_deg and larger by gain_db, with LO ripple on both."""
     w = 2 * np.pi * F_IF
-    tail = 0.05 * np.exp(-t / 10e-9)
-    ripple = 0.01 * np.cos(2 * np.pi * (2 * F_LO + F_IF) * t)
-    i = offsets[0] + amplitude * np.cos(w * t + 0.3) + tail + ripple
-    q = (offsets[1] + amplitude * 10 ** (gain_db / 20) * np.cos(w * t + 0.3 + np.radians(90 + phase_deg))
-         - tail + ripple)
+    ripple = 0.01 * np.cos(2 * np.pi * (2 * F_LO + F_IF) * t) + 0.003 * np.cos(2 * np.pi * 4 * F_LO * t + 0.4)
+    i = offsets[0] + amplitude * np.cos(w * t + 0.3) + ripple
+    q = offsets[1] + amplitude * 10 ** (gain_db / 20) * np.cos(w * t + 0.3 + np.radians(90 + phase_deg)) + ripple
     return i, q
 
 
+def tones(t):
+    return [F_IF] + iq.lo_products(F_LO, F_IF, t, (t[0], t[-1]))
+
+
 def phasors(t, i, q):
-    span = iq.window(t)
-    return iq.phasor(t, i, F_IF, span), iq.phasor(t, q, F_IF, span)
+    span = (t[0], t[-1])
+    return iq.fit(t, i, tones(t), span)[F_IF], iq.fit(t, q, tones(t), span)[F_IF]
+
+
+def test_a_known_dc_and_tone_recovered():
+    t = grid(jitter=0.3)
+    i, _ = baseband(t)
+    found = iq.fit(t, i, tones(t), (t[0], t[-1]))
+    assert found.dc == pytest.approx(0.004, abs=1e-7)
+    assert abs(found[F_IF]) == pytest.approx(0.1, rel=1e-6)
+    assert np.angle(found[F_IF]) == pytest.approx(0.3, abs=1e-6)
+    assert abs(found[2 * F_LO + F_IF]) == pytest.approx(0.01, rel=1e-6)
+    assert np.angle(found[4 * F_LO]) == pytest.approx(0.4, abs=1e-6)
 
 
 @pytest.mark.parametrize("gain_db", [0.25, -0.25])
@@ -41,14 +54,12 @@ def phasors(t, i, q):
 def test_errors_recovered_in_both_orders(gain_db, phase_deg, jitter):
     t = grid(jitter)
     i, q = phasors(t, *baseband(t, gain_db=gain_db, phase_deg=phase_deg))
-    assert abs(i) == pytest.approx(0.1, rel=1e-5)
-    assert np.angle(i) == pytest.approx(0.3, abs=1e-5)
-    assert iq.iq_gain_db(i, q) == pytest.approx(gain_db, abs=1e-4)
-    assert iq.iq_phase_deg(i, q) == pytest.approx(phase_deg, abs=1e-3)
+    assert iq.iq_gain_db(i, q) == pytest.approx(gain_db, abs=1e-5)
+    assert iq.iq_phase_deg(i, q) == pytest.approx(phase_deg, abs=1e-4)
 
     # I and Q swapped: the gain changes sign and the phase error is near 180 deg
-    assert iq.iq_gain_db(q, i) == pytest.approx(-gain_db, abs=1e-4)
-    assert iq.iq_phase_deg(q, i) == pytest.approx(np.sign(phase_deg) * 180 - phase_deg, abs=1e-3)
+    assert iq.iq_gain_db(q, i) == pytest.approx(-gain_db, abs=1e-5)
+    assert iq.iq_phase_deg(q, i) == pytest.approx(np.sign(phase_deg) * 180 - phase_deg, abs=1e-4)
 
 
 def test_quadrature_of_ideal_multipliers():
@@ -57,24 +68,81 @@ def test_quadrature_of_ideal_multipliers():
     w_lo = 2 * np.pi * F_LO
     rf = np.cos((w_lo + 2 * np.pi * F_IF) * t + 0.7)
     i, q = phasors(t, rf * np.cos(w_lo * t), rf * np.cos(w_lo * t - np.pi / 2))
-    assert abs(i) == pytest.approx(0.5, rel=1e-5)
-    assert iq.iq_gain_db(i, q) == pytest.approx(0, abs=1e-4)
-    assert iq.iq_phase_deg(i, q) == pytest.approx(0, abs=1e-3)
+    assert abs(i) == pytest.approx(0.5, rel=1e-6)
+    assert iq.iq_gain_db(i, q) == pytest.approx(0, abs=1e-5)
+    assert iq.iq_phase_deg(i, q) == pytest.approx(0, abs=1e-4)
 
 
-def test_gain_offset_and_lo_leak():
+@pytest.mark.parametrize("leak_dbm", [-70.0, -100.0])
+def test_lo_leak_beside_the_rf_and_its_image(leak_dbm):
+    # the leak, 2 MHz from an RF tone 40 to 70 dB larger, with the image and the X ripple beside it
     t = grid(jitter=0.2)
-    span = iq.window(t)
+    leak = np.sqrt(2 * 50 * 1e-3 * 10 ** (leak_dbm / 10))
+    rfin = (3e-3 * np.cos(2 * np.pi * (F_LO + F_IF) * t + 0.2) + 2e-5 * np.cos(2 * np.pi * (F_LO - F_IF) * t)
+            + leak * np.cos(2 * np.pi * F_LO * t + 1.0) + 5e-5 * np.cos(2 * np.pi * 4 * F_LO * t))
+    found = iq.fit(t, rfin, iq.lo_products(F_LO, F_IF, t, (t[0], t[-1])), (t[0], t[-1]))
+    assert abs(found[F_LO + F_IF]) == pytest.approx(3e-3, rel=1e-6)
+    assert iq.power_dbm(found[F_LO]) == pytest.approx(leak_dbm, abs=0.01)
+    assert np.angle(found[F_LO]) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_gain_against_the_source():
+    t = grid()
+    span = (t[0], t[-1])
     emf = 0.02 * np.cos(2 * np.pi * (F_LO + F_IF) * t)
-    rfin = emf / 2 + 1e-4 * np.cos(2 * np.pi * F_LO * t + 1.0)
-    i, q = baseband(t, amplitude=0.04)
-    source = iq.phasor(t, emf, F_LO + F_IF, span)
-    assert abs(source) == pytest.approx(0.02, rel=1e-4)
-    assert iq.cg_db(iq.phasor(t, i, F_IF, span), source) == pytest.approx(20 * np.log10(4), abs=1e-3)
-    assert 1e3 * iq.mean(t, i, span) == pytest.approx(4.0, abs=1e-3)
-    assert 1e3 * iq.mean(t, q, span) == pytest.approx(-9.0, abs=1e-3)
-    # 0.1 mV into 50 ohm is -70 dBm, beside an RF tone 40 dB larger one bin away
-    assert iq.power_dbm(iq.phasor(t, rfin, F_LO, span)) == pytest.approx(-70, abs=0.01)
+    i, _ = baseband(t, amplitude=0.04)
+    source = iq.fit(t, emf, iq.lo_products(F_LO, F_IF, t, span), span)[F_LO + F_IF]
+    assert abs(source) == pytest.approx(0.02, rel=1e-6)
+    assert iq.cg_db(iq.fit(t, i, tones(t), span)[F_IF], source) == pytest.approx(20 * np.log10(4), abs=1e-4)
+
+
+def test_mean_of_a_ramp_on_uneven_steps():
+    t = grid(jitter=0.4)
+    assert iq.mean(t, 2 + 1e6 * (t - t[0]), (t[0], t[-1])) == pytest.approx(2 + 0.5e6 * (t[-1] - t[0]), rel=1e-12)
+
+
+def test_window_is_the_last_quarter_if_period():
+    t = grid(start=0.0)
+    start, stop = iq.window(t)
+    assert stop == t[-1]
+    assert stop - start == pytest.approx(iq.WINDOW_S, rel=1e-9)
+    with pytest.raises(MeasureError, match="settling"):
+        iq.window(grid(start=0.0, stop=iq.WINDOW_S + 20e-9))
+    with pytest.raises(MeasureError, match="settling"):
+        iq.window(grid(start=iq.SETTLE_S + 10e-9, stop=iq.SETTLE_S + 10e-9 + iq.WINDOW_S / 2))
+
+
+def test_lo_products_stop_below_the_steps_nyquist():
+    t = grid()
+    found = iq.lo_products(F_LO, F_IF, t, (t[0], t[-1]))
+    assert len(found) == 9 * len(iq.SIDEBANDS)
+    assert max(found) == pytest.approx(9 * F_LO + F_IF)
+    coarse = t[::10]
+    with pytest.raises(MeasureError, match="cannot carry"):
+        iq.lo_products(F_LO, F_IF, coarse, (coarse[0], coarse[-1]))
+
+
+def test_lo_instants_of_a_known_lo():
+    t = grid()
+    w, lead = 2 * np.pi * F_LO, 0.6
+    # I's LO peaks where w t + lead = 0, Q's a quarter period later
+    lo_i = 0.3 * np.cos(w * t + lead) + 0.01 * np.cos(2 * w * t)
+    lo_q = 0.3 * np.sin(w * t + lead)
+    peaks, crossings = iq.lo_instants(t, lo_i, lo_q, F_LO, (t[0], t[-1]))
+    quarter = 1 / F_LO / 4
+    assert np.all(np.abs(np.diff(peaks) - quarter) < 1e-16)
+    assert np.all(np.abs(crossings[:4] - peaks[:4] - quarter / 2) < 1e-16) or \
+        np.all(np.abs(peaks[:4] - crossings[:4] - quarter / 2) < 1e-16)
+    first = peaks[np.argmin(np.abs(np.cos(w * peaks + lead) - 1))]
+    assert np.cos(w * first + lead) == pytest.approx(1, abs=1e-9)
+    assert peaks.size == pytest.approx(4 * F_LO * (t[-1] - t[0]), abs=2)
+
+
+def test_lo_out_of_quadrature_fails():
+    t = grid()
+    lo = 0.3 * np.cos(2 * np.pi * F_LO * t)
+    with pytest.raises(MeasureError, match="quadrature"):
+        iq.lo_instants(t, lo, 0.9 * lo, F_LO, (t[0], t[-1]))
 
 
 def test_worse_of_i_and_q():
@@ -88,33 +156,47 @@ def test_nothing_at_the_lo_is_a_floor_not_a_failure():
     assert iq.power_dbm(0j) == pytest.approx(10 * np.log10(iq.FLOOR_W / 1e-3))
 
 
-@pytest.mark.parametrize("bad", ["short", "off_bin", "coarse", "order", "shape", "nan", "no_tone"])
-def test_bad_waveforms_fail(bad):
+@pytest.mark.parametrize("bad", ["wrong_lo", "above_nyquist", "short", "twice", "order", "shape", "nan",
+                                 "no_tone", "outside"])
+def test_bad_fits_fail(bad):
     t = grid()
-    i, q = baseband(t)
-    f, span = F_IF, None
-    if bad == "short":
-        t, i = t[t > 0.2e-6], i[t > 0.2e-6]
-    elif bad == "off_bin":
-        f = F_IF * 1.01
-    elif bad == "coarse":
-        t, i, f = t[::4], i[::4], F_LO
+    i, _ = baseband(t)
+    span = (t[0], t[-1])
+    wanted = tones(t)
+    match = None
+    if bad == "wrong_lo":
+        # the deck's LO moved and the post was not told: the ripple is left unexplained
+        wanted = [F_IF] + iq.lo_products(5.8e9, F_IF, t, span)
+        match = "unexplained"
+    elif bad == "above_nyquist":
+        wanted = [F_IF, 10.5 * F_LO]
+        match = "carry"
+    elif bad == "short":
+        # 20 ns cannot tell 2 MHz from DC
+        t, i = t[:2361], i[:2361]
+        span = (t[0], t[-1])
+        match = "cannot separate"
+    elif bad == "twice":
+        wanted = [F_IF, F_IF] + wanted[1:]
+        match = "twice"
     elif bad == "order":
         t = t[::-1].copy()
     elif bad == "shape":
         i = i[:-1]
     elif bad == "nan":
         i[1000] = np.nan
-    with pytest.raises(MeasureError):
+    elif bad == "outside":
+        span = (t[0] - 1e-9, t[-1])
+        match = "outside"
+    with pytest.raises(MeasureError, match=match):
         if bad == "no_tone":
             iq.iq_gain_db(0j, 1 + 0j)
         else:
-            span = iq.window(t)
-            iq.phasor(t, i, f, span)
+            iq.fit(t, i, wanted, span)
 
 
 @pytest.fixture(scope="module")
-def tones(tmp_path_factory):
+def case(tmp_path_factory):
     """iq_tones.cir run with Q 0.25 dB larger and 1.5 deg behind its quadrature."""
     folder = tmp_path_factory.mktemp("iq")
     text = (CASES / "iq_tones.cir").read_text()
@@ -124,8 +206,8 @@ def tones(tmp_path_factory):
     return folder / "iq_tones.raw"
 
 
-def test_figures_of_a_transient(tones):
-    found = iq.tran_iq_figures(tones, f_lo=200e6)
+def test_figures_of_a_transient(case):
+    found = iq.tran_iq_figures(case, f_lo=200e6)
     rc = abs(1 / (1 + 2j * np.pi * F_IF * 1e3 * 8e-12))
     assert found["cg_i_db"] == pytest.approx(20 * np.log10(2 * 0.02 * rc / 0.02), abs=1e-3)
     assert found["cg_q_db"] == pytest.approx(found["cg_i_db"] + 0.25, abs=1e-3)
@@ -135,23 +217,25 @@ def test_figures_of_a_transient(tones):
     assert found["offset_mv"] == pytest.approx(15.0, abs=1e-3)
     # 2 uA/V of 1 V LO into 25 ohm: 50 uV at rfin
     assert found["lo_leak_dbm"] == pytest.approx(10 * np.log10(50e-6**2 / 100 / 1e-3), abs=0.01)
+    assert iq.source_dbm(case, 202e6) == pytest.approx(10 * np.log10(0.01**2 / 100 / 1e-3), abs=1e-3)
 
 
-def test_signs_of_a_transient(tones):
-    raw = read_raw(tones)
+def test_signs_of_a_transient(case):
+    raw = read_raw(case)
     t = raw.real("time")
     span = iq.window(t)
-    i, q = (iq.phasor(t, raw.real(v), F_IF, span) for v in ("bbi", "bbq"))
+    wanted = [F_IF] + iq.lo_products(200e6, F_IF, t, span)
+    i, q = (iq.fit(t, raw.real(v), wanted, span)[F_IF] for v in ("bbi", "bbq"))
     assert iq.iq_gain_db(i, q) == pytest.approx(0.25, abs=1e-3)
     assert iq.iq_phase_deg(i, q) == pytest.approx(-1.5, abs=1e-3)
-    swapped = iq.tran_iq_figures(tones, f_lo=200e6, i_out="bbq", q_out="bbi")
+    swapped = iq.tran_iq_figures(case, f_lo=200e6, i_out="bbq", q_out="bbi")
     assert swapped["iq_phase_deg"] == pytest.approx(178.5, abs=1e-3)
 
 
-def test_missing_truncated_and_garbled_raw(tones, tmp_path):
+def test_missing_truncated_and_garbled_raw(case, tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         iq.tran_iq_figures(tmp_path / "none.raw", f_lo=200e6)
-    data = tones.read_bytes()
+    data = case.read_bytes()
     for cut in (len(data) // 2, len(data) - 3):
         (tmp_path / "cut.raw").write_bytes(data[:cut])
         with pytest.raises(MeasureError):
@@ -163,9 +247,10 @@ def test_missing_truncated_and_garbled_raw(tones, tmp_path):
     with pytest.raises(MeasureError):
         iq.tran_iq_figures(tmp_path / "garbled.raw", f_lo=200e6)
     with pytest.raises(MeasureError, match="no vector"):
-        iq.tran_iq_figures(tones, f_lo=200e6, i_out="bbx")
+        iq.tran_iq_figures(case, f_lo=200e6, i_out="bbx")
 
 
-def test_lo_off_the_window_fails(tones):
-    with pytest.raises(MeasureError, match="not on a bin"):
-        iq.tran_iq_figures(tones, f_lo=200.1e6)
+def test_lo_off_its_frequency_fails(case):
+    # 5 % off: the RF and the leak land between the tones fitted
+    with pytest.raises(MeasureError, match="unexplained"):
+        iq.tran_iq_figures(case, f_lo=190e6)
