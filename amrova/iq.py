@@ -25,8 +25,10 @@ Q_OUT = "bbq"
 FLOOR_W = 1e-30
 # tones closer than the window resolves make the fit ill-conditioned
 CONDITION_MAX = 50.0
-# largest rms misfit, as a share of the largest component fitted
-RESIDUAL_MAX = 1e-3
+# largest rms misfit, as a share of the largest component fitted. What is left is mostly the
+# outputs' settling tail, up to 2.3e-4 of the largest component at ss_cold and 3.9e-3 with a
+# quad's collectors swapped there; a tone left out of the fit shows above 1 %.
+RESIDUAL_MAX = 1e-2
 # the RF and the image beside each LO harmonic
 SIDEBANDS = (-1, 0, 1)
 

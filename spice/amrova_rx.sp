@@ -24,6 +24,9 @@ Lstrap e1 e1c {l_strap}
 Lreturn gl vss {l_return}
 Xpad_in rfin vcc vss rf_pad
 
+* DC level of the on-chip node between the LNA's Cout and the mixer's C_m, which has no other
+* DC path: the rfin pad's 10 kohm rhigh, 0.02 dB of gain across the 50 ohm node
+Xdc lna_out vss vss rhigh w={pad_rdc_w} l={pad_rdc_l} m=1 b=0
 Xline lna_out mix_in vss rx_line
 Xmixer mix_in loip loin loqp loqn bbip bbin bbqp bbqn vcc vss amrova_mixer
 .ends amrova_rx

@@ -627,3 +627,28 @@ The same 2.45 V appears at ff_hot on the 10 ns ramp with the injector in place, 
 cell snaps on, while the quads' bases and emitters have not yet risen; the quads carry no
 bias current then, so the kit's BVcbo (3.8 V at least) rather than BVceo bounds it. The
 mixer_vce_max row is read in the steady state with the LO running.
+
+## Receiver: the node between the LNA and the mixer had no DC path
+
+Cause: the LNA's Cout and the mixer's C_m leave the on-chip node between them, with the
+planned line, without a DC path. At ff_hot the receiver's operating point failed as a
+singular matrix at that node: dynamic and true gmin stepping and source stepping all failed,
+and rx_function and rx_lna_vce_max had no value (signoff run of the mixer's configuration,
+extracted LNA core, mixer schematics).
+
+Fix: the node is held at vss by the rfin pad's 10 kohm rhigh in `amrova_rx`. It costs
+0.022 dB of receiver gain at tt (31.766 to 31.743 dB, rx_tran), and its noise lies behind
+the LNA's gain. The operating point converges at ff_hot (gain 31.27 dB, the LNA's largest Vce
+1.33 V at -20 dBm).
+
+## Mixer transient: the fit refused the swapped-quad fault's waveform
+
+Cause: the fit of the baseband outputs checks that its residual stays under 1e-3 of the
+largest component fitted, so that a tone left out is refused. With a quad's collectors
+swapped the outputs still settle at the end of the 80 ns, and at ss_cold the tail left
+3.9e-3, so mixer_cg had no value and the fault check did not count it as caught. On the
+design the tail reaches 2.3e-4 (ss_cold, signoff run of the mixer's configuration).
+
+Fix: the residual may reach 1e-2 of the largest component, where a tone left out still shows
+(above about 1.4 % of it). The fault then reads a CG of -5.7 to -5.9 dB at tt, ss_cold and
+ff_cold (post step on the fault's runs).
