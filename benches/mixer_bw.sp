@@ -12,6 +12,13 @@ Rlqp loqp 0 50
 Rlqn loqn 0 50
 Xdut rfin loip loin loqp loqn bbip bbin bbqp bbqn vcc 0 amrova_mixer
 
+* bias levels for the operating point
+* without them Newton from the kit's junction guesses needs gmin stepping at 27 C and prints
+* the self-heating limiter's NaN. at 125 C even a lone npn13G2 needs gmin stepping, nodesets or not
+.nodeset v(xdut.xcore.xbias.pg)={vdd-1.02} v(xdut.xcore.xbias.nd)=0.79 v(xdut.xcore.xbias.st)=0.02
+.nodeset v(xdut.xcore.xbias.bl)=0.74 v(xdut.xcore.xbias.cb)={vdd-1.42} v(xdut.xcore.xbias.ra)=1.16
+.nodeset v(xdut.xcore.v_cb)=1.0 v(xdut.xcore.lo_cm)={0.387*vdd+0.86}
+
 * baseband load: 10 kohm differential, 1 pF from each output
 Ri bbip bbin 10k
 Rq bbqp bbqn 10k

@@ -53,6 +53,8 @@ rloqp lo_qp loqp 50
 rloqn lo_qn loqn 50
 xdut rfin loip loin loqp loqn bbip bbin bbqp bbqn vcc 0 amrova_mixer
 
+{nodesets}
+
 * baseband load
 rbbi bbip bbin 10k noisy=0
 rbbq bbqp bbqn 10k noisy=0
@@ -172,9 +174,18 @@ def control(emf):
     return "\n".join(lines)
 
 
+# bias levels for the operating point of the real cells; a stand-in has none of these nodes.
+# without them Newton from the kit's junction guesses needs gmin stepping at 27 C and prints the
+# self-heating limiter's NaN. at 125 C even a lone npn13G2 needs gmin stepping, nodesets or not
+NODESETS = """.nodeset v(xdut.xcore.xbias.pg)={vdd-1.02} v(xdut.xcore.xbias.nd)=0.79 v(xdut.xcore.xbias.st)=0.02
+.nodeset v(xdut.xcore.xbias.bl)=0.74 v(xdut.xcore.xbias.cb)={vdd-1.42} v(xdut.xcore.xbias.ra)=1.16
+.nodeset v(xdut.xcore.v_cb)=1.0 v(xdut.xcore.lo_cm)={0.387*vdd+0.86}
+"""
+
+
 def deck(header, cells, top, lo_cm, emf):
     return DECK.format(header=header, netlist=cells, top=top, lo_cm=lo_cm, rs=RS_OHM, hold=f"{HOLD_H:g}",
-                       holds=holds(), control=control(emf))
+                       holds=holds(), control=control(emf), nodesets=NODESETS if lo_cm == LO_CM else "")
 
 
 # the kit's MIM, per unit area; its edges are left out

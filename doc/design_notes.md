@@ -652,3 +652,98 @@ design the tail reaches 2.3e-4 (ss_cold, signoff run of the mixer's configuratio
 Fix: the residual may reach 1e-2 of the largest component, where a tone left out still shows
 (above about 1.4 % of it). The fault then reads a CG of -5.7 to -5.9 dB at tt, ss_cold and
 ff_cold (post step on the fault's runs).
+
+## Mixer transient: the probes named the first cut's cells
+
+Cause: mixer_tran read xdut.xcore.xi.cascode_p and the other nets of the gilbert cell, which
+the split into mixer_cb and two mixer_quad leaves removed. Fix: the deck probes x_p, x_n,
+v_cb, the CB emitters, the outputs and each quad's lo_base_p and lo_base_n, and writes every
+HBT's Vce and Vbc by name.
+
+## Mixer transient: two bias HBTs left out of the largest Vce
+
+Cause: ngspice writes a let that copies one node voltage as v(name), and the post step
+matched only names beginning with vce_, so QA and QL2 (0.75 and 0.79 V) were silently
+skipped. Fix: the post strips v(...) and requires the CB devices, both quads and the bias to
+be present.
+
+## Mixer transient: a whole IF period cost most of the configuration
+
+Cause: each mixer_tran run held 100 ns of settling and a whole IF period (500 ns) at 25
+points a LO period, 158 CPU-s at tt with the tied collectors, and the configuration runs it
+about 60 times. Fix: 80 ns of settling (the output pole's tail, tau about 8 to 10 ns, is then
+under 0.004 deg of I/Q phase) and a quarter IF period at 20 points a LO period, read by a
+least-squares fit of DC, the IF and every LO harmonic with its sidebands; about 44 CPU-s a
+run. Against the whole-period read on the same circuit (tt and samples 1 and 2, schematic):
+I/Q gain within 0.003 dB, phase within 0.007 deg, offset within 0.015 mV, LO leak within
+0.05 dB, Vce within 3 mV. CG reads 0.017 dB lower, which is the time step's doing (15.5165,
+15.5337 and 15.5559 dB at 20, 25 and 40 points a period). rx_tran went from about 430 to
+125 CPU-s and mixer_spread from 466 to 145.
+
+## Mixer transient: a short window read the LO leak 60 dB high
+
+Cause: a fit of DC, the RF, the leak and the image over 125 ns read -95 dBm on the balanced
+circuit. The x_p and x_n ripple reaches rfin at 4 f_LO (53 uV) and 8 f_LO (13 uV), and left
+out of the fit it leaned on tones that a quarter IF period separates only at a condition
+number of 21. Fix: every LO harmonic below the steps' Nyquist frequency enters the fit with
+its two sidebands; the samples' leak then reads within 0.05 dB of the whole-period read.
+
+## Mixer transient at -10 dBm: conversion figures not readable in a quarter IF period
+
+Cause: at -10 dBm the outputs swing 0.57 V peak with a 6 mV third harmonic, which leaned on
+DC and the IF tone, so CG and offset moved by up to 0.5 dB and 30 mV with the window's start.
+Fix: above -30 dBm at the source (-45 dBm for rx_tran) the post reads only headroom and
+power. No row asks for CG or I/Q at those levels.
+
+## Mixer headroom: the quads' Vbc at -10 dBm
+
+At -10 dBm at rfin the outputs swing about 0.28 V a side at the IF, and a quad device whose
+collector is at the IF's trough while its base is at the LO's peak is forward biased by
+0.28 V at tt, 0.38 V at tt with +3 dBm of LO and 0.40 to 0.50 V at ss_hot (mixer_tran,
+schematic). The headroom table of the plan leaves this swing out. The own Vbc rows are read
+at the bench's small-signal level (-40 dBm), where the largest is 0.247 V (ss_cold, +3 dBm
+of LO); Vce is read at -10 dBm. Not changed: a lower R_L would lift the collectors and cut
+the swing, at the cost of CG and of the receiver's NF.
+
+## Mixer post step: idle BLAS threads
+
+Cause: the fits decompose 14,750 x 57 matrices, and OpenBLAS spun a thread per core, 28
+CPU-s a run against 0.8 s on one thread. Fix: amrova.post sets one OpenBLAS thread before
+numpy loads.
+
+## Mixer start-up: the 1 ms ramp cost 22 CPU-minutes at 20 ns steps
+
+Cause: the bias cell snaps on 1.08 to 1.55 V into the ramp, and the deck held 20 ns steps
+over the whole 1 ms (50,000 points, 39 to 55 CPU-s a run) for a hazard that lies within
+about 1 us of the snap. Longer steps stopped the run: Gear with a 100 ns cap at ff_hot and
+ss_hot, backward Euler with a 10 us cap in sample 24, and with trtol=1 in sample 22. Each
+time a step of 30 ns to 0.6 us near the snap failed Newton, and the retries started from a
+solution that the HBTs' thermal limiter had left as NaN, so they failed down to 1e-17 s.
+
+Fix: a triangle source on an idle node sets breakpoints at a rate that follows the I cell:
+200 ns steps on the partly-on branch, and 10 ns from the point where the start-up node has
+fallen 1 mV below its peak (8 to 17 us before the snap), so that no step tried there exceeds
+20 ns; elsewhere only truncation error limits the step. The deck prints no figure if the run
+stops short or if a step in the 3 us before the cell passed 0.3 mA was over 12 ns. Both ramps
+with the LO at DC start from the exact zero state with uic. tail_ma matches the 20 ns deck to
+8 digits at the five corners and in samples 1 to 5, a 1 ms run takes 3.3 to 4.8 CPU-s and
+the whole bench 291 CPU-s (signoff sim, schematic). The first versions of the pacer failed
+four ways (breakpoints 3 ps apart from a linear rate, a pace keyed to the start-up node's
+fall that ended before the snap, a latch armed by a dip at 5 nA, and 40 ns steps tried at a
+20 ns pace); each is mended in the deck. With the pacer active on the 10 ns ramp the LO row
+moved from 1.20371 to 1.20539 mA, so the pacer is off for ramps of 1 us and less.
+
+## Mixer operating points needed gmin stepping
+
+Cause: at 27 C Newton from the kit's junction guesses does not settle the bias cell:
+mixer_bw needed gmin stepping at tt and in 14 of 30 samples, mixer_noise in all 399 of its
+operating points. At 125 C a lone npn13G2 between ideal sources needs gmin stepping from
+about 110 C (80 C with self-heating, which also prints the limiter's NaN); copies of the card
+without quasi-saturation, avalanche or tnf converge. Nodesets on all 219 mixer nodes at their
+own solution still left gmin stepping at ss_hot and ff_hot.
+
+Fix, in part: eight nodesets from the bias's levels (pg vdd - 1.02 V, cb vdd - 1.42 V, lo_cm
+0.387 vdd + 0.86 V, nd 0.79 V, st 0.02 V, bl 0.74 V, ra 1.16 V, v_cb 1.0 V) in the mixer's
+benches. tt, ss_cold, ff_cold and 30 of 30 samples converge directly with figures unchanged,
+and mixer_noise at tt fell from 38 to 10 CPU-s. The 125 C corners and the receiver, whose
+LNA core needs gmin stepping at tt on its own, keep it.
