@@ -326,7 +326,7 @@ def ideal_standin():
     return text
 
 
-def run_bench(folder, text=STANDIN, **environ):
+def run_bench(folder, text=STANDIN, script="benches/mixer_noise.py", **environ):
     netlist = folder / "standin.sp"
     if text is not None:
         netlist.write_text(text)
@@ -334,7 +334,7 @@ def run_bench(folder, text=STANDIN, **environ):
                SIGNOFF_DIR=str(folder))
     env.pop("SIGNOFF_LO_DBM", None)
     env.update(environ)
-    done = subprocess.run([sys.executable, "benches/mixer_noise.py"], cwd=ROOT, env=env, capture_output=True,
+    done = subprocess.run([sys.executable, script], cwd=ROOT, env=env, capture_output=True,
                           text=True, timeout=600)
     figures = {}
     for line in done.stdout.splitlines():

@@ -1,7 +1,4 @@
 import importlib.util
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -141,20 +138,7 @@ def lna_expected(t=300.15):
 
 
 def run_bench(folder, text, **environ):
-    netlist = folder / "standin.sp"
-    if text is not None:
-        netlist.write_text(text)
-    env = dict(os.environ, SIGNOFF_HEADER=str(CASES / "mixer_header.sp"), SIGNOFF_NETLIST=str(netlist),
-               SIGNOFF_DIR=str(folder))
-    env.pop("SIGNOFF_LO_DBM", None)
-    env.update(environ)
-    done = subprocess.run([sys.executable, "benches/rx_noise.py"], cwd=ROOT, env=env, capture_output=True,
-                          text=True, timeout=600)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return done, figures
+    return mixer_cases.run_bench(folder, text, script="benches/rx_noise.py", **environ)
 
 
 @pytest.fixture(scope="module")
