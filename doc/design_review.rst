@@ -248,7 +248,9 @@ The mixer
 
 The mixer's plan was read twice before its first cut (cases M1 to M5, then M6 to M10, each
 worked by hand and with small decks on the kit's cards). The first cut of its input stage
-then found M11. Rows whose cover says "pending" name a bench or row not built yet.
+then found M11, and the review of the revised plan M12 to M15. Figures are from the signoff
+run of the mixer's configuration at e50ba0c unless stated. Rows whose cover says "pending"
+name a bench or row not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -265,14 +267,14 @@ then found M11. Rows whose cover says "pending" name a bench or row not built ye
      - serious
      - A transformer balun into common-base branches, whose input resistance is the
        termination; no resistor in the RF path.
-     - mixer_rf_noise bench (9.45 dB for one channel at tt, see M11)
+     - mixer_rf_noise bench (4.49 dB at tt with the collectors tied, schematic); row mixer_nf
    * - M2
      - The card's ohmic emitter resistance and the switching loss put CG at 9.45 dB at
        ss_hot with -3 dBm of LO.
      - serious
      - CB input with R_L of 750 ohm and C_L for a 20 MHz pole; CG 12.1 to 12.9 dB over the
        corners in a first transient of the cell.
-     - row mixer_cg (12.50 dB at tt, mixer_tran, schematic)
+     - row mixer_cg (15.52 dB at tt, 14.65 dB at ss_hot, mixer_tran, schematic)
    * - M3
      - A MOS tail fails the 0.1 V saturation margin at 125 C.
      - serious
@@ -287,34 +289,35 @@ then found M11. Rows whose cover says "pending" name a bench or row not built ye
    * - M5
      - A 1 ms start-up ramp with the LO running is 1.5e8 points.
      - minor
-     - The start-up rows hold the LO sources at their DC level.
-     - row mixer_startup (pending)
+     - The start-up rows hold the LO sources at their DC level; an own row runs the 10 ns
+       ramp with the LO running at tt.
+     - rows mixer_startup and mixer_startup_mismatch; own row mixer_startup_lo (1.204 mA)
    * - M6
      - I and Q branches sharing a node split their current by the HBTs' 10 % area draw
        (worst 2.12 dB of 30).
      - serious
-     - An 86 ohm rppd R_E in each branch and four Nx = 1 instances a branch.
-     - mixer_split bench, 30 samples at tt: worst 0.149 dB (schematic)
+     - An 86 ohm rppd R_E in each branch and four Nx = 1 instances a branch; moot since
+       the collectors are tied (M11), and the mixer_split bench went with the split.
+     - none needed
    * - M7
      - A matched CB input without degeneration has an IIP3 near -6 dBm.
      - serious
      - The emitter rppd raises the branch's degeneration to about 6.6.
-     - mixer_input_iip3 bench at tt: +5.37 dBm at -20 dBm a tone (schematic); row mixer_iip3
-       pending
+     - row mixer_iip3 (+4.55 dBm at tt, two tones on the whole mixer, schematic)
    * - M8
      - The LO taken as rms and a Vbe 85 mV high put the CB's Vce at 1.62 V at ff_cold with
        +3 dBm of LO.
      - serious
      - lo_cm follows the collectors' level less 0.1 V + 0.6 (vcc - 2.25 V).
      - row mixer_vce_max (1.45 V at ff_cold with -10 dBm at rfin, mixer_tran, schematic);
-       headroom of the cell's first transient (CB Vce at most 1.29 V at ff_cold with +3 dBm);
-       own rows at +3 and -3 dBm pending
+       own rows mixer_vce_max_lo, mixer_vbc_max_lo and mixer_mos_margin_lo at +3 and -3 dBm
    * - M9
      - 1.04 mA a cell fell to 0.742 mA at ss_cold against the start-up row's 0.75 mA; the
        LNA's Vce at -20 dBm was shown only into 50 ohm.
      - serious
      - 0.6 mA a CB branch, 1.2 mA a cell; the LNA's Vce in the receiver as an own row.
-     - row mixer_startup (pending); own row pending
+     - row mixer_startup (0.855 mA at ss_cold); own row rx_lna_vce_max (1.457 V at
+       ff_cold, -20 dBm)
    * - M10
      - A 1:1, k = 0.7 balun cannot match through one MIM.
      - serious
@@ -335,7 +338,8 @@ then found M11. Rows whose cover says "pending" name a bench or row not built ye
      - Four Nx = 1 instances a quad position, so that each position averages four area
        draws. The LO's swing at the bases is not yet raised, and the LO balance record is
        not yet made.
-     - rows iq_gain, iq_phase and bb_offset in 30 samples
+     - rows iq_gain (0.196 dB worst of 30), iq_phase and bb_offset in 30 samples; the LO
+       balance record pending
    * - M13
      - A frozen 25 % quad puts the node's whole current into one output and pulls its DC
        level about 0.45 V down, so the frozen points are wrong.
@@ -354,5 +358,9 @@ then found M11. Rows whose cover says "pending" name a bench or row not built ye
      - The operating points of mixer_tran and rx_tran need dynamic gmin stepping and print
        "temperature limiting function received NaN".
      - minor
-     - Open.
-     - pending
+     - Nodesets from the bias's levels make the mixer's operating points converge directly
+       at tt, ss_cold, ff_cold and in 30 samples. At 125 C a lone npn13G2 needs gmin
+       stepping with the kit's card, and the LNA core needs it at tt on its own: open. The
+       receiver's operating point at ff_hot had failed outright, from a node without a DC
+       path between the LNA and the mixer (design notes).
+     - pending (mixer_op_gmin)

@@ -8,68 +8,103 @@ is a first cut on schematics, described first here.
 
 ## The receiver (first cut)
 
-The LNA's rfout drives the mixer's rfin through a planned TopMetal2 line, without a pad. The
-mixer's input is a lumped 1:n balun whose two MIMs, C_m at rfin and C_s across the
-secondary, match 50 ohm to the common-base branches within 0.01 dB of the loss bound of a
-k = 0.7, Q = 10 pair. Each end of the centre-tapped secondary feeds an I and a Q branch, each
-an 86 ohm rppd into four npn13G2, so that the I/Q split and the input resistance are set by
-resistors. Each cell's HBT quad takes its LO through a MIM into 50 ohm terminations to
-lo_cm, and its collectors drive R_L (750 ohm) beside C_L to vcc. A delta-Vbe PTAT cell with
-start-up sets the tail at the centre tap, the CB bases (v_cb) and lo_cm, which follows the
-collectors' level less an offset that grows with the supply.
+The LNA's rfout drives the mixer's rfin through a planned TopMetal2 line, without a pad; a
+10 kohm rhigh holds that node at vss for DC. The mixer's input is a lumped 1:n balun whose
+two MIMs, C_m at rfin and C_s across the secondary, match 50 ohm to the common-base (CB)
+pairs within 0.01 dB of the loss bound of a k = 0.7, Q = 10 pair. Each end of the
+centre-tapped secondary feeds 43 ohm of rppd (two 86 ohm units) into eight npn13G2, and the
+CB collectors of that end form one node, x_p or x_n. Both quads sit on those nodes, the I
+quad's bases on the I LO and the Q quad's on the Q LO, so the node's current goes at each
+instant to the quad device whose base is highest and each output device conducts for a
+quarter of the LO period. I and Q share the input's whole signal and noise. Each quad
+position is four Nx = 1 instances, so that the 10 % area draw of each averages, since I/Q
+balance is set by the instants at which the four LO phases cross. Each quad takes its LO
+through a MIM into 50 ohm terminations to lo_cm, and its collectors drive R_L (750 ohm)
+beside C_L to vcc. A delta-Vbe PTAT cell with start-up sets the tail at the centre tap, the
+CB bases (v_cb) and lo_cm, which follows the collectors' level less an offset that grows
+with the supply.
 
 ```
- rfin ─ pad ─ LNA ─ line ─ C_m ─ balun ─┬─ e_p ─┬─ R_E ─ CB (4 x npn13G2) ─┐ quad I ─ R_L || C_L ─ bbip, bbin
-                                        │       └─ R_E ─ CB ───────────────┤ quad Q ─ R_L || C_L ─ bbqp, bbqn
-                                        ├─ C_s                             │  (LO I and Q through C_lo,
-                                        ├─ e_n ─ (the same two branches) ──┘   50 ohm to lo_cm)
-                                        └─ tap ─ R_tail ─ vss
- mixer_bias: PTAT cell with start-up ─ tap, v_cb, lo_cm
+ rfin ─ pad ─ LNA ─ line ─ C_m ─ balun ─┬─ e_p ─ R_E ─ CB (8 x npn13G2) ─ x_p ─┬─ quad I ─ R_L || C_L ─ bbip, bbin
+                                        ├─ C_s                                  │
+                                        ├─ e_n ─ R_E ─ CB (8 x npn13G2) ─ x_n ─┴─ quad Q ─ R_L || C_L ─ bbqp, bbqn
+                                        └─ tap ─ R_tail ─ vss                     (LO I and Q through C_lo,
+ mixer_bias: PTAT cell with start-up ─ tap, v_cb, lo_cm                             50 ohm to lo_cm)
 ```
 
 | Cell | Kind | Ports |
 |---|---|---|
-| `gilbert` | xschem leaf, typed out by `cells/gilbert_cell.py`, instanced for I and Q | e_p e_n lop lon bbp bbn v_cb lo_cm vcc vss |
-| `mixer_bias` | xschem leaf, typed out by `cells/mixer_bias_cell.py` | tap v_cb lo_cm vcc vss |
+| `mixer_cb` | xschem leaf, `cells/mixer_cb.sch` | e_p e_n x_p x_n v_cb vss |
+| `mixer_quad` | xschem leaf, `cells/mixer_quad.sch`, instanced for I and Q | x_p x_n lop lon bbp bbn lo_cm vcc vss |
+| `mixer_bias` | xschem leaf, `cells/mixer_bias.sch` | tap v_cb lo_cm vcc vss |
 | `mixer_core` | SPICE, `spice/mixer_core.sp` | e_p e_n tap loip loin loqp loqn bbip bbin bbqp bbqn vcc vss |
 | `mixer_input` | SPICE, `spice/mixer_input.sp`: the balun (`spice/balun.sp`, values from `scripts/gen_balun.py`) and its two MIMs | rfin s_p s_n tap vss |
 | `amrova_mixer` | SPICE, `spice/amrova_mixer.sp` | rfin loip loin loqp loqn bbip bbin bbqp bbqn vcc vss |
 | `amrova_rx` | SPICE, `spice/amrova_rx.sp`: the LNA with its input pad, the line and the mixer | rfin loip loin loqp loqn bbip bbin bbqp bbqn vcc vss |
 
-Every figure below comes from `signoff run signoff/amrova_mixer.toml` within `.ci/run` on
-a clean clone at commit 9110d2c: the mixer's leaves as schematics, the LNA's core as
-extracted. The DSB NF is an estimate from .noise with the LO frozen at 128 phases, since
-ngspice has no periodic noise analysis. Typical is tt, 2.5 V, 27 C; worst is the worst of
+The three mixer leaves are drawn in xschem as schematics (`doc/mixer_cb.png`,
+`doc/mixer_quad.png` and `doc/mixer_bias.png`, exported from xschem).
+
+![mixer_quad](doc/mixer_quad.png)
+
+The mixer's conversion gain (CG) has one definition in every bench: the differential
+baseband amplitude at the IF over the RF amplitude at the mixer's own rfin. The DSB NF is
+an estimate from .noise with the LO frozen at 128 phases and each output held at its
+average level, since ngspice has no periodic noise analysis; the receiver's NF is Friis of
+the LNA in its package (100 pH of ground, 1 nH on vcc) and that estimate at the same
+corner. The transient benches read 80 ns of settling and a quarter IF period (125 ns) at
+20 points a LO period by a least-squares fit at the known tones.
+
+Every figure below comes from `signoff run signoff/amrova_mixer.toml` on this tree at
+commit e50ba0c (run M): the mixer's leaves as schematics, the LNA's core as extracted. The
+noise figures are estimates from .noise. Typical is tt, 2.5 V, 27 C; worst is the worst of
 the five corners, or of 30 fixed-seed mismatch samples at tt.
 
 | Figure | Limit | Typical | Worst (corner) |
 |---|---|---|---|
-| Receiver gain, LNA rfin to I and Q, -60 dBm at f_LO + 2 MHz | >= 25 dB | 28.89 dB | 27.21 dB (ss_hot) |
-| Mixer CG against the RF at its rfin, -40 dBm | >= 10 dB | 12.64 dB | 11.84 dB (ss_hot) |
-| Mixer DSB NF, estimate | <= 12 dB | 12.20 dB | 14.18 dB (ss_hot), missed |
+| Receiver gain, LNA rfin to I and Q, -60 dBm at f_LO + 2 MHz | >= 25 dB | 31.74 dB | 29.99 dB (ss_hot) |
+| Receiver NF, LNA in its package and mixer, estimate | <= 4.0 dB | 2.34 dB | 3.82 dB (ss_hot) |
+| Mixer CG against the RF at its rfin, -40 dBm | >= 10 dB | 15.52 dB | 14.65 dB (ss_hot) |
+| Mixer DSB NF at 50 ohm, estimate | <= 12 dB | 8.67 dB | 10.87 dB (ss_hot) |
 | S11 at the mixer's rfin, 5.85 to 5.925 GHz | <= -10 dB | -31.4 dB | -19.3 dB (ff_cold) |
-| Baseband -1 dB bandwidth | >= 5 MHz | 9.84 MHz | 8.18 MHz (ss_hot) |
-| CG spread, -40 to 125 C at 2.5 V | <= 2 dB | 0.81 dB | |
-| Largest HBT Vce, LO running, -10 dBm at rfin | <= 1.6 V | 1.25 V | 1.45 V (ff_cold) |
-| I/Q gain error, 30 samples | <= 0.3 dB | | 0.157 dB (sample 7) |
-| I/Q phase error, 30 samples | <= 2 deg | | 0.36 deg (sample 18) |
-| Baseband offset, 30 samples | <= 20 mV | | 7.7 mV (sample 18) |
-| LO at the mixer's rfin | <= -60 dBm | -152 dBm | -98 dBm (sample 18) |
+| IIP3 at the mixer's rfin, two tones | >= 0 dBm | +4.55 dBm | |
+| Baseband -1 dB bandwidth | >= 5 MHz | 9.89 MHz | 8.23 MHz (ss_hot) |
+| CG spread, -40 to 125 C at 2.5 V | <= 2 dB | 0.91 dB | |
+| Largest HBT Vce, LO running, -10 dBm at rfin | <= 1.6 V | 1.17 V | 1.45 V (ff_cold) |
+| I/Q gain error, 30 samples | <= 0.3 dB | | 0.196 dB (sample 30) |
+| I/Q phase error, 30 samples | <= 2 deg | | 0.10 deg (sample 24) |
+| Baseband offset, 30 samples | <= 20 mV | | 11.9 mV (sample 21) |
+| LO at the mixer's rfin | <= -60 dBm | -155 dBm | -134 dBm (ss_cold) |
+| Same, 30 samples | <= -60 dBm | | -101 dBm (sample 21) |
 | Mixer power, LO running | <= 15 mW | 7.17 mW | |
-| Smaller cell current after 10 ns and 1 ms ramps | >= 0.75 mA | 1.207 mA | 0.855 mA (ss_cold) |
-| Same, 30 samples | >= 0.75 mA | | 1.110 mA (sample 25) |
+| Smaller quad current after 10 ns and 1 ms ramps | >= 0.75 mA | 1.208 mA | 0.855 mA (ss_cold) |
+| Same, 30 samples | >= 0.75 mA | | 1.077 mA (sample 14) |
 | Mixer bias loop gain, largest | <= -3 dB | -8.8 dB | -8.5 dB (ff_cold) |
+| Stretch: IIP3 at the mixer's rfin | >= +5 dBm | +4.55 dBm, missed | |
+| Stretch: receiver NF | <= 3.0 dB | 2.34 dB | |
 
-The configuration plants one circuit fault, a quad pair's collectors swapped in the gilbert
-cell; mixer_cg then falls to -8.6 dB at tt and the fault is caught. Not built yet, and listed
-in `signoff/pending`: the receiver's NF (rx_noise), the mixer's IIP3, its behavioural model,
-its layout, its two other faults and its own rows. The DSB NF misses its row because each end of
-the secondary feeds an I and a Q branch, and each branch keeps its own noise while taking
-half the signal (design review, M11); the input stage must change to close it. The input
-stage's first benches (`benches/mixer_rf_noise.sp`, `mixer_split.sp` and
-`mixer_input_iip3.sp`) were run by hand on the schematic with bench-side bias, outside the
-configuration: one channel's RF NF 9.45 dB at tt, the I/Q split 0.149 dB at worst of 30
-samples, and the input stage's IIP3 +5.37 dBm.
+The configuration's own rows, in the same run, read the headroom from the transient at the
+LO's peaks and crossings, with the LO at 0 dBm and at both ends of its range:
+
+| Figure | Limit | Typical | Worst (corner) |
+|---|---|---|---|
+| Largest HBT base-collector forward voltage, -40 dBm at rfin, LO 0 dBm | <= 0.3 V | -0.012 V | 0.152 V (ss_cold) |
+| Same, LO at +3 and -3 dBm | <= 0.3 V | 0.080 V | 0.247 V (ss_cold, +3 dBm) |
+| Smallest MOS saturation margin of the bias's current sources, LO 0 dBm | >= 0.1 V | 1.083 V | 0.704 V (ss_hot) |
+| Same, LO at +3 and -3 dBm | >= 0.1 V | 1.083 V | 0.704 V (ss_hot, +3 dBm) |
+| Largest HBT Vce, -10 dBm at rfin, LO at +3 and -3 dBm | <= 1.6 V | 1.215 V | 1.448 V (ff_cold, -3 dBm) |
+| Smaller quad current 0.3 us after a 10 ns ramp, LO running | >= 0.75 mA | 1.204 mA | |
+| LNA's largest Vce inside the receiver, -20 dBm at its rfin | <= 1.6 V | 1.209 V | 1.457 V (ff_cold) |
+
+The configuration plants one circuit fault: in the quad leaf the collectors of two quad
+positions on x_p are drawn to the other output's rail, so the differential RF current no
+longer reaches the outputs; mixer_cg then reads -5.7 to -5.9 dB at the five corners and the fault is
+caught. Not built yet, and listed in `signoff/pending`: the mixer's behavioural model
+and its row, its layout, its two other faults, the own rows at -3 dBm of LO for NF and I/Q
+balance, the LO balance record and rx_sp. At -3 dBm of LO the receiver's NF reads 4.002 dB
+at ss_hot (`signoff sim` of rx_noise with lo_dbm = -3), just over the 4.0 dB that an own row would hold; the mixer's
+NF must come down there (design review M16 and M17). The mixer's configuration takes 74.5
+CPU-minutes against its budget of 60 (run M).
 
 ## The LNA
 
