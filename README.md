@@ -344,14 +344,15 @@ make check      # what CI runs: build, pytest, kit rules, then signoff run on ev
 xschem, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11. Only a last
 line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing
 item is on the pending list. CI is `.ci/run`, which calls `make check` and passes with an
-empty HOME. A whole CI run on a clean clone of this tree at commit 9110d2c, with an empty
-HOME, took 1464 s (24.4 minutes) on 8 cores and 9122 CPU-seconds (152 CPU-minutes: user
-8892 s and system 230 s, as /usr/bin/time counts the run and its children), so on 2 cores it
-needs at least 76 minutes. Before the mixer's configuration was added the same run took
-35.6 CPU-minutes (commit 4937e61); the mixer's configuration takes the rest, about 116
-CPU-minutes against its budget of 60, which stands in the pending list. In the run at
-9110d2c the LNA's configuration took 187 s in its spec check and 88 s in its fault check and
-ended in SIGNOFF OPEN, its one open item the le_coil_off fault; the mixer's took 852 s in
-its spec check and 106 s in its fault check and ended in SIGNOFF OPEN, every failing row on
-the pending list; crossings, lna_core and package ended in SIGNOFF PASS. The startup
-bench, once 121 CPU-minutes of a run, takes about 14 (design notes).
+empty HOME. A whole CI run on a clean clone of this tree at commit 7ec8633, with an empty
+HOME and a copy of shared/ beside it, took 1260 s (21 minutes) on 8 cores and 6993
+CPU-seconds (117 CPU-minutes: user 6761 s and system 232 s, as /usr/bin/time counts the run
+and its children), so on 2 cores it needs at least 59 minutes. It ran 529 tests. The LNA's
+configuration took 217 s in its spec check and 95 s in its fault check and ended in SIGNOFF
+OPEN, its one open item the le_coil_off fault; the mixer's took 653 s in its spec check and
+41 s in its fault check and ended in SIGNOFF OPEN, its one open item the model's row;
+crossings, lna_core and package ended in SIGNOFF PASS. Measured alone at e50ba0c, the
+mixer's configuration takes 74.5 CPU-minutes against its budget of 60, which stands in the
+pending list; its transients read a quarter IF period by a fit, and its start-up deck paces
+its steps by the cell near its snap (design notes). The LNA's startup bench, once 121
+CPU-minutes of a run, takes about 14.
