@@ -364,3 +364,13 @@ name a bench or row not built yet.
        receiver's operating point at ff_hot had failed outright, from a node without a DC
        path between the LNA and the mixer (design notes).
      - pending (mixer_op_gmin)
+   * - S1
+     - The xschem leaves were typed out by scripts as grids of devices with a label on every
+       pin and no wire, which a reviewer cannot read as circuits.
+     - serious (style)
+     - Every leaf (lna_stage, ptat_bias, bias_mirror, mixer_cb, mixer_quad, mixer_bias) is
+       drawn by hand with wires, ports at the edges and each size's reason beside its
+       device; the scripts that typed them out are removed.
+     - tests/test_leaf_netlists.py (each drawn leaf equals the netlist it replaced); LVS of
+       lna_core
+

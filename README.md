@@ -45,7 +45,11 @@ with the supply.
 The three mixer leaves are drawn in xschem as schematics (`doc/mixer_cb.png`,
 `doc/mixer_quad.png` and `doc/mixer_bias.png`, exported from xschem).
 
+![mixer_cb](doc/mixer_cb.png)
+
 ![mixer_quad](doc/mixer_quad.png)
+
+![mixer_bias](doc/mixer_bias.png)
 
 The mixer's conversion gain (CG) has one definition in every bench: the differential
 baseband amplitude at the IF over the RF amplitude at the mixer's own rfin. The DSB NF is
@@ -171,8 +175,10 @@ ground even where it is a subcircuit's port, so no node inside the IP carries th
 0, and `tests/test_ground.py` fails if a schematic or extracted netlist does. The benches
 keep node 0 and reach vss through what they model between the IP and the board.
 
-The two bias schematics are typed out by `cells/bias_cells.py` from its device lists; the
-stage schematic is hand-written. The beta helper's collector is fed from vcc through a
+The three leaves are drawn in xschem as schematics (pictures in the datasheet), and
+`tests/test_leaf_netlists.py` holds each one's netlist equal, device by device and net by
+net, to the typed-out netlist it replaced (`tests/cases/*.replaced.spice`), as it does for
+`mixer_bias`. The beta helper's collector is fed from vcc through a
 17 kohm rppd with a diode across it, and a 20 kohm rhigh from iref to vss keeps the helper
 loop's return ratio positive when hot. The core's schematic netlist,
 `build/cells/lna_core.spice`, is the three leaves flattened under `lna_core` with the

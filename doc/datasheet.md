@@ -48,6 +48,18 @@ coils meet it at lb1 and b1 (Lb), e1 and vss (Le, through the emitter strap) and
                                                    local ground ── return ── vss pin
 ```
 
+## Schematics
+
+The core's three leaves are drawn in xschem; the pictures are xschem's SVG export of the
+schematics (no simulation behind them), with the kit symbols' parameter text hidden and
+each size given in the note beside its device.
+
+![lna_stage, the cascode with its input and output networks](lna_stage.png)
+
+![ptat_bias, the delta-Vbe cell with its start-up and vcas](ptat_bias.png)
+
+![bias_mirror, the beta-helper mirror and the choke](bias_mirror.png)
+
 ## Operating range
 
 | Parameter | Range |

@@ -747,3 +747,14 @@ Fix, in part: eight nodesets from the bias's levels (pg vdd - 1.02 V, cb vdd - 1
 benches. tt, ss_cold, ff_cold and 30 of 30 samples converge directly with figures unchanged,
 and mixer_noise at tt fell from 38 to 10 CPU-s. The 125 C corners and the receiver, whose
 LNA core needs gmin stepping at tt on its own, keep it.
+
+## Leaves typed out as grids
+
+Cause: the bias leaves and the first mixer leaves were typed out by scripts as rows of the
+kit's symbols with a net label on every pin and no wire, and lna_stage was written the same
+way by hand, so none of them could be read as a circuit. Fix: all six leaves are drawn in
+xschem with wires, and the scripts are gone. Each drawn leaf's netlist equals the one it
+replaced, device by device and net by net (tests/test_leaf_netlists.py), so the layout, LVS
+and every figure stand as they were. The start-up fault now stops the wire from MNI's drain
+short of the pg bus in the drawing, in place of editing a device list.
+
