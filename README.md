@@ -350,13 +350,13 @@ make check      # what CI runs: build, pytest, kit rules, then signoff run on ev
 xschem, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11. Only a last
 line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing
 item is on the pending list. CI is `.ci/run`, which calls `make check` and passes with an
-empty HOME. A whole CI run on a clean clone of this tree at commit 7ec8633, with an empty
-HOME and a copy of shared/ beside it, took 1260 s (21 minutes) on 8 cores and 6993
-CPU-seconds (117 CPU-minutes: user 6761 s and system 232 s, as /usr/bin/time counts the run
-and its children), so on 2 cores it needs at least 59 minutes. It ran 529 tests. The LNA's
-configuration took 217 s in its spec check and 95 s in its fault check and ended in SIGNOFF
-OPEN, its one open item the le_coil_off fault; the mixer's took 653 s in its spec check and
-41 s in its fault check and ended in SIGNOFF OPEN, its one open item the model's row;
+empty HOME. A whole CI run on a clean clone of this tree at commit 0ac9ff4, with an empty
+HOME and a copy of shared/ beside it, took 1196 s (20 minutes) on 8 cores and 6606
+CPU-seconds (110 CPU-minutes: user 6391 s and system 215 s, as /usr/bin/time counts the run
+and its children), so on 2 cores it needs at least 55 minutes. It ran 535 tests. The LNA's
+configuration took 203 s in its spec check and 91 s in its fault check and ended in SIGNOFF
+OPEN, its one open item the le_coil_off fault; the mixer's took 611 s in its spec check and
+45 s in its fault check and ended in SIGNOFF OPEN, its one open item the model's row;
 crossings, lna_core and package ended in SIGNOFF PASS. Measured alone at e50ba0c, the
 mixer's configuration takes 74.5 CPU-minutes against its budget of 60, which stands in the
 pending list; its transients read a quarter IF period by a fit, and its start-up deck paces
