@@ -275,13 +275,18 @@ sweep, linearity and the plots.
 | NF, 30 mismatch samples | <= 4.0 dB | | 1.73 dB (tt sample 21) |
 | Q1 current after both ramps, 30 mismatch samples | >= 2 mA | | 5.42 mA (tt sample 15, both ramps) |
 | Stretch: NF at tt | <= 3.0 dB | 1.71 dB | |
-| Stretch: input P1dB at tt | >= -20 dBm | -11.9 dBm | |
+| Stretch: input P1dB at tt, read before the bias settles (below) | >= -20 dBm | -11.9 dBm | |
 | Model against transistors, S21 at 5.9 GHz | <= 0.5 dB | 0.003 dB | 0.035 dB (ff_hot) |
 
 NF is a small-signal figure from ngspice's .noise, with the bench's source and load
 resistors noiseless and the source referred to 290 K at every temperature. On the
-schematic at tt the input P1dB is -12.00 dBm, and the model's two-tone IIP3 at tt is
--4.88 dBm (`doc/iip3.md`).
+schematic at tt the input P1dB is -12.00 dBm. Both P1dB figures are read from 3.6 to
+7.0 ns after the tone starts, before the bias has settled. With a steady tone the bias
+shifts and the stage compresses at a lower input level, so this is not the CW compression
+point. The two-tone IIP3 at tt, 5.9 and 5.905 GHz, is -4.88 dBm (`doc/iip3.md`) on the
+behavioural model. Its cubic is memoryless and fitted to the schematic's compression sweep
+at tt, so it leaves out the IM3 that the bias adds when it follows a 5 MHz envelope, and
+the transistor circuit's IIP3 at this spacing is lower.
 
 The project's own rows, in the same configuration and run, read each corner's operating
 point and the helper loop's recovery from a kick:
@@ -313,7 +318,9 @@ signoff/package.toml` within the same CI run at commit 4937e61:
 
 `make ground-sweep` (outside CI) runs both benches from 0 to 500 pH of ground at every
 corner and records the largest ground inductance that keeps every row in
-`doc/ground_inductance.md`: 156 pH at the worst corner, ff_cold, where K sets it.
+`doc/ground_inductance.md`: 156 pH at the worst corner, ff_cold, where K sets it. S12 is
+not among these rows, and at ff_cold it rises above the specification's -30 dB before this
+bound.
 
 The IP's configuration plants two circuit faults. The start-up fault leaves the injector's
 drain open in the bias's device list, which reaches the schematic and, through the

@@ -116,6 +116,8 @@ The table was typed out by `scripts/datasheet_tables.py` from the run's folder.
 NF is a small-signal figure from ngspice's .noise analysis. The bench's source and load
 resistors are noiseless and the source is referred to 290 K at every temperature. ngspice
 has no periodic noise analysis, so no large-signal or mixing noise is included.
+The ip1db_stretch figure is read before the bias has settled, so it is not the CW
+compression point (Linearity).
 
 ## In the package
 
@@ -136,8 +138,9 @@ At tt with 100 pH, S21 is 14.53 dB against 16.43 dB on an ideal ground, and K is
 `make ground-sweep` runs both package benches from 0 to 500 pH of ground at every corner
 (`doc/ground_inductance.md`, run E): every package row holds up to 156 pH at the worst corner,
 ff_cold, where K sets the bound (206 pH at tt). A package or a down-bond for vss must stay
-below that. The pads' plates are not shielded (Pins): with a shielded plate the input pad
-and the shared ground inductance cut K at tt to 0.785 with 100 pH.
+below that. S12 is not among these rows, and at ff_cold it rises above the specification's
+-30 dB before this bound. The pads' plates are not shielded (Pins): with a shielded plate the
+input pad and the shared ground inductance cut K at tt to 0.785 with 100 pH.
 
 ## Figure of merit
 
@@ -210,6 +213,13 @@ The largest is 1.475 V (Q1 at ff_cold), under the 1.6 V limit; the largest of a 
 1.448 V (xN at ff_cold). Run A, tran bench at each corner with pin_dbm = -20, extracted
 core.
 
+These bounds hold once the bias has started. While it starts on a fast supply ramp the drops
+carry no current, so the bias HBTs and Q2 see up to nearly the whole supply for a few hundred
+nanoseconds, and Q1 carries part of its current above 1.6 V as it turns on. The vce_max row
+starts from the bias's operating point and is read 3.6 to 7.0 ns after the tone starts, the
+window of the compression points under Linearity. How these voltages move once the bias
+follows a steady tone has not been run.
+
 ## Coil Q and the emitter degeneration
 
 At 5.9 GHz the input loop (Cin, Lb, Q1's base-emitter capacitance and the emitter
@@ -267,14 +277,22 @@ Run B, le_error bench at tt, extracted core.
 | Input 1-dB compression, tt | -11.87 dBm | extracted core (p1db at tt; run B) |
 | Two-tone IIP3, tt, 5.9 and 5.905 GHz | -4.88 dBm | behavioural model (make iip3; run D) |
 
+Both compression points are read from 3.6 to 7.0 ns after the tone starts (the p1db bench's
+last 20 periods of an 8 ns run whose tone starts at 1 ns), before the bias has settled. With
+a steady tone the bias shifts and the stage compresses at a lower input level, so this is not
+the CW compression point, and no settled sweep has been run. The IIP3 is the behavioural
+model's. Its cubic is memoryless and fitted to the compression sweep above, so it leaves out
+the IM3 that the bias adds when it follows a 5 MHz envelope, and the transistor circuit's
+IIP3 at this spacing is lower.
+
 The model's cubic term comes from the schematic's compression sweep at tt, fitted over the
 points within 0.3 dB of compression (`make cubic`, which writes
 `model/amrova_lna_cubic.toml`; run C). The compression is softer than a pure cubic's, so the
-IIP3 lies 7.0 dB above the extracted core's P1dB rather than the 9.6 dB of a pure cubic. The two-tone record with
-its slopes and its comparison with sqrt(4/3 |g1/g3|) is in `doc/iip3.md`: the IM3 slope is
+model's IIP3 lies 7.0 dB above the extracted core's early-read P1dB rather than the 9.6 dB
+of a pure cubic. The two-tone record with its slopes and its comparison with sqrt(4/3 |g1/g3|) is in `doc/iip3.md`: the IM3 slope is
 3.000, and the extrapolated intercept is 0.08 dB from the closed form.
 
-![Gain compression at tt](compression.png)
+![Gain compression at tt, read 3.6 to 7.0 ns after the tone starts, before the bias has settled](compression.png)
 
 ## Behavioural model
 
