@@ -280,17 +280,17 @@ Run B, le_error bench at tt, extracted core.
 Both compression points are read from 3.6 to 7.0 ns after the tone starts (the p1db bench's
 last 20 periods of an 8 ns run whose tone starts at 1 ns), before the bias has settled. With
 a steady tone the bias shifts and the stage compresses at a lower input level, so this is not
-the CW compression point, and no settled sweep has been run. The IIP3 is the behavioural
-model's. Its cubic is memoryless and fitted to the compression sweep above, so it leaves out
-the IM3 that the bias adds when it follows a 5 MHz envelope, and the transistor circuit's
-IIP3 at this spacing is lower.
+the CW compression point, and no settled sweep has been run.
 
-The model's cubic term comes from the schematic's compression sweep at tt, fitted over the
-points within 0.3 dB of compression (`make cubic`, which writes
-`model/amrova_lna_cubic.toml`; run C). The compression is softer than a pure cubic's, so the
-model's IIP3 lies 7.0 dB above the extracted core's early-read P1dB rather than the 9.6 dB
-of a pure cubic. The two-tone record with its slopes and its comparison with sqrt(4/3 |g1/g3|) is in `doc/iip3.md`: the IM3 slope is
-3.000, and the extrapolated intercept is 0.08 dB from the closed form.
+The IIP3 is the behavioural model's. Its cubic term comes from the schematic's compression
+sweep at tt, fitted over the points within 0.3 dB of compression (`make cubic`, which writes
+`model/amrova_lna_cubic.toml`; run C). The cubic is memoryless, so it leaves out the IM3
+that the bias adds when it follows a 5 MHz envelope, and the transistor circuit's IIP3 at
+this spacing is lower. The compression is softer than a pure cubic's, so the model's IIP3
+lies 7.0 dB above the extracted core's early-read P1dB rather than the 9.6 dB of a pure
+cubic. The two-tone record with its slopes and its comparison with sqrt(4/3 |g1/g3|) is in
+`doc/iip3.md`: the IM3 slope is 3.000, and the extrapolated intercept is 0.08 dB from the
+closed form.
 
 ![Gain compression at tt, read 3.6 to 7.0 ns after the tone starts, before the bias has settled](compression.png)
 

@@ -32,10 +32,10 @@ now fixes PDK to ihp-sg13g2 and fails on any 'IS MISSING' line.
 With the start-up injector removed, Q1 carried under 1 uA, but Vce1 sat at 2.0 to 2.35 V.
 With no PTAT current, vcas rose to vl = vcc and Q2 followed it as an emitter follower,
 charging Q1's collector. Two changes fix it. An NMOS (MNK) gated by the start-up detector
-node pulls vcas to gnd while the cell stays dead, as read 1 us after the startup bench's
-10 ns and 1 ms ramps in the run below, and is off once the detector is released. It does
-not hold vcas down while the bias starts on a fast ramp (datasheet, section "Supply split
-and HBT breakdown").
+node pulls vcas towards gnd while the cell is dead and is off once the detector is released.
+Its effect was read only as Vce1, 1 us after the startup bench's 10 ns and 1 ms ramps (the
+run below), and not while the bias starts, when the HBTs can see more (datasheet, section
+"Supply split and HBT breakdown").
 A 100 kohm rhigh (RBC) from Q1's collector to gnd discharges that node, which otherwise
 holds its charge once Q2 is cut off.
 
