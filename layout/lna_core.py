@@ -607,22 +607,29 @@ def pads(rows):
             yield from p.pads
 
 
+# Metal2 beside a line wider than 0.39 um over a parallel run of more than 1.0 um: 0.24 um (kit rule M2.e)
+WIDE_LINE, WIDE_RUN, WIDE_SPACE = 0.39, 1.0, 0.24
+
+
 def fill_notches(drawing, pieces, space=0.22):
+    """Joins Metal2 pieces of one net that lie closer than the rules allow; stops where two nets lie that close."""
     pieces = sorted(pieces, key=lambda p: p[1])
     for i, (na, ax0, ay0, ax1, ay1) in enumerate(pieces):
         for nb, bx0, by0, bx1, by1 in pieces[i + 1:]:
-            if bx0 > ax1 + space:
+            if bx0 > ax1 + WIDE_SPACE:
                 break
             low, high = max(ay0, by0), min(ay1, by1)
             gap = max(bx0 - ax1, ax0 - bx1)
             if high <= low - space or gap <= 0 and high > low:
                 continue
+            wide = max(ax1 - ax0, bx1 - bx0) > WIDE_LINE and high - low > WIDE_RUN
+            limit = WIDE_SPACE if wide else space
             if na != nb:
-                if gap < space and high > low - space:
+                if gap < limit and high > low - space:
                     raise SystemExit("metal2 of %s and %s %.3f um apart near (%.2f, %.2f)" % (
                         na, nb, max(gap, 0), bx0, low))
                 continue
-            if 0 < gap < space and high > low:
+            if 0 < gap < limit and high > low:
                 drawing.box("metal2", min(ax0, bx0), low, max(ax1, bx1), high)
 
 

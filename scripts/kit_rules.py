@@ -153,13 +153,17 @@ def spacing(layout, top, rule, search_factor=2.0):
     run = to_dbu(layout, rule.run_um) + 1
     limit = to_dbu(layout, rule.space_um)
 
+    # unshielded: where two wide lines face each other, each line's wide part lies on its own
+    # edge, and with shielding on that edge hides the pair (the kit deck, run here flat and deep, reports no such pair)
     def pairs(distance):
-        return metal.separation_check(wide, distance, False, db.Region.Projection, None, run, None)
+        return metal.separation_check(wide, distance, False, db.Region.Projection, None, run, None, False)
 
     found = [pair.distance() for pair in pairs(int(limit * search_factor)).each()]
-    violations = [pair for pair in pairs(limit).each() if pair.distance() < limit]
+    # a pair of two wide lines comes once from each side; a place is counted once
+    violations = {pair.bbox() for pair in pairs(limit).each() if pair.distance() < limit}
     return {"min": min(found) * layout.dbu if found else None, "search": limit * search_factor * layout.dbu,
-            "violations": len(violations), "wide": wide.count()}
+            "violations": len(violations), "wide": wide.count(),
+            "places": sorted((box.center().x * layout.dbu, box.center().y * layout.dbu) for box in violations)}
 
 
 def main(argv=None):
@@ -188,6 +192,8 @@ def main(argv=None):
         smallest = f"{result['min']:.3f}" if result["min"] is not None else f"none below {result['search']:.2f}"
         print(f"{rule.name}: min_space_um = {smallest} (limit {rule.space_um}, width > {rule.width_um}, run > {rule.run_um})")
         print(f"{rule.name}: violations = {result['violations']}")
+        for x, y in result["places"]:
+            print(f"{rule.name}: violation at ({x:.3f}, {y:.3f}) um")
         if result["violations"]:
             print(f"{rule.name}: FAIL")
         failed |= result["violations"] > 0

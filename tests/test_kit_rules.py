@@ -174,6 +174,15 @@ def wide_pair(rule, width, run, space, offset=0.0):
     return drawing
 
 
+def facing_wide_pair(rule, space):
+    """Two lines, each wider than the rule's width, facing each other over more than its run."""
+    drawing = Drawing()
+    width, length = rule.width_um + 0.01, rule.run_um + 5
+    drawing.box(rule.layer, 0, 0, width, length)
+    drawing.box(rule.layer, width + space, 0, 2 * width + space, length + 3)
+    return drawing
+
+
 def margins(rule):
     step = 0.01 if rule.space_um < 1 else 0.1
     return rule.space_um - step, rule.space_um + step
@@ -189,6 +198,22 @@ def test_space_on_both_sides(name, tmp_path, capsys):
     assert int(figure(lines, name, "violations")) == 1
     assert code == 1
     code, lines = run(wide_pair(rule, width, length, above), tmp_path, capsys)
+    assert float(figure(lines, name, "min_space_um")) == pytest.approx(above, abs=1e-6)
+    assert int(figure(lines, name, "violations")) == 0
+    assert code == 0
+
+
+@pytest.mark.parametrize("name", sorted(RULES))
+def test_two_wide_lines_facing_each_other(name, tmp_path, capsys):
+    rule = RULES[name]
+    below, above = margins(rule)
+    code, lines = run(facing_wide_pair(rule, below), tmp_path, capsys)
+    assert float(figure(lines, name, "min_space_um")) == pytest.approx(below, abs=1e-6)
+    assert int(figure(lines, name, "violations")) == 1
+    width = rule.width_um + 0.01
+    assert f"{name}: violation at ({width + below / 2:.3f}, {(rule.run_um + 5) / 2:.3f}) um" in lines
+    assert code == 1
+    code, lines = run(facing_wide_pair(rule, above), tmp_path, capsys)
     assert float(figure(lines, name, "min_space_um")) == pytest.approx(above, abs=1e-6)
     assert int(figure(lines, name, "violations")) == 0
     assert code == 0

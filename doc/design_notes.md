@@ -761,3 +761,18 @@ replaced, device by device and net by net (tests/test_leaf_netlists.py), so the 
 and every figure stand as they were. The start-up fault now stops the wire from MNI's drain
 short of the pg bus in the drawing, in place of editing a device list.
 
+## Two vcc straps 0.23 um apart beside each other (M2.e)
+
+Cause: the layout script joined Metal2 pieces of one net only where they stood closer than
+0.22 um, the plain spacing, so two vcc straps, each 0.40 um wide, were left 0.23 um apart
+over a parallel run of 6.1 um, centred at (34.555, 291.62) um, under M2.e's 0.24 um beside a
+line wider than 0.39 um. Neither the kit deck that the analog check runs nor
+scripts/kit_rules.py flagged it: both ran the separation check with shielding on, and where
+both lines are wide each line's own wide part lies on its edge and hides the pair. Fix: the
+script joins pieces of one net closer than 0.24 um where either is wider than 0.39 um over
+more than 1.0 um, and stops the build on two nets that close (tests/test_layout_notches.py);
+the two vcc straps are now one piece. scripts/kit_rules.py measures without shielding and
+prints each violation's place; its tests draw two wide lines facing each other at each
+rule's space and a step either side. Run: make layout and make kit-rules (smallest M2.e space
+0.290 um, no violation) and signoff run signoff/lna_core.toml (SIGNOFF PASS) on this tree;
+the kit deck on a two-line test layout, flat and deep, by hand, not committed.
