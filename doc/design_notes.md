@@ -776,3 +776,26 @@ prints each violation's place; its tests draw two wide lines facing each other a
 rule's space and a step either side. Run: make layout and make kit-rules (smallest M2.e space
 0.290 um, no violation) and signoff run signoff/lna_core.toml (SIGNOFF PASS) on this tree;
 the kit deck on a two-line test layout, flat and deep, by hand, not committed.
+
+## The 1 ms start-up ramp stopped ngspice after the vcc straps were joined
+
+Cause: with the two vcc straps joined, the startup deck's 1 ms ramp stopped with 'timestep
+too small' at ss_cold (0.823 ms, 1.85 V) and at ff_hot (0.765 ms, 2.10 V), in the cell's snap,
+while the run on the layout before passed at all 35 slow ramps. The deck's 200 ns cap does
+not resolve the state before the snap: while the cell is partly on, Q1's current swings by
+up to about 0.3 uA at about 3 MHz (ss_cold) and by tens of uA at about 1.2 MHz (ff_hot) for
+tens of microseconds, in Gear runs at 20 ns as in trapezoidal runs at 200 ns. At the snap
+ngspice cut the step down to 2.5e-19 s without converging, as the mixer's start-up deck
+did on steps much over 20 ns there. Trials that did not hold:
+a 100 ns cap (ss_hot stopped, the other 34 ran), the trapezoidal rule damped to xmu = 0.45 or
+0.49 (the snap moved from 2.01 V to 2.43 V at ff_hot, and at tt the cell had not started at
+the read), itl4 = 100 (ss_cold and ff_hot stopped at the same points) and rshunt = 1e12 (ss_hot stopped
+at 100 ns). Fix: a step pacer, as in the mixer's deck: 20 ns steps from the first time Q1's
+Vbe passes its value at about 1 uA until the supply draws 1 mA, the 200 ns cap elsewhere,
+and no figure unless every step in the 2 us before Q1 passes 0.1 mA was at most 25 ns. Q1
+now reaches half its final current about 24 mV of supply later than with 20 ns Gear steps
+throughout (1.879 V against 1.856 V at ss_cold, 2.031 V against 2.007 V at ff_hot), and its
+current 1 us after the ramp agrees with those runs to five figures at both corners.
+A 1 ms run takes about 50 s in place of about 30 s. Run: the ss_cold and ff_hot run folders
+of the failed CI run, by hand, one thread; then signoff sim of the startup bench at each of
+the five corners with 30 samples each, on this tree.
