@@ -251,10 +251,12 @@ model at tt and records the result in `doc/iip3.md`.
 Every figure below comes from the extracted core (Magic's extraction of the drawn layout,
 capacitance only, with the kit's device models) inside the IP's SPICE top level with its
 coils, simulated by `signoff run signoff/amrova.toml` within `.ci/run` on a clean clone of this
-tree at commit 4937e61. Typical is tt, 2.5 V, 27 C; worst is the worst of the five corners; the
-mismatch rows use 30 fixed-seed samples at tt. The specification names the schematic for K,
-Delta, power and P1dB; those figures are extracted here too, since the configuration
-simulates the drawn core wherever it has one. The datasheet, `doc/datasheet.md`, has the
+tree at commit 4937e61. The whole CI runs at commits 5daccdc and c6035dc, after the
+layout's two vcc straps were joined and the startup deck was paced, give the same figures
+(the datasheet's list of runs says how they were compared). Typical is tt, 2.5 V, 27 C;
+worst is the worst of the five corners; the mismatch rows use 30 fixed-seed samples at tt.
+The specification names the schematic for K, Delta, power and P1dB; those figures are
+extracted here too, since the configuration simulates the drawn core wherever it has one. The datasheet, `doc/datasheet.md`, has the
 same rows with the figure of merit, the supply split, the coils' share of NF, the Le error
 sweep, linearity and the plots.
 
@@ -360,15 +362,20 @@ make check      # what CI runs: build, pytest, kit rules, then signoff run on ev
 xschem, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11. Only a last
 line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing
 item is on the pending list. CI is `.ci/run`, which calls `make check` and passes with an
-empty HOME. A whole CI run on a clean clone of this tree at commit 0ac9ff4, with an empty
-HOME and a copy of shared/ beside it, took 1196 s (20 minutes) on 8 cores and 6606
-CPU-seconds (110 CPU-minutes: user 6391 s and system 215 s, as /usr/bin/time counts the run
-and its children), so on 2 cores it needs at least 55 minutes. It ran 535 tests. The LNA's
-configuration took 203 s in its spec check and 91 s in its fault check and ended in SIGNOFF
-OPEN, its one open item the le_coil_off fault; the mixer's took 611 s in its spec check and
-45 s in its fault check and ended in SIGNOFF OPEN, its one open item the model's row;
-crossings, lna_core and package ended in SIGNOFF PASS. Measured alone at e50ba0c, the
-mixer's configuration takes 74.5 CPU-minutes against its budget of 60, which stands in the
-pending list; its transients read a quarter IF period by a fit, and its start-up deck paces
-its steps by the cell near its snap (design notes). The LNA's startup bench, once 121
-CPU-minutes of a run, takes about 14.
+empty HOME. A whole CI run on a clean clone of this tree at commit c6035dc, with an empty
+HOME and a copy of shared/ beside it and nothing else running, took 2105 s (35 minutes) on
+8 cores and 11,427 CPU-seconds (190 CPU-minutes: user 11,095 s and system 332 s, as `time`
+counts the run and its children), so on 2 cores it needs at least 95 minutes. It ran 552
+tests. The LNA's configuration took 382 s in its spec check and 167 s in its fault check
+and ended in SIGNOFF OPEN, its one open item the le_coil_off fault; the mixer's took 1064 s
+in its spec check and 64 s in its fault check and ended in SIGNOFF OPEN, its one open item
+the model's row; crossings, lna_core and package ended in SIGNOFF PASS. The run at 0ac9ff4
+took 110 CPU-minutes. The same decks cost more CPU time on the machine of this run: an
+rx_tran run at tt took about 174 CPU-seconds here on the tree at 002c950, where the
+mixer's record at e50ba0c has about 125. Measured alone at e50ba0c, the mixer's
+configuration takes 74.5 CPU-minutes against its budget of 60, which stands in the pending
+list; its transients read a quarter IF period by a fit, and its start-up deck paces its
+steps by the cell near its snap (design notes). The LNA's startup bench, once 121
+CPU-minutes of a run, took about 14 before its 1 ms ramp was paced in the same way; in this
+run its 70 runs spanned 32 minutes (35 ramps of 1 ms at about 51 s each, where the deck
+before the pacer takes about 30 s at tt on this machine, and 35 of 10 ns at about 4 s).

@@ -382,7 +382,7 @@ are committed with this datasheet. Of what changed after 4937e61, three things t
 LNA: its leaves were redrawn as schematics with the same netlists, the layout script joined
 two vcc Metal2 straps that stood 0.23 um apart (kit rule M2.e), and the startup deck paces
 its steps near the bias cell's snap (design notes); runs B to E were not made again. The
-whole CI run on a clean clone at commit 5daccdc, its tables typed out again by
-`scripts/datasheet_tables.py`, gives every line of run A's tables above unchanged but one: the startup row's worst, 3.9246 mA at ss_cold,
-is the same on both ramps to the digits printed, and that run names the 1 ms ramp
+whole CI runs on clean clones at commits 5daccdc and c6035dc, their tables typed out again
+by `scripts/datasheet_tables.py`, give every line of run A's tables above unchanged but one: the startup row's worst, 3.9246 mA at ss_cold,
+is the same on both ramps to the digits printed, and those runs name the 1 ms ramp
 (tramp=0.001) where run A names the 10 ns one.
