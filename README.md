@@ -204,7 +204,7 @@ stacks conduct, and the strap as Q1's one emitter node sees it.
 | Item | As drawn |
 |---|---|
 | Area | 99,273 um2 (the analog check's figure; the coils outside it are not counted) |
-| DRC (kit deck) and LVS | no error; match. The kit deck does not flag two wide lines that face each other too closely (below); `scripts/kit_rules.py` measures them: the smallest Metal2 space beside a wide line is 0.290 um (M2.e, 0.24 um) |
+| DRC (kit deck) and LVS | no error; match. The kit deck does not flag two wide lines that face each other too closely (below); `scripts/kit_rules.py` measures them: the smallest Metal2 space beside a wide line is 0.290 um (M2.e, 0.24 um; `make kit-rules` on the drawn layout at edfdd50 and in the CI run at d0ec6c3) |
 | Q1 and Qref | Q1's four Nx=5 instances in one row and Qref's four Nx=1 instances beside them, each group between two end dummies of its own size with every pin on vss; not interleaved, so that the e1 taps stay symmetric |
 | Delta-Vbe pair | the two x1 instances at the centres of two rows of eight xN instances |
 | Choke and Qref's base string | one rhigh unit, in one row side by side under Q1 |
@@ -223,7 +223,8 @@ wide-metal spacing rules on the built GDS, and `make kit-rules` runs it in CI. O
 core the farthest N+ point lies 11.5 um from a tie. The script measures the spacing beside a
 wide line without shielding: where both lines are wider than the rule's width, the kit
 deck, as KLayout 0.30.8 runs it here, reports no pair (two 0.40 um Metal2 lines 0.23 um
-apart, run flat and deep), and the script reports it with its place.
+apart, a test layout run flat and deep by hand and not committed), and the script reports
+it with its place.
 
 ## Behavioural model
 
